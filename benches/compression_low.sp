@@ -1,0 +1,56 @@
+aubade-chirp stepped 60 GHz compression, short range
+.include ../circuits/aubade_chirp.spice
+
+* supply, package and bias
+Vsupply vdd_pkg 0 {vdd}
+Rpkg vdd_pkg vdd_mid 0.2
+Lpkg vdd_mid vcc 0.5n
+Ibias vcc ibias 1.2m
+
+* range pin high
+Vrange range_src 0 {vrange}
+Rrange range_src range 1k
+
+* drive: EMF peak for an available power in dBm behind 50 ohm
+.func emf(dbm) {sqrt(0.4*pow(10, dbm/10))}
+
+* one idle span, then 11 levels, each held for five thermal time constants
+.param hold=25n ramp=0.1n
+Vdrive_amplitude drive_amplitude 0 pwl(
++ 0 0 {hold} 0
++ {1*hold+ramp} {emf(-50)} {2*hold} {emf(-50)}
++ {2*hold+ramp} {emf(-36)} {3*hold} {emf(-36)}
++ {3*hold+ramp} {emf(-34)} {4*hold} {emf(-34)}
++ {4*hold+ramp} {emf(-32)} {5*hold} {emf(-32)}
++ {5*hold+ramp} {emf(-30)} {6*hold} {emf(-30)}
++ {6*hold+ramp} {emf(-28)} {7*hold} {emf(-28)}
++ {7*hold+ramp} {emf(-26)} {8*hold} {emf(-26)}
++ {8*hold+ramp} {emf(-24)} {9*hold} {emf(-24)}
++ {9*hold+ramp} {emf(-22)} {10*hold} {emf(-22)}
++ {10*hold+ramp} {emf(-20)} {11*hold} {emf(-20)}
++ {11*hold+ramp} {emf(-18)} {12*hold} {emf(-18)} )
+Bdrive drive_emf 0 v=v(drive_amplitude)*sin(2*3.141592653589793*60e9*time)
+Rsource drive_emf rfin 50
+Rload rfout 0 50
+
+Xdut rfin rfout vcc 0 range ibias aubade_chirp
+
+.save v(rfout) v(drive_amplitude) i(vsupply)
+.save v(xdut.drv_bp) v(xdut.drv_bn) v(xdut.drv_ep) v(xdut.drv_en) v(xdut.drv_cbb)
+.save v(xdut.xdriver.cp) v(xdut.xdriver.cn) v(xdut.drv_op) v(xdut.drv_on)
+.save v(xdut.out_bp) v(xdut.out_bn) v(xdut.out_ep) v(xdut.out_en) v(xdut.out_cbb)
+.save v(xdut.xoutput.cp) v(xdut.xoutput.cn) v(xdut.out_op) v(xdut.out_on)
+.save @q.xdut.xdriver.xcb_p.qnpn13g2[ib] @q.xdut.xdriver.xcb_n.qnpn13g2[ib]
+.save @q.xdut.xoutput.xcb_p.qnpn13g2[ib] @q.xdut.xoutput.xcb_n.qnpn13g2[ib]
+
+.control
+set num_threads=1
+
+* Trapezoidal steps of 0.5 ps at reltol 1e-3 stay within 0.02 dB of reltol
+* 1e-4 up to the 1 dB point (0.07 dB at 4 dB of compression) in a third of
+* the time. Gear damps the tone by 0.25 dB and 1 ps steps lose 0.1 dB.
+option reltol=1e-3
+tran 0.5p 300n 0 0.5p
+write compression.raw
+.endc
+.end

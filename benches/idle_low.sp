@@ -1,0 +1,51 @@
+aubade-chirp quiescent supply and stage currents, short range against long
+.include ../circuits/aubade_chirp.spice
+
+* supply, package and bias
+Vsupply vdd_pkg 0 {vdd}
+Rpkg vdd_pkg vdd_mid 0.2
+Lpkg vdd_mid vcc 0.5n
+Ibias vcc ibias 1.2m
+
+* range pin low for 200 ns, then high
+Vrange range_src 0 pwl(0 0 200n 0 200.1n {vrange})
+Rrange range_src range 1k
+
+* ports terminated, no drive
+Rin rfin 0 50
+Rout rfout 0 50
+
+Xdut rfin rfout vcc 0 range ibias aubade_chirp
+
+.save v(vdd_pkg) i(vsupply) @l.xdut.lint_feed[i] @l.xdut.lbout_feed[i]
+
+.control
+set num_threads=1
+tran 50p 400n 0 200p
+
+* long range, the reference for the ratio
+meas tran driver_long avg @l.xdut.lint_feed[i] from=150n to=200n
+meas tran output_long avg @l.xdut.lbout_feed[i] from=150n to=200n
+
+* short range, over the last 50 ns
+meas tran supply_a avg i(vsupply) from=350n to=400n
+meas tran supply_v avg v(vdd_pkg) from=350n to=400n
+meas tran driver_a avg @l.xdut.lint_feed[i] from=350n to=400n
+meas tran output_a avg @l.xdut.lbout_feed[i] from=350n to=400n
+
+let power_mw = -supply_a * supply_v * 1e3
+let driver_ma = driver_a * 1e3
+let output_ma = output_a * 1e3
+let driver_to_target = driver_ma / 3.6
+let output_to_target = output_ma / 6.0
+let driver_short_to_long = driver_a / driver_long
+let output_short_to_long = output_a / output_long
+echo "power_mw = $&power_mw"
+echo "driver_ma = $&driver_ma"
+echo "output_ma = $&output_ma"
+echo "driver_to_target = $&driver_to_target"
+echo "output_to_target = $&output_to_target"
+echo "driver_short_to_long = $&driver_short_to_long"
+echo "output_short_to_long = $&output_short_to_long"
+.endc
+.end

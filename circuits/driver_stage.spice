@@ -1,0 +1,48 @@
+* driver_stage: 60 GHz driver cascode, pseudo-differential npn13G2
+.subckt driver_stage bp bn op on cbb ct bias ep en vcc gnd
+
+* CE devices, p half
+* Three separate Nx=2 instances a half (0.6 mA an emitter) so that their
+* 10% area draws average out. Never merge them with m.
+Xce_p1 cp bp ep gnd npn13G2 Nx=2
+Xce_p2 cp bp ep gnd npn13G2 Nx=2
+Xce_p3 cp bp ep gnd npn13G2 Nx=2
+
+* CE devices, n half
+Xce_n1 cn bn en gnd npn13G2 Nx=2
+Xce_n2 cn bn en gnd npn13G2 Nx=2
+Xce_n3 cn bn en gnd npn13G2 Nx=2
+
+* CB devices
+* One Nx=6 a half, same density as the CE side. A single substrate network on
+* each collector costs less than three, and the CB area does not set the current.
+Xcb_p op cbb cp gnd npn13G2 Nx=6
+Xcb_n on cbb cn gnd npn13G2 Nx=6
+
+* collector shunt
+* 2 kohm across the collectors makes the bare stage unconditionally stable
+* (mu above 1 from 1 to 200 GHz) for about 0.4 dB of gain.
+Xrsh op on gnd rppd w=1u l=7.55u
+
+* collector tuning
+* 12 fF, resonates the interstage primary at 57 to 64 GHz
+Xcop op on cap_cmim w=2.8u l=2.8u
+
+* CE base feed
+* 2 kohm is 24 kohm over the 12 CE emitters, matching the mirror reference
+Xrct bias ct gnd rppd w=1u l=7.55u
+
+* CB base divider
+* 1.4 kohm over 3.6 kohm: 0.72 of vcc at 0.5 mA, 1.0 kohm Thevenin
+Xrcb_top vcc cbb gnd rppd w=2u l=10.6u
+Xrcb_bot cbb gnd gnd rppd w=2u l=27.5u
+
+* wire estimates
+Xcw_bp bp gnd cparasitic c=3f
+Xcw_bn bn gnd cparasitic c=3f
+Xcw_cp cp gnd cparasitic c=2f
+Xcw_cn cn gnd cparasitic c=2f
+Xcw_op op gnd cparasitic c=4f
+Xcw_on on gnd cparasitic c=4f
+Xcw_cbb cbb gnd cparasitic c=3f
+.ends driver_stage

@@ -1,0 +1,49 @@
+* output_stage: 60 GHz output cascode, pseudo-differential npn13G2
+.subckt output_stage bp bn op on cbb ct bias ep en vcc gnd
+
+* CE base feed
+* 1.2 kohm is 24 kohm over the 20 CE emitters, so the base-current drop matches the mirror reference.
+Xfeed bias ct gnd rppd w=1u l=4.4u b=0
+
+* CE devices, p half
+* Five separate instances per half so the 10% area draws average out (about 4.5% on the half current).
+Xce_p1 cp bp ep gnd npn13G2 Nx=2
+Xce_p2 cp bp ep gnd npn13G2 Nx=2
+Xce_p3 cp bp ep gnd npn13G2 Nx=2
+Xce_p4 cp bp ep gnd npn13G2 Nx=2
+Xce_p5 cp bp ep gnd npn13G2 Nx=2
+
+* CE devices, n half
+Xce_n1 cn bn en gnd npn13G2 Nx=2
+Xce_n2 cn bn en gnd npn13G2 Nx=2
+Xce_n3 cn bn en gnd npn13G2 Nx=2
+Xce_n4 cn bn en gnd npn13G2 Nx=2
+Xce_n5 cn bn en gnd npn13G2 Nx=2
+
+* CB devices
+* One Nx=10 per half puts a single substrate network (about 1.4 kohm at 60 GHz) on each output
+* instead of five. The CB area error does not set the current, so no averaging is needed here.
+Xcb_p op cbb cp gnd npn13G2 Nx=10
+Xcb_n on cbb cn gnd npn13G2 Nx=10
+
+* CB base divider
+* 1.4k over 3.6k: 0.72 of vcc, 0.5 mA, 1.0 kohm Thevenin
+Xdiv_top vcc cbb gnd rppd w=2u l=10.5u b=0
+Xdiv_bot cbb gnd gnd rppd w=2u l=27.5u b=0
+
+* CB base snubber
+* About 19 ohm and 0.49 pF at the CB bases. It damps the common mode, where the two base
+* currents add in the 25 pH strips and the cascode shows negative conductance from 80 to 180 GHz.
+* The differential mode sees a virtual ground here and is not loaded.
+Xsnub_r cbb snub gnd rppd w=10u l=0.5u b=0
+Xsnub_c snub gnd cap_cmim w=18u l=18u
+
+* wire estimates
+Xw_bp bp gnd cparasitic c=5f
+Xw_bn bn gnd cparasitic c=5f
+Xw_cp cp gnd cparasitic c=3f
+Xw_cn cn gnd cparasitic c=3f
+Xw_op op gnd cparasitic c=4f
+Xw_on on gnd cparasitic c=4f
+Xw_cbb cbb gnd cparasitic c=5f
+.ends output_stage

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+requirements with hand arithmetic from the kit's npn13G2 card, corner files
+and process figures. Nothing was simulated in that review. A second reading of
+the plan and the specification added cases S1 to S4 later, also without
+simulation. Each finding below is either fixed in the design or waits for a
+part that is not built yet, and every one names the check that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - critical
+     - mu at fast_cold passes only because no inductance sits between the CB
+       bases and their bypass capacitors. With 15 to 30 pH of strip, the real
+       part of the impedance at a CB emitter turns negative between 100 and
+       200 GHz.
+     - cb_bypass is a leaf cell of its own. The strip inductance (15 pH for
+       the driver, 25 pH for the output stage, to each end) and one emitter
+       return per half (8 pH) sit in the top level, where extraction keeps them.
+     - Rows mu_high and mu_low at every corner (sparam benches). The sweep of
+       the estimates from half to twice with a kicked ring-down is not built
+       yet and is listed as pending.
+   * - R2
+     - major
+     - A 10 um switch in the emitter leg of the switched reference adds 90 to
+       130 ohm, so the short range draws 39 to 41 mW against 37 mW, and a 0.55
+       ratio cannot be built from whole units.
+     - The switches sit in the bases of the switched units and carry only base
+       current. Four equal Nx = 1 units halve the density exactly.
+     - supply_power_low (compression_low at tt), supply_power_low_mismatch
+       (idle_low), and the project row short_to_long_ratio (range_settle) at
+       every corner. idle_low also prints the ratio of each stage.
+   * - R3
+     - major
+     - The base-current drop in a 250 ohm feed moves the stage current by -7%
+       at slow_cold and +9 to 17% at fast_cold.
+     - Each reference base has 24 kohm of rppd, and each stage feed is 24 kohm
+       divided by its CE emitter count, so the drops cancel at any beta.
+     - idle_high and idle_low print each stage current against its target at
+       every corner. Rows op1db_60g_high and op1db_60g_low at the slow corners.
+   * - R4
+     - major
+     - A reference at two Vbe of Vce heats 9.3 K against 6 to 7 K in the stage
+       devices, so the stages run 7 to 12% low at slow_cold.
+     - The reference is cascoded to about 0.9 V, the CE collector voltage, at
+       the stage devices' density.
+     - The same stage-current figures at every corner.
+   * - R5
+     - critical
+     - Only the output stage was budgeted. A driver at 2.5 mA a half into
+       250 ohm saturates near -1 dBm and pulls OP1dB to 4.1 to 4.4 dBm.
+     - The driver has 3.6 mA a half and its own load line through the
+       interstage transformer.
+     - compression_high and compression_low print the driver's collector swing
+       and the output stage's input swing at OP1dB, read at slow_hot.
+   * - R6
+     - major
+     - fT falls from about 224 to 173 GHz at slow_hot, costing 4.5 to 6 dB, so
+       17.5 dB at tt gives 11.5 to 13 dB there.
+     - At least 19.5 dB of S21 at tt, with mu at fast_cold checked again.
+     - Row s21_60g_high at slow_hot, and the function row.
+   * - R7
+     - major
+     - The kit draws a 10% area error per npn13G2 instance. A one-instance
+       reference gives about 11% current spread, and one seed in ten fails.
+     - Two long-range reference instances, at least three instances in each
+       stage half, common centroid in the layout.
+     - Rows supply_power_high_mismatch, supply_power_low_mismatch and
+       s21_60g_high_mismatch (10 seeds). The 100-sample make target is not
+       built yet and is listed as pending.
+   * - R8
+     - major
+     - A level of the stepped transient can be accepted before it settles. Two
+       windows 1 ns apart pass a 0.05 dB test while a 20 ns drift hides up to
+       1 dB.
+     - Bias-line time constants under 3 ns, 25 ns holds, and two 1 ns windows
+       5 ns apart that must agree within 0.02 dB, or the run fails.
+     - The settling-limiter tests of the compression measurement (settled
+       OP1dB within 0.1 dB, failure with a short hold), and the CI wall time.
+   * - R9
+     - minor
+     - At 2.625 V and 85 C the reversed CB base current moves the base 45 to
+       53 mV through a 1.6 kohm divider.
+     - Each CB divider carries 0.5 mA at about 0.8 kohm.
+     - A recorded compression run at 2.625 V and 85 C printing peak Vce, Vcb
+       and the CB base shift. Not built yet, listed as pending.
+   * - R10
+     - minor
+     - An untuned 50 ohm port leaves a third of the winding as leakage, 1.6 to
+       1.75 dB of loss.
+     - Both ports of every transformer are tuned, the 50 ohm ports with a
+       shunt cap_cmim.
+     - The coupled_pair tests: whole-winding Q, k and impedance at 60 GHz, and
+       the tuned loss against the closed-form floor of 1.03 dB.
+   * - R11
+     - major
+     - Supply power judged at no drive lets a class-AB stage pass with more
+       power at compression than the limit.
+     - The supply rows read the largest DC power from no drive up to OP1dB in
+       the compression benches. The idle benches serve the mismatch rows.
+     - Rows supply_power_high and supply_power_low, and the measurement test
+       for rising and falling supply power.
+   * - S1
+     - major
+     - In the short range at slow_cold the pin gives 1.08 V, and an NMOS series
+       switch gets about 0.15 V of Vgs while it must pass one Vbe, so both
+       stages stay near full bias and no row shows it.
+     - The series switch is a PMOS with its source and well on the bias line,
+       whose gate is pulled low by an NMOS on range.
+     - The project row short_to_long_ratio (0.45 to 0.55) on range_settle at
+       every corner.
+   * - S2
+     - major
+     - Q = 12 set on each half-winding gives whole windings a Q of 12(1 + h),
+       so the balun loses 0.5 dB instead of 1.0 dB and a weak driver passes.
+     - coupled_pair takes Q and k for whole windings and derives the
+       half-winding values, with the coupling h between halves stated.
+     - The coupled_pair tests at h = 0, 0.3 and 0.6 check Q, k and the loss
+       floor at the winding terminals.
+   * - S3
+     - major
+     - A model fitted to the same chain run that it is compared with agrees
+       almost by construction.
+     - Each stage is to be fitted from its own block run at the same corner,
+       with a realistic source and the next stage as load, and compared with
+       a separate full-chain run.
+     - The model and model_agreement are not built yet. The rule stands in
+       the pending list.
+   * - S4
+     - major
+     - The stages and their cb_bypass cells are separate leaves, so no DRC or
+       LVS covers the joint. A bypass placed 1 um short passes every check.
+     - Each stage is to be drawn with its strips and bypass capacitors in a
+       parent cell, checked by DRC and LVS against a netlist with the strip
+       inductors shorted, while the leaf extractions serve simulation.
+     - The layout is not built yet. The rule stands in the pending list.

@@ -1,0 +1,1 @@
+"""Measurements for the aubade-chirp benches."""

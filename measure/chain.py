@@ -1,0 +1,81 @@
+"""Compression figures of the aubade-chirp driver from its stepped bench.
+
+Besides OP1dB and supply power this reads, at the first level past the 1 dB
+point, the peak Vce and Vcb of every HBT (the units of one stage half share
+their nodes, so each figure is the worse of the two halves), the shift of each
+CB base from its idle value, and the CB pair's mean base current.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from measure import compression, rawfile
+
+STAGES = {"drv": "xdriver", "out": "xoutput"}
+
+
+def _v(data, node):
+    return rawfile.vector(data, f"v({node})")
+
+
+def _worse(first, second):
+    return np.maximum(first, second)
+
+
+def probes(data):
+    peaks, shifts, means, swings = {}, {}, {}, {}
+    for stage, instance in STAGES.items():
+        half = {}
+        for side in ("p", "n"):
+            half[side] = {
+                "base": _v(data, f"xdut.{stage}_b{side}"),
+                "emitter": _v(data, f"xdut.{stage}_e{side}"),
+                "middle": _v(data, f"xdut.{instance}.c{side}"),
+                "collector": _v(data, f"xdut.{stage}_o{side}"),
+            }
+        cb_base = _v(data, f"xdut.{stage}_cbb")
+        for quantity, pick in {
+            "ce_vce": lambda h: h["middle"] - h["emitter"],
+            "ce_vcb": lambda h: h["middle"] - h["base"],
+            "cb_vce": lambda h: h["collector"] - h["middle"],
+            "cb_vcb": lambda h: h["collector"] - cb_base,
+        }.items():
+            peaks[f"{stage}_{quantity}_peak_v"] = _worse(pick(half["p"]), pick(half["n"]))
+        shifts[f"{stage}_cbb_shift_mv"] = cb_base * 1e3
+        means[f"{stage}_cb_base_ua"] = 1e6 * sum(
+            rawfile.vector(data, f"i(@q.xdut.{instance}.xcb_{side}.qnpn13g2[ib])") for side in ("p", "n"))
+    swings["driver_swing_vpk"] = _v(data, "xdut.drv_op") - _v(data, "xdut.drv_on")
+    swings["output_drive_vpk"] = _v(data, "xdut.out_bp") - _v(data, "xdut.out_bn")
+    return peaks, shifts, means, swings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw")
+    parser.add_argument("--levels", type=int, required=True, help="driven levels in the bench")
+    parser.add_argument("--hold", type=float, default=20e-9, help="shortest hold that counts as a level")
+    parser.add_argument("--gap", type=float, default=5e-9, help="spacing of the two settling windows")
+    arguments = parser.parse_args(argv)
+    try:
+        if "SIGNOFF_VDD" not in os.environ:
+            raise compression.CompressionError("SIGNOFF_VDD is not set")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        data = rawfile.read(arguments.raw)
+        peaks, shifts, means, swings = probes(data)
+        figures = compression.analyse(
+            rawfile.vector(data, "time"), _v(data, "rfout"), _v(data, "drive_amplitude"),
+            supply_power=-vdd * rawfile.vector(data, "i(vsupply)"),
+            swings=swings, peaks=peaks, shifts=shifts, means=means,
+            hold=arguments.hold, gap=arguments.gap, expected_levels=arguments.levels)
+    except (compression.CompressionError, rawfile.RawFileError, OSError, ValueError) as error:
+        print(f"chain: {error}", file=sys.stderr)
+        return 1
+    compression.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

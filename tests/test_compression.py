@@ -1,0 +1,169 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import integrate, optimize
+
+from measure import compression
+
+FREQUENCY = 60e9
+LOAD = 50.0
+SOURCE = 50.0
+
+
+def tanh_1db_input():
+    """Normalised drive x at which a tanh limiter's fundamental gain is down 1 dB."""
+    def gain(x):
+        value, _ = integrate.quad(lambda theta: math.tanh(x * math.sin(theta)) * math.sin(theta),
+                                  0.0, math.pi)
+        return 2.0 * value / (math.pi * x)
+    return optimize.brentq(lambda x: gain(x) - 10 ** (-1 / 20), 0.1, 5.0)
+
+
+def stepped_run(levels_dbm, hold, small_gain, saturation, tau=None, droop=0.0,
+                idle=5e-9, ramp=100e-12, step=0.5e-12, seed=1):
+    """A synthetic bench run: tanh limiter, optional gain drift after every step."""
+    rng = np.random.default_rng(seed)
+    amplitudes = [0.0] + [2 * math.sqrt(2 * SOURCE * 1e-3 * 10 ** (p / 10)) for p in levels_dbm]
+    edges = [0.0]
+    for index in range(len(amplitudes)):
+        edges.append(edges[-1] + (idle if index == 0 else hold))
+    total = edges[-1]
+    jitter = step * (1 + 0.2 * rng.uniform(-1, 1, int(total / step * 1.2)))
+    time = np.concatenate([[0.0], np.cumsum(jitter)])
+    time = time[time <= total]
+    drive = np.zeros_like(time)
+    gain = np.full_like(time, small_gain)
+    for index, amplitude in enumerate(amplitudes):
+        start, stop = edges[index], edges[index + 1]
+        previous = amplitudes[index - 1] if index else 0.0
+        inside = (time >= start) & (time < stop)
+        rising = np.clip((time[inside] - start) / ramp, 0, 1)
+        drive[inside] = previous + (amplitude - previous) * rising
+        if tau and index:
+            gain[inside] = small_gain * (1 - droop * np.exp(-(time[inside] - start) / tau))
+    drive[time >= total] = amplitudes[-1]
+    tone = np.sin(2 * math.pi * FREQUENCY * time)
+    across_input = drive / 2 * tone
+    output = saturation * np.tanh(gain * across_input / saturation)
+    return time, output, drive
+
+
+def expected_op1db(small_gain, saturation):
+    x = tanh_1db_input()
+    output_peak = saturation * x * 10 ** (-1 / 20)
+    return 10 * math.log10(output_peak ** 2 / (2 * LOAD) / 1e-3)
+
+
+LEVELS = [-50, -30, -27, -25, -24, -23, -22, -21, -20, -19, -17]
+
+
+def test_tanh_limiter_known_1db_point():
+    small_gain, saturation = 20.0, 0.7
+    time, output, drive = stepped_run(LEVELS, 4e-9, small_gain, saturation)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9)
+    assert figures["gain_ss_db"] == pytest.approx(20 * math.log10(small_gain), abs=0.02)
+    assert figures["op1db_dbm"] == pytest.approx(expected_op1db(small_gain, saturation), abs=0.1)
+
+
+def test_small_signal_gain_is_transducer_gain():
+    # with a 50 ohm source into a 50 ohm input, the voltage across the input is half the EMF
+    time, output, drive = stepped_run(LEVELS, 4e-9, 10.0, 0.5)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9)
+    # Pout/Pav = (10 * E/2)^2 / (2 R) / (E^2 / (8 R)) = 100
+    assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_settling_limiter_returns_settled_op1db():
+    small_gain, saturation = 20.0, 0.7
+    levels = [-50, -26, -24, -23, -22, -21, -19]
+    time, output, drive = stepped_run(levels, 100e-9, small_gain, saturation,
+                                      tau=20e-9, droop=0.109)
+    figures = compression.analyse(time, output, drive, hold=20e-9)
+    assert figures["op1db_dbm"] == pytest.approx(expected_op1db(small_gain, saturation), abs=0.1)
+
+
+def test_settling_limiter_with_short_hold_fails():
+    levels = [-50, -26, -24, -23, -22, -21, -19]
+    time, output, drive = stepped_run(levels, 25e-9, 20.0, 0.7, tau=20e-9, droop=0.109)
+    with pytest.raises(compression.CompressionError, match="did not settle"):
+        compression.analyse(time, output, drive, hold=20e-9)
+
+
+def test_sparse_levels_near_compression_fail():
+    time, output, drive = stepped_run([-50, -30, -14, -12], 4e-9, 20.0, 0.7)
+    with pytest.raises(compression.CompressionError, match="apart"):
+        compression.analyse(time, output, drive, hold=3e-9, gap=2e-9)
+
+
+def test_no_compression_fails():
+    time, output, drive = stepped_run([-40, -38, -36, -34], 4e-9, 10.0, 100.0)
+    with pytest.raises(compression.CompressionError, match="never fell"):
+        compression.analyse(time, output, drive, hold=3e-9, gap=2e-9)
+
+
+def test_truncated_run_fails():
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
+    keep = time < 30e-9
+    with pytest.raises(compression.CompressionError, match="driven levels"):
+        compression.analyse(time[keep], output[keep], drive[keep], hold=3e-9, gap=2e-9,
+                            expected_levels=len(LEVELS))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_supply_power_takes_the_largest_up_to_op1db(rising):
+    # class AB draws more with drive, class A can draw less: either way the figure
+    # is the largest from no drive up to the 1 dB point, and nothing beyond it
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
+    slope = 0.01 if rising else -0.01
+    supply = 0.05 + slope * drive / drive.max()
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9, supply_power=supply)
+    compressed = [level["pin"] for level in figures["levels"]
+                  if level["gain"] <= figures["gain_ss_db"] - 1]
+    if rising:
+        at_1db = 0.05 + 0.01 * 2 * math.sqrt(2 * SOURCE * 1e-3 * 10 ** (figures["ip1db_dbm"] / 10)) / drive.max()
+        first_compressed = 0.05 + 0.01 * 2 * math.sqrt(2 * SOURCE * 1e-3 * 10 ** (compressed[0] / 10)) / drive.max()
+        assert figures["supply_mw"] == pytest.approx(at_1db * 1e3, abs=0.02)
+        assert figures["supply_mw"] < first_compressed * 1e3
+    else:
+        assert figures["supply_mw"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_supply_power_of_wrong_sign_fails():
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
+    with pytest.raises(compression.CompressionError, match="not positive"):
+        compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                            supply_power=np.full_like(time, -0.05))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peaks_take_the_maximum_either_way(order):
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
+    first = 2.0 + 0.5 * np.sin(2 * math.pi * FREQUENCY * time)
+    second = 2.0 + order * 0.8 * np.sin(2 * math.pi * FREQUENCY * time)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                                  peaks={"first": first, "second": second})
+    assert figures["first"] == pytest.approx(2.5, abs=0.01)
+    assert figures["second"] == pytest.approx(2.8, abs=0.01)
+
+
+def test_swing_reads_the_fundamental_at_op1db():
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                                  swings={"echo": output})
+    expected_peak = math.sqrt(2 * LOAD * 1e-3 * 10 ** (figures["op1db_dbm"] / 10))
+    assert figures["echo"] == pytest.approx(expected_peak, rel=0.02)
+
+
+def test_fundamental_of_known_tone():
+    time = np.linspace(0, 2e-9, 20001)
+    signal = 0.3 * np.cos(2 * math.pi * FREQUENCY * time + 0.4) + 0.1
+    value = compression.fundamental(time, signal, FREQUENCY, 2e-9, 1e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-4)
+    assert np.angle(value) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_window_outside_data_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(compression.CompressionError, match="outside"):
+        compression.fundamental(time, np.sin(time), FREQUENCY, 2e-9, 1e-9)

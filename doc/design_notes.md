@@ -1,0 +1,94 @@
+# Design notes
+
+Failures met while building the driver, each with its cause and fix. Figures
+name the run that produced them.
+
+## Transformer Q came out twice the intended value
+The first coupled_pair gave each half-winding a resistance of pi f0 L / (2 Q),
+so a whole winding had Q = 24 at 60 GHz and the tuned loss was 0.52 dB instead
+of the 1.03 dB floor. The coupled_pair tests caught it (Re Z11 was half of
+wL/12). The half-winding resistance is now pi f0 L / Q, which gives Q = 12 for
+the whole winding whatever the coupling h between its halves. The output-stage
+harness had been tuned with q = 6 to stand in for a true Q of 12 while the
+fault was open.
+
+## cap_cmim, cparasitic and the MOS devices are subcircuits
+The first cb_bypass and top level instanced cap_cmim with C lines, and ngspice
+stopped with "unknown parameter (cap_cmim)". Every kit device except the plain
+R, L and K elements is a subcircuit and needs an X instance.
+
+## Output stage loses most of its load to substrate networks
+Five Nx = 2 CB devices a half put five substrate networks of the kit's npn13G2
+(Rsub = 300 + 100 Nx in series with Csub) on each collector, about 107 ohm in
+parallel at 60 GHz against a 125 ohm half load. One Nx = 10 CB device a half
+leaves about 1.4 kohm. The CB area error does not set the stage current, so
+the CB side needs no averaging and the CE side keeps five separate instances.
+
+## Common-mode ring at 100 GHz in the output stage
+A kick into the output stage at fast_cold (harness in the output-stage block
+run, 2 mA for 2 ps into cbb, ct, op and ep) rang at about 100 GHz with a Q of
+about 65, and with the over-optimistic transformer model it oscillated with
+3.1 V peak to peak on the collectors. The differential mu does not see it. The
+cascode shows negative common-mode conductance at its collectors from 80 to
+180 GHz (-24.7 mS at 164 GHz at fast_cold), and the balun primary halves with
+the stage output capacitance form a common-mode tank near 100 GHz. About
+10 ohm of rppd in series with the center-tap capacitor of the output balun
+kills the ring in about 0.1 ns. A 19 ohm and 0.49 pF snubber at the CB base
+strip removes the dip from 150 to 180 GHz.
+
+## Bias mirror
+- A 10 um PMOS series switch left the short-to-long ratio at 0.5028 at tt.
+  20 um in four fingers brings it to 0.5017.
+- On the way back to the long range the base pull-down fought the PMOS while
+  its gate rose, and the driver current dipped to 3.07 mA at slow_cold. A weak
+  0.3/1 um pull-down limits the dip to 3.37 mA.
+- The beta helper reached a Vce of 1.63 V at fast_cold, above the model's
+  vce_max of 1.6 V. A 5 kohm collector resistor holds it at 1.47 V.
+- In the long range the two switched reference units carry no current at all.
+  A bleed current would show as a ratio error, so none was added. Their
+  self-heating did not stall in any run at any corner.
+- ngspice 45 returns 0 from a meas avg whose window lies past the end of the
+  data instead of failing, so range_settle averages masked samples and stops
+  with an error when a window is empty.
+
+## Driver stage alone is only potentially stable
+The bare driver cascode had a least mu of 0.953 near 30 GHz at tt (driver
+block run, .sp from 1 to 200 GHz). A 2 kohm rppd across its collectors costs
+about 0.4 dB of gain and lifts the block's mu to 1.05 at every corner and in
+both ranges.
+
+## A hot reference starves the stage
+A stand-in mirror with a beta helper on an uncascoded reference put the
+reference collectors at about 1.7 V, and its extra self-heating left the
+driver at 2.99 mA a half instead of 3.6 mA (driver block run, tt). The real
+mirror cascodes its reference to about 0.92 V and the stage currents land
+within 1.3% of target at every corner (idle_high and idle_low, schematic).
+
+## Output stage reflects more than it takes with a plain 50 ohm load
+Loaded by 50 ohm per collector instead of its balun, the output stage showed
+|S22| of 1.025 and the driver block run gave a chain mu of 0.975 from 44 to
+62 GHz. With the output balun in place the whole driver keeps mu above 1.02
+from 1 to 200 GHz at every corner (sparam_high and sparam_low, schematic), so
+no shunt was added. The margin is thin and is watched in the strip sweep.
+
+## Gear integration loses 0.25 dB at 60 GHz
+At -40 dBm the stepped bench gave -12.01 dBm out with gear at 0.5 ps steps,
+against -11.77 dBm with trapezoidal steps of 1 ps and -11.75 dBm from an AC
+analysis of the same deck (tt, schematic). Gear damps a 60 GHz tone, so the
+compression benches integrate with the trapezoidal rule at 1 ps.
+
+## First drive schedule never reached compression
+The chain came out at 35 dB of S21 at tt, not the 21 dB of the plan, so a
+schedule centred on -13 dBm in was 13 dB too high and the next one, up to
+-26 dBm, stopped 0.1 dB short of the 1 dB point. The levels now run from
+-36 to -18 dBm in 2 dB steps after a -50 dBm small-signal level, which
+covers the gain spread between slow_hot and fast_cold.
+
+## Compression bench ran past its time-out
+With reltol 1e-4 the 300 ns stepped transient had not finished after 15
+minutes at tt, because the step control resolves every harmonic once the
+stage compresses (19,000 points in 4 ns at 4 dB of compression). At reltol
+1e-3 with steps of 0.5 ps at most, four levels checked against reltol 1e-4
+agreed within 0.02 dB up to the 1 dB point and within 0.07 dB at 4 dB of
+compression, in a third of the time. The compression benches set that
+tolerance themselves, and the run limit is 30 minutes.
