@@ -4,14 +4,14 @@
 * reference, long range
 Xref_long1 ref_c ref_b1 gnd gnd npn13G2 Nx=1      ; 0.6 mA, the stage emitter density
 Xref_long2 ref_c ref_b2 gnd gnd npn13G2 Nx=1      ; separate instance, averages the area error
-XRref_b1 bias2 ref_b1 gnd rppd w=0.5u l=47u       ; 24 kohm, stage feed times its emitter count
-XRref_b2 bias2 ref_b2 gnd rppd w=0.5u l=47u
+XRref_b1 bias2 ref_b1 gnd rppd w=0.5u l=94.25u    ; 48 kohm, stage feed times its emitter count
+XRref_b2 bias2 ref_b2 gnd rppd w=0.5u l=94.25u
 
 * reference, switched in for short range
 Xref_short1 ref_c ref_b3 gnd gnd npn13G2 Nx=1     ; same units, so the density halves exactly
 Xref_short2 ref_c ref_b4 gnd gnd npn13G2 Nx=1
-XRref_b3 switched ref_b3 gnd rppd w=0.5u l=47u
-XRref_b4 switched ref_b4 gnd rppd w=0.5u l=47u
+XRref_b3 switched ref_b3 gnd rppd w=0.5u l=94.25u
+XRref_b4 switched ref_b4 gnd rppd w=0.5u l=94.25u
 
 * cascode
 * The reference collectors are held near the CE collector voltage (about 0.9 V),
@@ -29,7 +29,7 @@ XRlink bias2 bias1 gnd rppd w=20u l=0.5u          ; 10 ohm, carries only the dri
 
 * loop compensation
 * The ibias node is the only high-impedance node in the loop. About 2 pF here
-* keeps the loop clear of the poles set by the 24 kohm base resistors.
+* keeps the loop clear of the poles set by the 48 kohm base resistors.
 Xcomp ibias gnd cap_cmim w=36u l=36u
 
 * range pin

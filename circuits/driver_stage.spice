@@ -29,8 +29,8 @@ Xrsh op on gnd rppd w=1u l=7.55u
 Xcop op on cap_cmim w=2.8u l=2.8u
 
 * CE base feed
-* 2 kohm is 24 kohm over the 12 CE emitters, matching the mirror reference
-Xrct bias ct gnd rppd w=1u l=7.55u
+* 4 kohm is 48 kohm over the 12 CE emitters, matching the mirror reference
+Xrct bias ct gnd rppd w=1u l=15.43u
 
 * CB base divider
 * 1.4 kohm over 3.6 kohm: 0.72 of vcc at 0.5 mA, 1.0 kohm Thevenin

@@ -2,8 +2,9 @@
 .subckt output_stage bp bn op on cbb ct bias ep en vcc gnd
 
 * CE base feed
-* 1.2 kohm is 24 kohm over the 20 CE emitters, so the base-current drop matches the mirror reference.
-Xfeed bias ct gnd rppd w=1u l=4.4u b=0
+* 2.4 kohm is 48 kohm over the 20 CE emitters, so the base-current drop matches the mirror reference.
+* Half this value let the class-AB current rise take the short range to 41 mW at compression.
+Xfeed bias ct gnd rppd w=1u l=9.13u b=0
 
 * CE devices, p half
 * Five separate instances per half so the 10% area draws average out (about 4.5% on the half current).

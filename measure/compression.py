@@ -126,7 +126,7 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
             f"gain never fell 1 dB below {gain_small:.2f} dB "
             f"(last level {levels[-1]['gain']:.2f} dB at {levels[-1]['pin']:.1f} dBm in)")
     below, above, share = crossing
-    if above["pin"] - below["pin"] > 2.0:
+    if above["pin"] - below["pin"] > 2.0 + 1e-6:
         raise CompressionError(
             f"levels around the 1 dB point are {above['pin'] - below['pin']:.1f} dB apart; "
             "the bench must step them 2 dB or closer")

@@ -69,7 +69,8 @@ Loaded by 50 ohm per collector instead of its balun, the output stage showed
 |S22| of 1.025 and the driver block run gave a chain mu of 0.975 from 44 to
 62 GHz. With the output balun in place the whole driver keeps mu above 1.02
 from 1 to 200 GHz at every corner (sparam_high and sparam_low, schematic), so
-no shunt was added. The margin is thin and is watched in the strip sweep.
+no shunt was added. The margin is thin, and the strip sweep that is to watch it
+is not built yet.
 
 ## Gear integration loses 0.25 dB at 60 GHz
 At -40 dBm the stepped bench gave -12.01 dBm out with gear at 0.5 ps steps,
