@@ -43,7 +43,7 @@ part that is not built yet, and every one names the check that covers it.
      - major
      - The base-current drop in a 250 ohm feed moves the stage current by -7%
        at slow_cold and +9 to 17% at fast_cold.
-     - Each reference base has 24 kohm of rppd, and each stage feed is 24 kohm
+     - Each reference base has 48 kohm of rppd, and each stage feed is 48 kohm
        divided by its CE emitter count, so the drops cancel at any beta.
      - idle_high and idle_low print each stage current against its target at
        every corner. Rows op1db_60g_high and op1db_60g_low at the slow corners.

@@ -26,7 +26,54 @@ Solid-State Circuits, 2022), Sections II, III and III-E.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from ngspice 45 runs of the schematic netlist (the
+hand-written subcircuits with their estimated wire capacitance and the
+top-level interconnect estimates) on the IHP SG13G2 kit's device models, at
+the corners below. Nothing has been drawn or extracted yet, so no figure comes
+from a layout, and the behavioural model is not written yet. The benches and
+corners are those of signoff/aubade_chirp.toml.
+
+| Corner | Process | res, cap, hbt | vcc | Temperature | Range pin high |
+|---|---|---|---|---|---|
+| tt | tt | typ | 2.5 V | 27 C | 1.2 V |
+| slow_hot | ss | wcs | 2.375 V | 85 C | 1.08 V |
+| slow_cold | ss | wcs | 2.375 V | -20 C | 1.08 V |
+| fast_cold | ff | bcs | 2.625 V | -20 C | 1.32 V |
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| S21 at 60 GHz, long range | at least 12 dB | 35.25 | 28.69 | 33.20 | 39.06 | sparam_high |
+| OP1dB at 60 GHz, long range | at least 5 dBm | 7.13 | 5.07 | 6.33 | 8.75 | compression_high |
+| OP1dB at 60 GHz, short range | at least -1 dBm | 2.27 | -0.55 | 1.34 | 4.52 | compression_low |
+| Supply power up to OP1dB, long range | at most 70 mW (tt) | 57.3 | | | | compression_high |
+| Supply power up to OP1dB, short range | at most 37 mW (tt) | 33.8 | | | | compression_low |
+| Least mu, 1 to 200 GHz, long range | above 1 | 1.032 | 1.025 | 1.025 | 1.041 | sparam_high |
+| Least mu, 1 to 200 GHz, short range | above 1 | 1.032 | 1.026 | 1.025 | 1.042 | sparam_low |
+| Slowest stage settling after a range toggle | at most 100 ns | 7.9 | 5.5 | 6.9 | 11.3 | range_settle |
+| Transient gain at 60 GHz, long range | at least 12 dB | 35.21 | 28.57 | 33.08 | 39.13 | compression_high |
+| Model against transistors, OP1dB | within 1 dB | not built | | | | model_agreement |
+| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -11.45 | -9.94 | -10.16 | -15.84 | sparam_high |
+| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -13.12 | -11.60 | -11.09 | -11.65 | sparam_low |
+| Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.04 long, 0.80 short | | | | sparam_high, sparam_low |
+
+The stretch rows gate nothing. The long-range S11 at slow_hot and the
+long-range flatness at tt miss their stretch goals.
+
+Mismatch runs 10 fixed seeds at tt: S21 at 60 GHz spans 34.73 to 35.58 dB
+(sparam_high), and the no-drive supply power spans 49.8 to 58.0 mW in the long
+range (idle_high) and 28.6 to 31.8 mW in the short range (idle_low).
+
+The project adds its own rows, met at every corner: each stage's short-range
+current is 0.501 to 0.503 of its long-range current (range_settle, limit 0.45
+to 0.55), and each stage current lies within 0.6% of its target in both ranges
+(idle_high and idle_low, limit 5%).
+
+At the long-range OP1dB the highest CB collector-emitter voltage is 2.53 V at
+tt and 3.04 V at fast_cold (compression_high), above BVceo (1.6 V typical)
+and below BVcbo (4.8 V typical, 3.8 V minimum). At fast_cold the output CB
+pair then returns 10 uA of base current and its base moves 11 mV, inside the
+20 mV that the divider is sized for. The thinnest margins are the long-range
+OP1dB at slow_hot (0.07 dB) and the short-range OP1dB at slow_hot (0.45 dB).
 
 ## Ports
 
@@ -59,9 +106,11 @@ through about 10 ohm, which damps a common-mode resonance near 100 GHz.
 The bias mirror holds two Nx = 1 reference units at the stage density
 (0.6 mA an emitter) and switches two more in for the short range. The
 reference is cascoded to the CE collector voltage, so it heats like the stage
-devices, and every reference base carries 24 kohm of rppd while each stage
-feed is 24 kohm over its CE emitter count, which cancels the base-current drop
-at any beta. The range switches are a PMOS series switch and an NMOS
+devices, and every reference base carries 48 kohm of rppd while each stage
+feed is 48 kohm over its CE emitter count, which cancels the base-current drop
+at any beta. The feeds are kept this high on purpose: they hold down the rise
+of the stage currents under drive, which would otherwise take the short range
+past its supply limit at compression. The range switches are a PMOS series switch and an NMOS
 pull-down in the bases of the switched units. A PMOS is used because at
 slow_cold the pin gives 1.08 V and an NMOS with its gate on range could not
 pass one Vbe.

@@ -93,3 +93,15 @@ stage compresses (19,000 points in 4 ns at 4 dB of compression). At reltol
 agreed within 0.02 dB up to the 1 dB point and within 0.07 dB at 4 dB of
 compression, in a third of the time. The compression benches set that
 tolerance themselves, and the run limit is 30 minutes.
+
+## Short range over its supply limit at compression
+With the stage feeds at 24 kohm per CE emitter, the short range drew
+41.1 mW at its OP1dB of 6.3 dBm against the 37 mW limit (compression_low,
+tt, schematic). The stages run class AB, and the stiff Vbe bias lets their
+average current climb with drive. Doubling every feed and every reference
+base resistor keeps the base-current compensation exact and turns the rising
+base current into a larger Vbe drop. At 48 kohm per emitter the short range
+draws 33.8 mW at an OP1dB of 2.3 dBm. At 96 kohm it drew 31.5 mW, but the
+long-range OP1dB at slow_cold fell from 7.2 to 5.6 dBm, so 48 kohm was kept.
+It costs the long range 1.3 dB of OP1dB at tt (8.4 to 7.1 dBm) and leaves it
+0.07 dB above its limit at slow_hot.
