@@ -65,7 +65,7 @@ range (idle_high) and 28.6 to 31.8 mW in the short range (idle_low).
 
 The project adds its own rows, met at every corner: each stage's short-range
 current is 0.501 to 0.503 of its long-range current (range_settle, limit 0.45
-to 0.55), and each stage current lies within 0.6% of its target in both ranges
+to 0.55), and each stage current lies within 1% of its target in both ranges
 (idle_high and idle_low, limit 5%).
 
 At the long-range OP1dB the highest CB collector-emitter voltage is 2.53 V at
