@@ -29,7 +29,7 @@ XRlink bias2 bias1 gnd rppd w=20u l=0.5u          ; 10 ohm, carries only the dri
 
 * loop compensation
 * The ibias node is the only high-impedance node in the loop. About 2 pF here
-* keeps the loop clear of the poles set by the 48 kohm base resistors.
+* sets its dominant pole below the poles of the 48 kohm base resistors.
 Xcomp ibias gnd cap_cmim w=36u l=36u
 
 * range pin

@@ -90,6 +90,15 @@ def test_settling_limiter_with_short_hold_fails():
         compression.analyse(time, output, drive, hold=20e-9)
 
 
+def test_levels_exactly_2db_apart_are_accepted():
+    # the spacing is read back from simulated amplitudes, so 2 dB steps come out
+    # a few parts in 1e9 over 2.0 and must still pass
+    levels = [-50] + [-30 + 2.00000001 * step for step in range(7)]
+    time, output, drive = stepped_run(levels, 4e-9, 20.0, 0.7)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9)
+    assert figures["op1db_dbm"] == pytest.approx(expected_op1db(20.0, 0.7), abs=0.15)
+
+
 def test_sparse_levels_near_compression_fail():
     time, output, drive = stepped_run([-50, -30, -14, -12], 4e-9, 20.0, 0.7)
     with pytest.raises(compression.CompressionError, match="apart"):

@@ -108,12 +108,12 @@ The bias mirror holds two Nx = 1 reference units at the stage density
 reference is cascoded to the CE collector voltage, so it heats like the stage
 devices, and every reference base carries 48 kohm of rppd while each stage
 feed is 48 kohm over its CE emitter count, which cancels the base-current drop
-at any beta. The feeds are kept this high on purpose: they hold down the rise
-of the stage currents under drive, which would otherwise take the short range
-past its supply limit at compression. The range switches are a PMOS series switch and an NMOS
-pull-down in the bases of the switched units. A PMOS is used because at
-slow_cold the pin gives 1.08 V and an NMOS with its gate on range could not
-pass one Vbe.
+at any beta. The feeds are kept this high on purpose, because they hold down
+the rise of the stage currents under drive, which would otherwise take the
+short range past its supply limit at compression. The range switches are a
+PMOS series switch and an NMOS pull-down in the bases of the switched units.
+A PMOS is used because at slow_cold the pin gives 1.08 V and an NMOS with its
+gate on range could not pass one Vbe.
 
 | File | Contents |
 |---|---|
