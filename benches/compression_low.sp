@@ -36,12 +36,12 @@ Rload rfout 0 50
 Xdut rfin rfout vcc 0 range ibias aubade_chirp
 
 .save v(rfout) v(drive_amplitude) i(vsupply)
-.save v(xdut.drv_bp) v(xdut.drv_bn) v(xdut.drv_ep) v(xdut.drv_en) v(xdut.drv_cbb)
-.save v(xdut.xdriver.cp) v(xdut.xdriver.cn) v(xdut.drv_op) v(xdut.drv_on)
-.save v(xdut.out_bp) v(xdut.out_bn) v(xdut.out_ep) v(xdut.out_en) v(xdut.out_cbb)
-.save v(xdut.xoutput.cp) v(xdut.xoutput.cn) v(xdut.out_op) v(xdut.out_on)
-.save @q.xdut.xdriver.xcb_p.qnpn13g2[ib] @q.xdut.xdriver.xcb_n.qnpn13g2[ib]
-.save @q.xdut.xoutput.xcb_p.qnpn13g2[ib] @q.xdut.xoutput.xcb_n.qnpn13g2[ib]
+.save v(xdut.xopen.drv_bp) v(xdut.xopen.drv_bn) v(xdut.xopen.drv_ep) v(xdut.xopen.drv_en) v(xdut.xopen.drv_cbp) v(xdut.xopen.drv_cbn)
+.save v(xdut.xopen.xdriver.cp) v(xdut.xopen.xdriver.cn) v(xdut.xopen.drv_op) v(xdut.xopen.drv_on)
+.save v(xdut.xopen.out_bp) v(xdut.xopen.out_bn) v(xdut.xopen.out_ep) v(xdut.xopen.out_en) v(xdut.xopen.out_cbp) v(xdut.xopen.out_cbn)
+.save v(xdut.xopen.xoutput.cp) v(xdut.xopen.xoutput.cn) v(xdut.xopen.out_op) v(xdut.xopen.out_on)
+.save @q.xdut.xopen.xdriver.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xdriver.xcb_n.qnpn13g2[ib]
+.save @q.xdut.xopen.xoutput.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xoutput.xcb_n.qnpn13g2[ib]
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ Rout rfout 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save @l.xdut.lint_feed[i] @l.xdut.lbout_feed[i]
+save @l.xdut.xopen.lint_feed[i] @l.xdut.xopen.lbout_feed[i]
 tran 20p 420n 0 100p
 
 * run check
@@ -33,8 +33,8 @@ if complete = 0
 end
 
 * stage currents
-let driver = @l.xdut.lint_feed[i]
-let output = @l.xdut.lbout_feed[i]
+let driver = @l.xdut.xopen.lint_feed[i]
+let output = @l.xdut.xopen.lbout_feed[i]
 let window_short = (time ge 200n) and (time le 220n)
 let window_long = (time ge 400n) and (time le 420n)
 let after_up = (time ge 20n) and (time le 220n)

@@ -1,5 +1,5 @@
 * bias_mirror: HBT bias mirror with 1.2 V range switch
-.subckt bias_mirror ibias range bias1 bias2 vcc gnd
+.subckt bias_mirror ibias cascode range bias1 bias2 vcc gnd
 
 * reference, long range
 Xref_long1 ref_c ref_b1 gnd gnd npn13G2 Nx=1      ; 0.6 mA, the stage emitter density
@@ -16,7 +16,7 @@ XRref_b4 switched ref_b4 gnd rppd w=0.5u l=94.25u
 * cascode
 * The reference collectors are held near the CE collector voltage (about 0.9 V),
 * so the units dissipate and heat like the stage devices.
-Xcascode ibias cascode_b ref_c gnd npn13G2 Nx=2   ; 1.2 mA in both ranges
+Xcascode cascode cascode_b ref_c gnd npn13G2 Nx=2   ; 1.2 mA in both ranges
 XRdiv_top vcc cascode_b gnd rppd w=0.5u l=45.1u   ; 23 kohm, 0.72 of vcc with the bottom leg
 XRdiv_bottom cascode_b gnd gnd rppd w=0.5u l=116.5u   ; 59 kohm, about 30 uA in the divider
 Xcascode_bypass cascode_b gnd cap_cmim w=20u l=20u    ; 0.6 pF

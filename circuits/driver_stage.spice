@@ -1,5 +1,5 @@
 * driver_stage: 60 GHz driver cascode, pseudo-differential npn13G2
-.subckt driver_stage bp bn op on cbb ct bias ep en vcc gnd
+.subckt driver_stage bp bn op on cbp cbn ct bias ep en vcc gnd
 
 * CE devices, p half
 * Three separate Nx=2 instances a half (0.6 mA an emitter) so that their
@@ -16,8 +16,15 @@ Xce_n3 cn bn en gnd npn13G2 Nx=2
 * CB devices
 * One Nx=6 a half, same density as the CE side. A single substrate network on
 * each collector costs less than three, and the CB area does not set the current.
-Xcb_p op cbb cp gnd npn13G2 Nx=6
-Xcb_n on cbb cn gnd npn13G2 Nx=6
+Xcb_p op cbp cp gnd npn13G2 Nx=6
+Xcb_n on cbn cn gnd npn13G2 Nx=6
+
+* CB base damper
+* Each base sees half the strip between the bases in the differential mode, and that
+* inductance alone took mu to 0.87. 0.49 pF with 10 ohm across the bases grounds them
+* differentially, and the resistor damps the tank it would form with the strip.
+Xdamp_c cbp damp cap_cmim w=18u l=18u
+Xdamp_r damp cbn gnd rppd w=20u l=0.5u b=0
 
 * collector shunt
 * 2 kohm across the collectors makes the bare stage unconditionally stable
@@ -33,9 +40,12 @@ Xcop op on cap_cmim w=2.8u l=2.8u
 Xrct bias ct gnd rppd w=1u l=15.43u
 
 * CB base divider
-* 1.4 kohm over 3.6 kohm: 0.72 of vcc at 0.5 mA, 1.0 kohm Thevenin
-Xrcb_top vcc cbb gnd rppd w=2u l=10.6u
-Xrcb_bot cbb gnd gnd rppd w=2u l=27.5u
+* One leg a base, so the two bases stay separate nodes joined only by the strip.
+* Each leg is 2.8 kohm over 7.2 kohm, together 0.72 of vcc at 0.5 mA, 1.0 kohm Thevenin.
+Xrcb_top_p vcc cbp gnd rppd w=1u l=10.6u
+Xrcb_bot_p cbp gnd gnd rppd w=1u l=27.5u
+Xrcb_top_n vcc cbn gnd rppd w=1u l=10.6u
+Xrcb_bot_n cbn gnd gnd rppd w=1u l=27.5u
 
 * wire estimates
 Xcw_bp bp gnd cparasitic c=3f
@@ -44,5 +54,6 @@ Xcw_cp cp gnd cparasitic c=2f
 Xcw_cn cn gnd cparasitic c=2f
 Xcw_op op gnd cparasitic c=4f
 Xcw_on on gnd cparasitic c=4f
-Xcw_cbb cbb gnd cparasitic c=3f
+Xcw_cbp cbp gnd cparasitic c=2f
+Xcw_cbn cbn gnd cparasitic c=2f
 .ends driver_stage

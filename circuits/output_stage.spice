@@ -1,5 +1,5 @@
 * output_stage: 60 GHz output cascode, pseudo-differential npn13G2
-.subckt output_stage bp bn op on cbb ct bias ep en vcc gnd
+.subckt output_stage bp bn op on cbp cbn ct bias ep en vcc gnd
 
 * CE base feed
 * 2.4 kohm is 48 kohm over the 20 CE emitters, so the base-current drop matches the mirror reference.
@@ -24,20 +24,30 @@ Xce_n5 cn bn en gnd npn13G2 Nx=2
 * CB devices
 * One Nx=10 per half puts a single substrate network (about 1.4 kohm at 60 GHz) on each output
 * instead of five. The CB area error does not set the current, so no averaging is needed here.
-Xcb_p op cbb cp gnd npn13G2 Nx=10
-Xcb_n on cbb cn gnd npn13G2 Nx=10
+Xcb_p op cbp cp gnd npn13G2 Nx=10
+Xcb_n on cbn cn gnd npn13G2 Nx=10
+
+* CB base damper
+* Each base sees half the strip between the bases in the differential mode, and that
+* inductance alone took mu to 0.87. 0.49 pF with 10 ohm across the bases grounds them
+* differentially, and the resistor damps the tank it would form with the strip.
+Xdamp_c cbp damp cap_cmim w=18u l=18u
+Xdamp_r damp cbn gnd rppd w=20u l=0.5u b=0
 
 * CB base divider
-* 1.4k over 3.6k: 0.72 of vcc, 0.5 mA, 1.0 kohm Thevenin
-Xdiv_top vcc cbb gnd rppd w=2u l=10.5u b=0
-Xdiv_bot cbb gnd gnd rppd w=2u l=27.5u b=0
+* One leg a base, 2.8k over 7.2k each: 0.72 of vcc, 0.5 mA, 1.0 kohm Thevenin together
+Xdiv_top_p vcc cbp gnd rppd w=1u l=10.5u b=0
+Xdiv_bot_p cbp gnd gnd rppd w=1u l=27.5u b=0
+Xdiv_top_n vcc cbn gnd rppd w=1u l=10.5u b=0
+Xdiv_bot_n cbn gnd gnd rppd w=1u l=27.5u b=0
 
 * CB base snubber
-* About 19 ohm and 0.49 pF at the CB bases. It damps the common mode, where the two base
-* currents add in the 25 pH strips and the cascode shows negative conductance from 80 to 180 GHz.
-* The differential mode sees a virtual ground here and is not loaded.
-Xsnub_r cbb snub gnd rppd w=10u l=0.5u b=0
-Xsnub_c snub gnd cap_cmim w=18u l=18u
+* About 38 ohm and 0.25 pF on each base. It damps the common mode, where the two base
+* currents add in the strips and the cascode shows negative conductance from 80 to 180 GHz.
+Xsnub_rp cbp snub_p gnd rppd w=5u l=0.5u b=0
+Xsnub_cp snub_p gnd cap_cmim w=12.7u l=12.7u
+Xsnub_rn cbn snub_n gnd rppd w=5u l=0.5u b=0
+Xsnub_cn snub_n gnd cap_cmim w=12.7u l=12.7u
 
 * wire estimates
 Xw_bp bp gnd cparasitic c=5f
@@ -46,5 +56,6 @@ Xw_cp cp gnd cparasitic c=3f
 Xw_cn cn gnd cparasitic c=3f
 Xw_op op gnd cparasitic c=4f
 Xw_on on gnd cparasitic c=4f
-Xw_cbb cbb gnd cparasitic c=5f
+Xw_cbp cbp gnd cparasitic c=3f
+Xw_cbn cbn gnd cparasitic c=3f
 .ends output_stage

@@ -31,24 +31,25 @@ def probes(data):
         half = {}
         for side in ("p", "n"):
             half[side] = {
-                "base": _v(data, f"xdut.{stage}_b{side}"),
-                "emitter": _v(data, f"xdut.{stage}_e{side}"),
-                "middle": _v(data, f"xdut.{instance}.c{side}"),
-                "collector": _v(data, f"xdut.{stage}_o{side}"),
+                "base": _v(data, f"xdut.xopen.{stage}_b{side}"),
+                "emitter": _v(data, f"xdut.xopen.{stage}_e{side}"),
+                "middle": _v(data, f"xdut.xopen.{instance}.c{side}"),
+                "collector": _v(data, f"xdut.xopen.{stage}_o{side}"),
+                "cb_base": _v(data, f"xdut.xopen.{stage}_cb{side}"),
             }
-        cb_base = _v(data, f"xdut.{stage}_cbb")
         for quantity, pick in {
             "ce_vce": lambda h: h["middle"] - h["emitter"],
             "ce_vcb": lambda h: h["middle"] - h["base"],
             "cb_vce": lambda h: h["collector"] - h["middle"],
-            "cb_vcb": lambda h: h["collector"] - cb_base,
+            "cb_vcb": lambda h: h["collector"] - h["cb_base"],
         }.items():
             peaks[f"{stage}_{quantity}_peak_v"] = _worse(pick(half["p"]), pick(half["n"]))
-        shifts[f"{stage}_cbb_shift_mv"] = cb_base * 1e3
+        for side in ("p", "n"):
+            shifts[f"{stage}_cb{side}_shift_mv"] = half[side]["cb_base"] * 1e3
         means[f"{stage}_cb_base_ua"] = 1e6 * sum(
-            rawfile.vector(data, f"i(@q.xdut.{instance}.xcb_{side}.qnpn13g2[ib])") for side in ("p", "n"))
-    swings["driver_swing_vpk"] = _v(data, "xdut.drv_op") - _v(data, "xdut.drv_on")
-    swings["output_drive_vpk"] = _v(data, "xdut.out_bp") - _v(data, "xdut.out_bn")
+            rawfile.vector(data, f"i(@q.xdut.xopen.{instance}.xcb_{side}.qnpn13g2[ib])") for side in ("p", "n"))
+    swings["driver_swing_vpk"] = _v(data, "xdut.xopen.drv_op") - _v(data, "xdut.xopen.drv_on")
+    swings["output_drive_vpk"] = _v(data, "xdut.xopen.out_bp") - _v(data, "xdut.xopen.out_bn")
     return peaks, shifts, means, swings
 
 

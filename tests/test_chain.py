@@ -26,13 +26,14 @@ def chain_vectors(levels):
     for stage, instance in chain.STAGES.items():
         for side, sign in (("p", 1), ("n", -1)):
             swing = 0.5 if side == "p" else 0.8
-            vectors[f"v(xdut.{stage}_b{side})"] = 0.85 + 0.01 * sign * tone
-            vectors[f"v(xdut.{stage}_e{side})"] = np.zeros_like(time)
-            vectors[f"v(xdut.xdriver.c{side})" if stage == "drv" else f"v(xdut.xoutput.c{side})"] = \
+            vectors[f"v(xdut.xopen.{stage}_b{side})"] = 0.85 + 0.01 * sign * tone
+            vectors[f"v(xdut.xopen.{stage}_e{side})"] = np.zeros_like(time)
+            vectors[f"v(xdut.xopen.xdriver.c{side})" if stage == "drv" else f"v(xdut.xopen.xoutput.c{side})"] = \
                 0.9 + 0.05 * sign * tone
-            vectors[f"v(xdut.{stage}_o{side})"] = 2.5 + swing * sign * tone
-            vectors[f"i(@q.xdut.{instance}.xcb_{side}.qnpn13g2[ib])"] = np.full_like(time, 5e-6)
-        vectors[f"v(xdut.{stage}_cbb)"] = 1.8 - 0.004 * (drive > 0)
+            vectors[f"v(xdut.xopen.{stage}_o{side})"] = 2.5 + swing * sign * tone
+            vectors[f"i(@q.xdut.xopen.{instance}.xcb_{side}.qnpn13g2[ib])"] = np.full_like(time, 5e-6)
+        vectors[f"v(xdut.xopen.{stage}_cbp)"] = 1.8 - 0.004 * (drive > 0)
+        vectors[f"v(xdut.xopen.{stage}_cbn)"] = 1.8 - 0.006 * (drive > 0)
     return vectors
 
 
@@ -50,20 +51,21 @@ def test_chain_reads_every_figure(tmp_path, monkeypatch, capsys):
             figures[name] = float(value)
     assert figures["supply_mw"] == pytest.approx(50.0, rel=1e-6)
     # the n half swings 0.8 V against 0.5 V on the p half, so it sets the peak
-    assert figures["out_cb_vcb_peak_v"] == pytest.approx(2.5 + 0.8 - 1.796, abs=0.01)
+    assert figures["out_cb_vcb_peak_v"] == pytest.approx(2.5 + 0.8 - 1.794, abs=0.001)
     assert figures["drv_cb_vce_peak_v"] == pytest.approx(2.5 + 0.8 - 0.9 - 0.05, abs=0.01)
     assert figures["out_ce_vce_peak_v"] == pytest.approx(0.95, abs=0.01)
-    assert figures["out_cbb_shift_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["out_cbp_shift_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["out_cbn_shift_mv"] == pytest.approx(-6.0, abs=0.01)
     assert figures["out_cb_base_ua"] == pytest.approx(10.0, rel=1e-6)
 
 
 def test_chain_fails_on_a_missing_probe(tmp_path, monkeypatch, capsys):
     vectors = chain_vectors(LEVELS)
-    del vectors["v(xdut.xoutput.cn)"]
+    del vectors["v(xdut.xopen.xoutput.cn)"]
     write_raw(tmp_path / "run.raw", vectors)
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     assert chain.main([str(tmp_path / "run.raw"), "--levels", str(len(LEVELS)), "--hold", "3e-9", "--gap", "2e-9"]) == 1
-    assert "xdut.xoutput.cn" in capsys.readouterr().err
+    assert "xdut.xopen.xoutput.cn" in capsys.readouterr().err
 
 
 def test_chain_fails_without_supply_voltage(tmp_path, monkeypatch):
