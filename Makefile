@@ -1,25 +1,56 @@
 CONFIG := signoff/aubade_chirp.toml
-BENCHES := sparam_high sparam_low idle_high idle_low compression_high compression_low range_settle
+BENCHES := sparam_high sparam_low idle_high idle_low compression_high compression_low range_settle kick_high kick_low loop_gain imbalance
+CONFIGS := $(CONFIG) signoff/driver_stage.toml signoff/output_stage.toml signoff/cb_bypass.toml signoff/driver_core.toml signoff/output_core.toml
+PYTHON_EXE ?= python3
+CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
-.PHONY: setup test pytest signoff typical clean
+.PHONY: setup layout plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# the core's GDS and the inductance include, from the layout script
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # the project's test command
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-# the driver's benches at the typical corner, schematic netlist
-typical: setup
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+# the driver's benches at the typical corner
+typical: setup layout
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# recorded runs, too long for CI; each writes doc/records/, failures too
+strip-sweep: setup layout
+	sh sweeps/strip_sweep.sh
+
+mismatch-100: setup layout
+	python3 sweeps/record.py doc/records/mismatch_100.md "No-drive supply power over 100 mismatch samples at tt" \
+	    -- signoff sim $(CONFIG) idle_high idle_low --corner tt --samples 100 --out build/mismatch_100
+
+avalanche-hot: setup layout
+	python3 sweeps/record.py doc/records/avalanche_hot.md "Long-range compression at 2.625 V and 85 C" \
+	    -- signoff sim $(CONFIG) compression_high --corner tt --at vdd=2.625 --at temp=85 --samples 0 --out build/avalanche_hot
+
+crossed-corners: setup layout
+	python3 sweeps/record.py doc/records/crossed_corners.md "Short benches at the crossed corners" \
+	    -- signoff sim sweeps/crossed.toml sparam_high sparam_low idle_high idle_low range_settle loop_gain kick_high kick_low \
+	    --corner $(CROSSED) --samples 0 --out build/crossed
 
 clean:
 	rm -rf build .pytest_cache
+
+worst-seed: setup layout
+	python3 sweeps/record.py doc/records/worst_seed.md "Compression at slow_hot on the worst no-drive mismatch sample" \
+	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --samples 2 --out build/worst_seed

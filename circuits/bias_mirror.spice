@@ -28,9 +28,13 @@ XRhelper_pd bias2 gnd gnd rppd w=0.5u l=38.7u     ; 20 kohm, 45 uA floor so the 
 XRlink bias2 bias1 gnd rppd w=20u l=0.5u          ; 10 ohm, carries only the driver base current
 
 * loop compensation
-* The ibias node is the only high-impedance node in the loop. About 2 pF here
-* sets its dominant pole below the poles of the 48 kohm base resistors.
+* The ibias node is the only high-impedance node in the loop. 2 pF alone put the
+* crossover at 0.3 to 0.85 GHz, on the poles of the 48 kohm base resistors, with
+* 8 to 57 degrees of margin (loop_gain). The series 8 pF and 50 ohm add a zero
+* that takes the phase back near crossover.
 Xcomp ibias gnd cap_cmim w=36u l=36u
+Xcomp_zero_c ibias comp_zero cap_cmim w=73u l=73u
+Xcomp_zero_r comp_zero gnd gnd rppd w=10u l=1.5u b=0
 
 * range pin
 XRrange_pd range gnd gnd rppd w=0.5u l=194.4u     ; 100 kohm, open pin selects the long range

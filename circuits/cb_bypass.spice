@@ -1,5 +1,7 @@
 * cb_bypass: MIM bypass at one end of a CB base strip
 .subckt cb_bypass top gnd
-* 0.34 pF, about 8 ohm at 60 GHz; with 15 to 25 pH of strip it resonates at 55 to 70 GHz
-XC1 top gnd cap_cmim w=15u l=15u
+* 1.4 pF. With the drawn strips of 3 to 5 pH it resonates at 60 to 80 GHz, so the
+* CB base sees under 1 ohm in band. A capacitive base makes the CB collector resistance
+* negative, and 0.34 pF on 4.5 pH took mu to 0.66 at tt.
+XC1 top gnd cap_cmim w=30u l=30u
 .ends cb_bypass

@@ -2,22 +2,22 @@
 .subckt driver_stage bp bn op on cbp cbn ct bias ep en vcc gnd
 
 * CE devices, p half
-* Three separate Nx=2 instances a half (0.6 mA an emitter) so that their
+* Three separate Nx=1 instances a half (0.6 mA an emitter) so that their
 * 10% area draws average out. Never merge them with m.
-Xce_p1 cp bp ep gnd npn13G2 Nx=2
-Xce_p2 cp bp ep gnd npn13G2 Nx=2
-Xce_p3 cp bp ep gnd npn13G2 Nx=2
+Xce_p1 cp bp ep gnd npn13G2 Nx=1
+Xce_p2 cp bp ep gnd npn13G2 Nx=1
+Xce_p3 cp bp ep gnd npn13G2 Nx=1
 
 * CE devices, n half
-Xce_n1 cn bn en gnd npn13G2 Nx=2
-Xce_n2 cn bn en gnd npn13G2 Nx=2
-Xce_n3 cn bn en gnd npn13G2 Nx=2
+Xce_n1 cn bn en gnd npn13G2 Nx=1
+Xce_n2 cn bn en gnd npn13G2 Nx=1
+Xce_n3 cn bn en gnd npn13G2 Nx=1
 
 * CB devices
-* One Nx=6 a half, same density as the CE side. A single substrate network on
+* One Nx=3 a half, same density as the CE side. A single substrate network on
 * each collector costs less than three, and the CB area does not set the current.
-Xcb_p op cbp cp gnd npn13G2 Nx=6
-Xcb_n on cbn cn gnd npn13G2 Nx=6
+Xcb_p op cbp cp gnd npn13G2 Nx=3
+Xcb_n on cbn cn gnd npn13G2 Nx=3
 
 * CB base damper
 * Each base sees half the strip between the bases in the differential mode, and that
@@ -37,7 +37,7 @@ Xcop op on cap_cmim w=2.8u l=2.8u
 
 * CE base feed
 * 4 kohm is 48 kohm over the 12 CE emitters, matching the mirror reference
-Xrct bias ct gnd rppd w=1u l=15.43u
+Xrct bias ct gnd rppd w=1u l=30.9u
 
 * CB base divider
 * One leg a base, so the two bases stay separate nodes joined only by the strip.

@@ -4,7 +4,7 @@
 * CE base feed
 * 2.4 kohm is 48 kohm over the 20 CE emitters, so the base-current drop matches the mirror reference.
 * Half this value let the class-AB current rise take the short range to 41 mW at compression.
-Xfeed bias ct gnd rppd w=1u l=9.13u b=0
+Xfeed bias ct gnd rppd w=1u l=6.47u b=0
 
 * CE devices, p half
 * Five separate instances per half so the 10% area draws average out (about 4.5% on the half current).
@@ -13,6 +13,8 @@ Xce_p2 cp bp ep gnd npn13G2 Nx=2
 Xce_p3 cp bp ep gnd npn13G2 Nx=2
 Xce_p4 cp bp ep gnd npn13G2 Nx=2
 Xce_p5 cp bp ep gnd npn13G2 Nx=2
+Xce_p6 cp bp ep gnd npn13G2 Nx=2
+Xce_p7 cp bp ep gnd npn13G2 Nx=2
 
 * CE devices, n half
 Xce_n1 cn bn en gnd npn13G2 Nx=2
@@ -20,12 +22,19 @@ Xce_n2 cn bn en gnd npn13G2 Nx=2
 Xce_n3 cn bn en gnd npn13G2 Nx=2
 Xce_n4 cn bn en gnd npn13G2 Nx=2
 Xce_n5 cn bn en gnd npn13G2 Nx=2
+Xce_n6 cn bn en gnd npn13G2 Nx=2
+Xce_n7 cn bn en gnd npn13G2 Nx=2
 
 * CB devices
 * One Nx=10 per half puts a single substrate network (about 1.4 kohm at 60 GHz) on each output
 * instead of five. The CB area error does not set the current, so no averaging is needed here.
 Xcb_p op cbp cp gnd npn13G2 Nx=10
 Xcb_n on cbn cn gnd npn13G2 Nx=10
+
+* collector shunt
+* 8 kohm across the collectors keeps the output resistance positive near 66 GHz
+* at fast_cold (|S22| reached 1.013). It takes under 4% of the output power.
+Xrsh op on gnd rppd w=1u l=30.8u b=0
 
 * CB base damper
 * Each base sees half the strip between the bases in the differential mode, and that

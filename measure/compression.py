@@ -2,8 +2,9 @@
 
 The bench holds each drive level long enough for the bias to settle. We
 read the fundamental of each level by a DFT over whole periods in two
-windows near the end of the hold, reject any level whose output still
-drifts, and interpolate OP1dB at 1 dB below the small-signal gain.
+windows near the end of the hold, reject the run if a level up to the first
+one past the 1 dB point still drifts, and interpolate OP1dB at 1 dB below
+the small-signal gain.
 """
 
 import math
@@ -75,7 +76,7 @@ def dbm(peak_volts, resistance):
 def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
             hold=20e-9, window=1e-9, gap=5e-9, tolerance_db=0.02,
             supply_power=None, swings=None, peaks=None, shifts=None, means=None,
-            expected_levels=None):
+            stages=None, expected_levels=None):
     """Return the figures of a stepped compression run.
 
     drive is the open-circuit peak amplitude behind the source resistance,
@@ -84,7 +85,9 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
     dict of name -> signal whose maximum is read at the first compressed
     level, means a dict of name -> signal averaged at that level, and shifts
     a dict of name -> signal whose mean at that level is compared with its
-    value at no drive.
+    value at no drive, and stages a dict of name -> the output of an inner
+    stage, whose own compression at OP1dB is reported as NAME_compression_db
+    (its gain from the drive at the first level against the gain at OP1dB).
     """
     segments = hold_segments(time, drive, hold)
     driven = [segment for segment in segments if segment[2] > 0]
@@ -102,14 +105,11 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
         if late <= 0 or early <= 0:
             raise CompressionError(f"no output at the level held to {end:.4g} s")
         drift = 20.0 * math.log10(late / early)
-        if abs(drift) > tolerance_db:
-            raise CompressionError(
-                f"level held to {end * 1e9:.1f} ns did not settle: output moved "
-                f"{drift:+.3f} dB in {gap * 1e9:g} ns")
         available = dbm(amplitude / 2.0, source)
         delivered = dbm(late, load)
         levels.append({"end": end, "pin": available, "pout": delivered,
-                       "gain": delivered - available})
+                       "gain": delivered - available, "amplitude": amplitude,
+                       "settled": abs(drift) <= tolerance_db, "drift": drift})
     if any(b["pin"] <= a["pin"] for a, b in zip(levels, levels[1:])):
         raise CompressionError("drive levels must rise")
 
@@ -126,6 +126,14 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
             f"gain never fell 1 dB below {gain_small:.2f} dB "
             f"(last level {levels[-1]['gain']:.2f} dB at {levels[-1]['pin']:.1f} dBm in)")
     below, above, share = crossing
+
+    # Every level up to the first one past the 1 dB point feeds a figure and
+    # must have settled. Deeper levels feed none, so they are only flagged.
+    for level in levels[:levels.index(above) + 1]:
+        if not level["settled"]:
+            raise CompressionError(
+                f"level held to {level['end'] * 1e9:.1f} ns did not settle: output moved "
+                f"{level['drift']:+.3f} dB in {gap * 1e9:g} ns")
     if above["pin"] - below["pin"] > 2.0 + 1e-6:
         raise CompressionError(
             f"levels around the 1 dB point are {above['pin'] - below['pin']:.1f} dB apart; "
@@ -153,6 +161,14 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
         low = abs(fundamental(time, signal, frequency, below["end"], window))
         high = abs(fundamental(time, signal, frequency, above["end"], window))
         figures[name] = low + share * (high - low)
+    for name, signal in (stages or {}).items():
+        def stage_gain(level):
+            return abs(fundamental(time, signal, frequency, level["end"], window)) / level["amplitude"]
+        small = stage_gain(levels[0])
+        at_1db = stage_gain(below) + share * (stage_gain(above) - stage_gain(below))
+        if small <= 0 or at_1db <= 0:
+            raise CompressionError(f"stage {name} has no output")
+        figures[f"{name}_compression_db"] = 20.0 * math.log10(small / at_1db)
     for name, signal in (peaks or {}).items():
         mask = (time >= compressed_end - window) & (time <= compressed_end)
         figures[name] = float(np.max(signal[mask]))
@@ -170,8 +186,9 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
 def print_figures(figures):
     """Print each level as a comment line, then every figure as name = value."""
     for level in figures["levels"]:
+        note = "" if level["settled"] else f", past OP1dB and not settled ({level['drift']:+.3f} dB)"
         print(f"# level to {level['end'] * 1e9:7.2f} ns: in {level['pin']:7.2f} dBm, "
-              f"out {level['pout']:7.2f} dBm, gain {level['gain']:6.2f} dB")
+              f"out {level['pout']:7.2f} dBm, gain {level['gain']:6.2f} dB{note}")
     for name, value in figures.items():
         if name != "levels":
             print(f"{name} = {value:.4f}")

@@ -1,4 +1,4 @@
-"""Reader for ngspice raw files (real transient or DC data, binary or ASCII)."""
+"""Reader for ngspice raw files (real or complex data, binary or ASCII)."""
 
 import numpy as np
 
@@ -36,8 +36,19 @@ def _parse_header(blob):
                     names.append(fields[1].lower())
 
 
+def _number(token, complex_data):
+    if not complex_data:
+        return float(token)
+    real, imaginary = token.split(",")
+    return complex(float(real), float(imaginary))
+
+
 def read(path):
-    """Return a dict of name -> numpy array for the first plot of a raw file."""
+    """Return a dict of name -> numpy array for the first plot of a raw file.
+
+    Complex data (AC analyses) comes back as complex arrays, the frequency
+    scale included.
+    """
     with open(path, "rb") as handle:
         blob = handle.read()
     header, names, position = _parse_header(blob)
@@ -46,18 +57,18 @@ def read(path):
         points = int(header["no. points"])
     except (KeyError, ValueError) as error:
         raise RawFileError(f"raw header lacks its counts: {error}") from error
-    if "complex" in header.get("flags", ""):
-        raise RawFileError("complex raw data is not read here")
+    complex_data = "complex" in header.get("flags", "").lower()
     if len(names) != count or points <= 0:
         raise RawFileError("raw header counts do not match its variables")
 
     if header["format"] == "binary":
-        needed = count * points * 8
+        width = 16 if complex_data else 8
+        needed = count * points * width
         body = blob[position:position + needed]
         if len(body) < needed:
             raise RawFileError(
                 f"raw file truncated: {len(body)} of {needed} data bytes")
-        data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+        data = np.frombuffer(body, dtype="<c16" if complex_data else "<f8").reshape(points, count)
     else:
         tokens = blob[position:].decode("latin-1").split()
         values = []
@@ -66,7 +77,10 @@ def read(path):
             for point in range(points):
                 if int(tokens[index]) != point:
                     raise RawFileError(f"garbled ASCII raw data at point {point}")
-                values.append([float(token) for token in tokens[index + 1:index + 1 + count]])
+                row = tokens[index + 1:index + 1 + count]
+                if len(row) < count:
+                    raise RawFileError(f"raw file truncated at point {point}")
+                values.append([_number(token, complex_data) for token in row])
                 index += 1 + count
         except (IndexError, ValueError) as error:
             raise RawFileError(f"raw file truncated or garbled: {error}") from error

@@ -57,6 +57,8 @@ def test_chain_reads_every_figure(tmp_path, monkeypatch, capsys):
     assert figures["out_cbp_shift_mv"] == pytest.approx(-4.0, abs=0.01)
     assert figures["out_cbn_shift_mv"] == pytest.approx(-6.0, abs=0.01)
     assert figures["out_cb_base_ua"] == pytest.approx(10.0, rel=1e-6)
+    # the synthetic collectors do not follow the drive, so their gain falls with every level
+    assert figures["driver_compression_db"] > 10.0
 
 
 def test_chain_fails_on_a_missing_probe(tmp_path, monkeypatch, capsys):

@@ -90,6 +90,33 @@ def test_settling_limiter_with_short_hold_fails():
         compression.analyse(time, output, drive, hold=20e-9)
 
 
+def drifting_levels(drifting_from):
+    """Tanh run whose output still drifts during every level from drifting_from on."""
+    levels = [-50, -30, -27, -25, -24, -23, -22, -21, -20, -19, -17, -15, -13]
+    hold = 25e-9
+    time, output, drive = stepped_run(levels, hold, 20.0, 0.7)
+    for index in range(drifting_from, len(levels)):
+        start = 5e-9 + index * hold
+        inside = (time >= start) & (time < start + hold)
+        output[inside] *= 1 - 0.05 * np.exp(-(time[inside] - start) / 20e-9)
+    return time, output, drive
+
+
+def test_drift_past_the_1db_point_is_only_flagged(capsys):
+    # the 1 dB point of this run lies between -23 and -22 dBm in (levels 5 and 6)
+    time, output, drive = drifting_levels(7)
+    figures = compression.analyse(time, output, drive, hold=20e-9)
+    assert figures["op1db_dbm"] == pytest.approx(expected_op1db(20.0, 0.7), abs=0.1)
+    compression.print_figures(figures)
+    assert capsys.readouterr().out.count("not settled") == 6
+
+
+def test_drift_at_the_level_past_the_1db_point_fails():
+    time, output, drive = drifting_levels(6)
+    with pytest.raises(compression.CompressionError, match="did not settle"):
+        compression.analyse(time, output, drive, hold=20e-9)
+
+
 def test_levels_exactly_2db_apart_are_accepted():
     # the spacing is read back from simulated amplitudes, so 2 dB steps come out
     # a few parts in 1e9 over 2.0 and must still pass
@@ -162,6 +189,51 @@ def test_swing_reads_the_fundamental_at_op1db():
                                   swings={"echo": output})
     expected_peak = math.sqrt(2 * LOAD * 1e-3 * 10 ** (figures["op1db_dbm"] / 10))
     assert figures["echo"] == pytest.approx(expected_peak, rel=0.02)
+
+
+def test_stage_compression_of_a_tanh_driver_into_a_hard_clipper():
+    # A tanh driver that is 0.5 dB down at the chain's 1 dB point, into a
+    # clipper that takes the other 0.5 dB: the driver's own figure must
+    # read 0.5 dB, and a linear stage in front must read 0.
+    driver_gain, driver_saturation = 6.0, 0.35
+    x_half = optimize.brentq(lambda x: 20 * math.log10(tanh_gain(x)) + 0.5, 0.05, 5.0)
+    levels = [-50] + [-36 + 0.5 * index for index in range(40)]
+    time, _, drive = stepped_run(levels, 4e-9, 1.0, 1.0)
+    tone = np.sin(2 * math.pi * FREQUENCY * time)
+    across = drive / 2 * tone
+    driver = driver_saturation * np.tanh(driver_gain * across / driver_saturation)
+    clip_level = driver_saturation * x_half * 10 ** (-0.5 / 20) * clipper_threshold_for(0.5)
+    output = 4.0 * np.clip(driver, -clip_level, clip_level)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                                  stages={"driver": driver, "linear": 2 * across})
+    assert figures["linear_compression_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["driver_compression_db"] == pytest.approx(0.5, abs=0.1)
+
+
+def tanh_gain(x):
+    value, _ = integrate.quad(lambda theta: math.tanh(x * math.sin(theta)) * math.sin(theta), 0.0, math.pi)
+    return 2.0 * value / (math.pi * x)
+
+
+def clipper_gain(ratio):
+    """Fundamental gain of a hard clipper driven to ratio times its threshold."""
+    if ratio <= 1:
+        return 1.0
+    angle = math.asin(1 / ratio)
+    return (2 / math.pi) * (angle + math.cos(angle) / ratio)
+
+
+def clipper_threshold_for(loss_db):
+    """Threshold, as a share of the drive peak, at which a hard clipper loses loss_db."""
+    ratio = optimize.brentq(lambda r: 20 * math.log10(clipper_gain(r)) + loss_db, 1.0001, 10.0)
+    return 1 / ratio
+
+
+def test_stage_compression_fails_without_stage_output():
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
+    with pytest.raises(compression.CompressionError, match="no output"):
+        compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                            stages={"driver": np.zeros_like(output)})
 
 
 def test_fundamental_of_known_tone():

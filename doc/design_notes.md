@@ -105,3 +105,53 @@ draws 33.8 mW at an OP1dB of 2.3 dBm. At 96 kohm it drew 31.5 mW, but the
 long-range OP1dB at slow_cold fell from 7.2 to 5.6 dBm, so 48 kohm was kept.
 It costs the long range 1.3 dB of OP1dB at tt (8.4 to 7.1 dBm) and leaves it
 0.07 dB above its limit at slow_hot.
+
+## Separate CB bases let the differential mode see the strip
+With each CB base on its own port and 20 pH (driver) and 30 pH (output
+stage) of strip between the bases, mu fell from 1.03 to 0.87 at tt
+(sparam_high, schematic, estimated strips). The driver strip set a dip at
+54 GHz and the output strip one at 43 GHz, and with both middle strips at
+1 pH mu was back at 1.03. A plain capacitor across the bases only made a
+tank with the strip (mu 0.33 with 1 pF). A 0.49 pF cap_cmim in series
+with 10 ohm of rppd across the bases of each stage brought mu back to
+1.03, because the resistor damps that tank.
+
+## Output stage showed negative output resistance at fast_cold
+With the first load-line changes |S22| reached 1.013 at 66 GHz at
+fast_cold and mu fell to 0.978 (sparam_high, schematic). A larger base
+damper resistor moved it only to 1.000. An 8 kohm rppd across the output
+collectors gives 1.037 for 0.15 dB of gain and about 4% of the output power,
+so it was kept.
+
+## Drawn strips made the bypass capacitive
+The first drawn cores gave strips of 2.6 to 11.7 pH instead of the 15 to
+30 pH estimates, and mu fell to 0.66 at tt and 0.53 at fast_cold with
+|S22| of 1.47 at 60 GHz (sparam_high, schematic stages with the drawn
+inductances). With 25 pH ends the 0.34 pF bypass had resonated near
+51 GHz and grounded the CB bases in band, while with 4.5 pH it stays
+capacitive, and a capacitive CB base makes the collector resistance
+negative. A 1.4 pF cb_bypass (cap_cmim 30 x 30 um) resonates the drawn ends
+at 60 to 80 GHz and gives mu of 1.040 at tt and 1.050 at fast_cold. Lower
+emitter-return inductance (2.2 and 4.3 pH against 8 pH) also raised the
+gain by about 5 dB.
+
+## Bias mirror loop had too little phase margin
+The loop_gain bench (Tian probe at the cascode collector) gave 8 to 57
+degrees of phase margin and 5.3 to 24 dB of gain margin, least in the
+short range at fast_cold. The 2 pF at ibias made a dominant pole near
+60 kHz, but the loop crossed unity at 0.34 to 0.85 GHz, on the poles of
+the 48 kohm reference base resistors. A further 8 pF in series with
+50 ohm from ibias to ground adds a zero below crossover and gives at least
+60 degrees and 27.5 dB at every corner in both ranges. A plain 14 pF more
+reached only 49 degrees at fast_cold.
+
+## rppd vmax warnings come from Newton steps only
+ngspice prints "V(i1,c) voltage is greater than specified by vmax" for
+some mirror resistors (xrref_b3, xrref_b4, xrdiv_top, xrdiv_bottom) at
+slow_hot. The r3_cmc model's vmax defaults to 9.9e9 V and the kit's card
+does not set it, so only a diverging Newton iterate can trip it. The
+warnings are printed before ngspice starts gmin stepping, next to a NaN
+from the self-heating limiter. The converged operating point at slow_hot
+has these nodes at 18 uV (ref_b3, ref_b4, switched), 0.93 V (bias2),
+1.63 V (cascode_b) and 2.37 V (vcc), all far below it (sparam_high
+deck, op only, schematic).
