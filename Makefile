@@ -4,7 +4,7 @@ CONFIGS := $(CONFIG) signoff/driver_stage.toml signoff/output_stage.toml signoff
 PYTHON_EXE ?= python3
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
-.PHONY: setup layout plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed
+.PHONY: setup layout interconnect plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -12,6 +12,10 @@ setup:
 # the core's GDS and the inductance include, from the layout script
 layout:
 	$(PYTHON_EXE) layout/core.py
+
+# after a layout change: the drawn strip inductances into the top level
+interconnect: layout
+	cp build/interconnect.spice circuits/interconnect.spice
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py
@@ -54,3 +58,8 @@ clean:
 worst-seed: setup layout
 	python3 sweeps/record.py doc/records/worst_seed.md "Compression at slow_hot on the worst no-drive mismatch sample" \
 	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --samples 2 --out build/worst_seed
+
+# the mismatch rows on the schematic, where every CE instance keeps its own draw
+mismatch-schematic: setup
+	python3 sweeps/record.py doc/records/mismatch_schematic.md "Mismatch rows on the schematic netlist at tt" \
+	    -- signoff sim $(CONFIG) sparam_high idle_high idle_low imbalance --corner tt --samples 10 --schematic --out build/mismatch_schematic

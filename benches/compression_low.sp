@@ -14,10 +14,10 @@ Rrange range_src range 1k
 * drive: EMF peak for an available power in dBm behind 50 ohm
 .func emf(dbm) {sqrt(0.4*pow(10, dbm/10))}
 
-* one idle span, then 11 levels of 10 ns
-* After each step the output settled within 0.01 dB in 2 ns and the supply
-* current within 0.1% in 5 ns (slow_cold), so the 5 ns settling check has margin.
-.param hold=10n ramp=0.1n
+* one idle span, then 11 levels of 15 ns
+* At slow_cold the output settled within 0.01 dB 2 ns after each step, but at fast_cold
+* the level just past the 1 dB point still moved 0.025 dB between 5 and 10 ns.
+.param hold=15n ramp=0.1n
 Vdrive_amplitude drive_amplitude 0 pwl(
 + 0 0 {hold} 0
 + {1*hold+ramp} {emf(-50)} {2*hold} {emf(-50)}
@@ -44,6 +44,7 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 .save v(xdut.xopen.xoutput.cp) v(xdut.xopen.xoutput.cn) v(xdut.xopen.out_op) v(xdut.xopen.out_on)
 .save @q.xdut.xopen.xdriver.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xdriver.xcb_n.qnpn13g2[ib]
 .save @q.xdut.xopen.xoutput.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xoutput.xcb_n.qnpn13g2[ib]
+.save v(ibias) v(xdut.xopen.bias2) v(xdut.xopen.xbias.helper_c) v(xdut.xopen.xbias.cascode_b) v(xdut.xopen.xbias.ref_c)
 
 .control
 set num_threads=1
@@ -52,7 +53,7 @@ set num_threads=1
 * 1e-4 up to the 1 dB point (0.07 dB at 4 dB of compression) in a third of
 * the time. Gear damps the tone by 0.25 dB and 1 ps steps lose 0.1 dB.
 option reltol=1e-3
-tran 0.5p 120n 0 0.5p
+tran 0.5p 180n 0 0.5p
 write compression.raw
 .endc
 .end

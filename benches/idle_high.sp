@@ -32,7 +32,7 @@ meas tran output_a avg @l.xdut.xopen.lbout_feed[i] from=150n to=200n
 let power_mw = -supply_a * supply_v * 1e3
 let driver_ma = driver_a * 1e3
 let output_ma = output_a * 1e3
-let driver_to_target = driver_ma / 3.6
+let driver_to_target = driver_ma / 4.8
 let output_to_target = output_ma / 16.8
 echo "power_mw = $&power_mw"
 echo "driver_ma = $&driver_ma"

@@ -36,7 +36,7 @@ meas tran output_a avg @l.xdut.xopen.lbout_feed[i] from=350n to=400n
 let power_mw = -supply_a * supply_v * 1e3
 let driver_ma = driver_a * 1e3
 let output_ma = output_a * 1e3
-let driver_to_target = driver_ma / 1.8
+let driver_to_target = driver_ma / 2.4
 let output_to_target = output_ma / 8.4
 let driver_short_to_long = driver_a / driver_long
 let output_short_to_long = output_a / output_long

@@ -23,9 +23,9 @@ Xdut bp bn op on ct bias 0 0 vcc 0 output_core
 .control
 set num_threads=1
 op
-let ratio = v(xdut.xopen.cb) / v(vcc)
-let current_ma = -1e3 * i(vsupply)
-echo "supply_ma = $&current_ma"
-echo "cb_base_ratio = $&ratio"
+let collector_ma = 1e3 * (2 * v(vcc) - v(op) - v(on)) / 2
+let collector_to_target = collector_ma / 16.8
+echo "collector_ma = $&collector_ma"
+echo "collector_to_target = $&collector_to_target"
 .endc
 .end

@@ -17,7 +17,7 @@ Xopen rfin rfout vcc gnd range ibias ibias aubade_chirp_open
 
 * input balun
 Xin_tune rfin gnd cap_cmim w=6.5u l=6.5u
-Xbalun_in rfin bin_pct gnd drv_bp drv_ct drv_bn coupled_pair lpri=55p lsec=400p
+Xbalun_in rfin bin_pct gnd drv_bp drv_ct drv_bn coupled_pair lpri=45p lsec=200p
 
 * driver stage
 Xdriver drv_bp drv_bn drv_op drv_on drv_cbp drv_cbn drv_ct bias1 drv_ep drv_en vcc gnd driver_stage
@@ -30,7 +30,7 @@ Xdrv_bypass1 drv_cbx1 gnd cb_bypass
 Xdrv_bypass2 drv_cbx2 gnd cb_bypass
 
 * interstage transformer
-Xxfmr_inter drv_op int_pct drv_on out_bp out_ct out_bn coupled_pair lpri=240p lsec=57p
+Xxfmr_inter drv_op int_pct drv_on out_bp out_ct out_bn coupled_pair lpri=210p lsec=48p
 Lint_feed vcc int_feed 20p
 XRint_feed int_feed int_pct Rparasitic r=0.1
 Xint_ct int_pct int_damp cap_cmim w=20u l=20u
@@ -47,7 +47,7 @@ Xout_bypass1 out_cbx1 gnd cb_bypass
 Xout_bypass2 out_cbx2 gnd cb_bypass
 
 * output balun
-Xbalun_out out_op bout_pct out_on rfout bout_sct gnd coupled_pair lpri=340p lsec=45p
+Xbalun_out out_op bout_pct out_on rfout bout_sct gnd coupled_pair lpri=280p lsec=38p
 Lbout_feed vcc bout_feed 20p
 XRbout_feed bout_feed bout_pct Rparasitic r=0.1
 Xbout_ct bout_pct bout_damp cap_cmim w=20u l=20u

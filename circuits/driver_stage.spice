@@ -2,22 +2,24 @@
 .subckt driver_stage bp bn op on cbp cbn ct bias ep en vcc gnd
 
 * CE devices, p half
-* Three separate Nx=1 instances a half (0.6 mA an emitter) so that their
+* Four separate Nx=1 instances a half (0.6 mA an emitter) so that their
 * 10% area draws average out. Never merge them with m.
 Xce_p1 cp bp ep gnd npn13G2 Nx=1
 Xce_p2 cp bp ep gnd npn13G2 Nx=1
 Xce_p3 cp bp ep gnd npn13G2 Nx=1
+Xce_p4 cp bp ep gnd npn13G2 Nx=1
 
 * CE devices, n half
 Xce_n1 cn bn en gnd npn13G2 Nx=1
 Xce_n2 cn bn en gnd npn13G2 Nx=1
 Xce_n3 cn bn en gnd npn13G2 Nx=1
+Xce_n4 cn bn en gnd npn13G2 Nx=1
 
 * CB devices
-* One Nx=3 a half, same density as the CE side. A single substrate network on
-* each collector costs less than three, and the CB area does not set the current.
-Xcb_p op cbp cp gnd npn13G2 Nx=3
-Xcb_n on cbn cn gnd npn13G2 Nx=3
+* One Nx=4 a half, same density as the CE side. A single substrate network on
+* each collector costs less than four, and the CB area does not set the current.
+Xcb_p op cbp cp gnd npn13G2 Nx=4
+Xcb_n on cbn cn gnd npn13G2 Nx=4
 
 * CB base damper
 * Each base sees half the strip between the bases in the differential mode, and that
@@ -36,24 +38,17 @@ Xrsh op on gnd rppd w=1u l=7.55u
 Xcop op on cap_cmim w=2.8u l=2.8u
 
 * CE base feed
-* 4 kohm is 48 kohm over the 12 CE emitters, matching the mirror reference
-Xrct bias ct gnd rppd w=1u l=30.9u
+* 6 kohm is 48 kohm over the 8 CE emitters, matching the mirror reference
+Xrct bias ct gnd rppd w=1u l=23.2u
 
 * CB base divider
 * One leg a base, so the two bases stay separate nodes joined only by the strip.
-* Each leg is 2.8 kohm over 7.2 kohm, together 0.72 of vcc at 0.5 mA, 1.0 kohm Thevenin.
-Xrcb_top_p vcc cbp gnd rppd w=1u l=10.6u
-Xrcb_bot_p cbp gnd gnd rppd w=1u l=27.5u
-Xrcb_top_n vcc cbn gnd rppd w=1u l=10.6u
-Xrcb_bot_n cbn gnd gnd rppd w=1u l=27.5u
+* Each leg is 4.7 kohm over 12 kohm, together 0.72 of vcc at 0.3 mA. The driver's CB
+* bases draw at most 7 uA each, about 22 mV through 3.4 kohm, and the driver never
+* swings near BVceo, so the divider runs leaner than the output stage's.
+Xrcb_top_p vcc cbp gnd rppd w=1u l=17.67u
+Xrcb_bot_p cbp gnd gnd rppd w=1u l=45.83u
+Xrcb_top_n vcc cbn gnd rppd w=1u l=17.67u
+Xrcb_bot_n cbn gnd gnd rppd w=1u l=45.83u
 
-* wire estimates
-Xcw_bp bp gnd cparasitic c=3f
-Xcw_bn bn gnd cparasitic c=3f
-Xcw_cp cp gnd cparasitic c=2f
-Xcw_cn cn gnd cparasitic c=2f
-Xcw_op op gnd cparasitic c=4f
-Xcw_on on gnd cparasitic c=4f
-Xcw_cbp cbp gnd cparasitic c=2f
-Xcw_cbn cbn gnd cparasitic c=2f
 .ends driver_stage

@@ -58,13 +58,4 @@ Xsnub_cp snub_p gnd cap_cmim w=12.7u l=12.7u
 Xsnub_rn cbn snub_n gnd rppd w=5u l=0.5u b=0
 Xsnub_cn snub_n gnd cap_cmim w=12.7u l=12.7u
 
-* wire estimates
-Xw_bp bp gnd cparasitic c=5f
-Xw_bn bn gnd cparasitic c=5f
-Xw_cp cp gnd cparasitic c=3f
-Xw_cn cn gnd cparasitic c=3f
-Xw_op op gnd cparasitic c=4f
-Xw_on on gnd cparasitic c=4f
-Xw_cbp cbp gnd cparasitic c=3f
-Xw_cbn cbn gnd cparasitic c=3f
 .ends output_stage

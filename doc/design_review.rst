@@ -143,3 +143,108 @@ part that is not built yet, and every one names the check that covers it.
        parent cell, checked by DRC and LVS against a netlist with the strip
        inductors shorted, while the leaf extractions serve simulation.
      - The layout is not built yet. The rule stands in the pending list.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading its netlists, benches and CI
+run and the compression and S-parameter results at every corner, and the
+revised plan was then checked once more by hand arithmetic. Cases F come
+from the first reading and P from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - critical
+     - S12 is about -88 dB in the symmetric schematic, so mu reads only the
+       output balun. It cannot see the common mode, the supply shared through
+       the package, or the differential base inductance, since both CB bases
+       of a stage were one node.
+     - Each CB base has its own port, with the strip between the bases and
+       to each bypass in the top level. That split at once took mu to 0.87,
+       fixed by a damped capacitor across the bases. The drawn strips later
+       made the bypass capacitive (mu 0.66), fixed by a 1.4 pF cb_bypass.
+     - Rows kick_ring_q_high and kick_ring_q_low (at most 20, every corner),
+       mu_high and mu_low, and the strip-sweep make target.
+   * - F2
+     - critical
+     - The long-range OP1dB at slow_hot was 0.07 dB over its limit and the
+       short range -0.55 dBm, before extraction.
+     - Current moved from the driver into the output stage, and the output
+       balun's load raised to about 370 ohm. Five recorded attempts.
+     - Rows op1db_60g_high and op1db_60g_low at every corner. The driver's
+       own compression at OP1dB is printed by both compression benches.
+   * - F3
+     - major
+     - The bias mirror is a feedback loop whose stability was seen only in
+       transients.
+     - A loop_gain bench with a Tian probe at the cascode collector's joint
+       to ibias. It showed 8 to 57 degrees, so a series 8 pF and 50 ohm was
+       added at ibias.
+     - Rows mirror_loop_stability (at least 45 degrees) and
+       mirror_loop_gain_margin (at least 10 dB), every corner, both ranges.
+   * - F4
+     - major
+     - Ten seeds spread the stage currents from 0.90 to 1.10 of target, and
+       a current-limited output stage at 0.92 loses about 0.7 dB.
+     - The second cut keeps the two reference instances. Its margin at
+       slow_hot is checked on the worst no-drive sample instead.
+     - The worst-seed make target (compression at slow_hot on sample 2, the
+       lowest stage currents of the ten in both ranges).
+   * - F5
+     - minor
+     - rppd vmax warnings in some runs, unexplained.
+     - Only diverging Newton steps trip them. The model's vmax is 9.9e9 V,
+       and the converged nodes are at most 2.37 V.
+     - A note in the design notes with the operating-point voltages.
+   * - F6
+     - minor
+     - The strip and emitter-return inductances were estimates.
+     - The layout script computes them from the drawn geometry into the
+       generated include circuits/interconnect.spice.
+     - The rebuilt comparison of that include.
+   * - P1
+     - major
+     - A kick read as the decay left at 2 ns judges f/Q, not stability.
+     - The ring fit high-passes the response at 5 GHz and fits frequency and
+       Q by matrix pencil over 500 ps. Trapezoidal steps of 0.25 ps.
+     - The ring-fit tests (Q 10 passes, Q 65 fails, an RC tail passes,
+       unequal rings in both orders, truncated data fails) and the kick rows.
+   * - P2
+     - major
+     - The model agreement would take CI to 330 to 440 CPU minutes.
+     - Holds cut from 25 to 15 ns on the measured settling, and the level
+       ladder kept at 11 levels. The model and its agreement bench come with
+       the model.
+     - The CI wall time and CPU minutes in the README.
+   * - P3
+     - major
+     - A 400 ohm load line clips at slow_cold.
+     - The load is about 370 ohm differential, and the output stage carries
+       16.8 mA, so slow_cold is not the least OP1dB.
+     - compression_high at slow_cold and slow_hot.
+   * - P4
+     - major
+     - A driver near its own 1 dB point costs the chain 2.5 dB and the model
+       up to 2 dB.
+     - On the extracted core the driver compresses by 0.13 dB at the
+       long-range OP1dB at slow_hot. In the short range it reaches 0.24 dB
+       there, over the 0.2 dB target, recorded with its attempts and listed
+       in signoff/pending.
+     - driver_compression_db, printed by compression_high and
+       compression_low. The measurement is tested with a tanh driver into a
+       hard clipper.
+   * - P5
+     - major
+     - With the strip shorted for LVS, a bypass that slides along its strip
+       still matches while its inductance doubles.
+     - The layout script computes each strip from its drawn geometry, and
+       the include is compared with a fresh build.
+     - The rebuilt comparison and the planted layout fault slide_bypass.

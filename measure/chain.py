@@ -2,8 +2,9 @@
 
 Besides OP1dB and supply power this reads, at the first level past the 1 dB
 point, the peak Vce and Vcb of every HBT (the units of one stage half share
-their nodes, so each figure is the worse of the two halves), the shift of each
-CB base from its idle value, and the CB pair's mean base current.
+their nodes, so each figure is the worse of the two halves, and the mirror's
+emitters sit on ground or bias2), the shift of each CB base from its idle
+value, and the CB pair's mean base current.
 """
 
 import argparse
@@ -48,6 +49,13 @@ def probes(data):
             shifts[f"{stage}_cb{side}_shift_mv"] = half[side]["cb_base"] * 1e3
         means[f"{stage}_cb_base_ua"] = 1e6 * sum(
             rawfile.vector(data, f"i(@q.xdut.xopen.{instance}.xcb_{side}.qnpn13g2[ib])") for side in ("p", "n"))
+    mirror = {"ibias": rawfile.vector(data, "v(ibias)"), "bias": _v(data, "xdut.xopen.bias2")}
+    for node in ("helper_c", "cascode_b", "ref_c"):
+        mirror[node] = _v(data, f"xdut.xopen.xbias.{node}")
+    peaks["mirror_helper_vce_peak_v"] = mirror["helper_c"] - mirror["bias"]
+    peaks["mirror_cascode_vce_peak_v"] = mirror["ibias"] - mirror["ref_c"]
+    peaks["mirror_cascode_vcb_peak_v"] = mirror["ibias"] - mirror["cascode_b"]
+    peaks["mirror_reference_vce_peak_v"] = mirror["ref_c"]
     swings["driver_swing_vpk"] = _v(data, "xdut.xopen.drv_op") - _v(data, "xdut.xopen.drv_on")
     swings["output_drive_vpk"] = _v(data, "xdut.xopen.out_bp") - _v(data, "xdut.xopen.out_bn")
     return peaks, shifts, means, swings

@@ -18,10 +18,9 @@ if count == 0:
     sys.exit("no inductance found to scale")
 open(path, "w").write(scaled)
 PYTHON
-    python3 sweeps/record.py "doc/records/strip_sweep_x$scale.md" \
-        "Strip and emitter-return inductance times $scale at fast_cold" \
-        --note "Every strip and emitter-return inductance of circuits/interconnect.spice is multiplied by $scale in a copy of the project; mu and the kick Q are read at fast_cold in both ranges." \
-        --cwd "$copy" -- signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low \
+    python3 sweeps/record.py --cwd "$copy" \
+        --note "Every strip and emitter-return inductance of circuits/interconnect.spice is multiplied by $scale in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges." \
+        "doc/records/strip_sweep_x$scale.md" "Strip and emitter-return inductance times $scale at fast_cold" -- signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low \
         --corner fast_cold --samples 0 --out build/strip || status=1
 done
 exit $status

@@ -34,6 +34,11 @@ def chain_vectors(levels):
             vectors[f"i(@q.xdut.xopen.{instance}.xcb_{side}.qnpn13g2[ib])"] = np.full_like(time, 5e-6)
         vectors[f"v(xdut.xopen.{stage}_cbp)"] = 1.8 - 0.004 * (drive > 0)
         vectors[f"v(xdut.xopen.{stage}_cbn)"] = 1.8 - 0.006 * (drive > 0)
+    vectors["v(ibias)"] = np.full_like(time, 1.1)
+    vectors["v(xdut.xopen.bias2)"] = np.full_like(time, 0.9)
+    vectors["v(xdut.xopen.xbias.helper_c)"] = np.full_like(time, 2.2)
+    vectors["v(xdut.xopen.xbias.cascode_b)"] = np.full_like(time, 1.7)
+    vectors["v(xdut.xopen.xbias.ref_c)"] = np.full_like(time, 0.8)
     return vectors
 
 
@@ -57,6 +62,10 @@ def test_chain_reads_every_figure(tmp_path, monkeypatch, capsys):
     assert figures["out_cbp_shift_mv"] == pytest.approx(-4.0, abs=0.01)
     assert figures["out_cbn_shift_mv"] == pytest.approx(-6.0, abs=0.01)
     assert figures["out_cb_base_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["mirror_helper_vce_peak_v"] == pytest.approx(1.3, abs=1e-6)
+    assert figures["mirror_cascode_vce_peak_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["mirror_cascode_vcb_peak_v"] == pytest.approx(-0.6, abs=1e-6)
+    assert figures["mirror_reference_vce_peak_v"] == pytest.approx(0.8, abs=1e-6)
     # the synthetic collectors do not follow the drive, so their gain falls with every level
     assert figures["driver_compression_db"] > 10.0
 

@@ -155,3 +155,97 @@ from the self-heating limiter. The converged operating point at slow_hot
 has these nodes at 18 uV (ref_b3, ref_b4, switched), 0.93 V (bias2),
 1.63 V (cascode_b) and 2.37 V (vcc), all far below it (sparam_high
 deck, op only, schematic).
+
+## Second cut: output power margin
+The first cut left 0.07 dB over the long-range OP1dB limit and -0.55 dBm
+in the short range at slow_hot. The targets were at least 6 dBm and
+0 dBm at every corner, with supply power at tt at least 2 mW under both
+limits and the driver compressed by at most 0.2 dB at the chain's OP1dB
+at slow_hot. The attempts ran a shortened stepped deck (7 levels of 15 ns,
+schematic, the estimated 15 to 30 pH strips), so their figures are within
+about 0.1 dB of the full bench.
+
+1. Current moved from the driver to the output stage at equal total:
+   driver 4 x Nx=1 a half (4.8 mA), output stage 6 x Nx=2 a half (14.4 mA),
+   transformers retuned. slow_hot gave 5.67 dBm long and -0.39 dBm short.
+   The short range is set by the output stage's own current, because the
+   48 kohm feeds hold its average current, and its gain compresses like a
+   differential pair.
+2. Driver 3 x Nx=1 a half (3.6 mA) and output stage 7 x Nx=2 a half
+   (16.8 mA). slow_hot gave 6.27 dBm and -0.49 dBm, and the short-range
+   driver compressed by 0.33 dB.
+3. As 2, with the output balun secondary cut from 55 to 45 pH, which
+   raises the collector load from about 280 to 370 ohm differential at the
+   same 1.0 dB transformer loss (a current-limited stage gains power with
+   the load). slow_hot gave 6.66 dBm and 0.54 dBm, slow_cold 8.37 dBm
+   long, and the short range drew 34.4 mW at tt. The short-range driver
+   still compressed by 0.32 dB at slow_hot.
+4. As 3 with the driver back at 4 x Nx=1 a half. The short-range driver
+   compression fell to 0.04 dB at tt, but the short range drew 36.6 mW at
+   tt, over the 35 mW target.
+
+Attempt 3 was kept. The full benches on it (compression_high and
+compression_low, every corner, schematic with the estimated strips) gave
+6.79 dBm long and 0.55 dBm short at slow_hot, 59.0 mW and 34.2 mW at tt,
+and a long-range driver compression of at most 0.07 dB. The short-range
+driver compresses by 0.26 dB at slow_hot and 0.38 dB at fast_cold, over
+the 0.2 dB target in that range, and stays listed as such. The locked model
+row is on the long range, where the target is met.
+
+## Shorter compression holds
+At slow_cold each level's output settled within 0.01 dB 2 ns after the
+step and the supply current within 0.1% after 5 ns (stepped deck on the
+second cut, schematic), so the holds were cut from 25 to 10 ns. On the
+extracted core at fast_cold the level just past the 1 dB point still
+moved 0.025 dB between 5 and 10 ns and failed the settling rule (two 1 ns
+windows 5 ns apart within 0.02 dB), so the holds are 15 ns. The deepest
+levels, 6 to 10 dB past the 1 dB point, drifted by 0.02 to 0.04 dB at tt
+and fast_cold as the class-AB bias kept rising. Those levels feed no
+figure, so the measurement requires settling only up to the first level
+past the 1 dB point and flags the deeper ones in its level lines.
+
+## Extraction detuned every transformer
+The first run on the extracted stages (sparam_high, tt) peaked at 54 GHz
+with S21 of 31.3 dB against 36.9 dB on the schematic, S11 of -5 dB and
+3.3 dB of ripple, because the drawn wiring adds 163 fF to the driver and
+353 fF to the output stage. The transformers were retuned on the extracted
+netlist (input balun 45/260 pH, interstage 210/48 pH, output balun
+280/38 pH, primary over secondary), which puts the peak back at 60 GHz
+with 34.5 dB and -11.0 dB of S11 at tt and keeps the output balun's
+turns ratio, so the collector load stays near 370 ohm.
+
+## Stacked emitter straps rang at 180 GHz
+The first layout ran the ep strap on Metal3 under a full-width en strap on
+Metal4. Extraction put 65 fF between the output stage's emitters (22 fF in
+the driver), and with the 6.6 pH returns it made a differential ring at
+172 to 180 GHz with a Q of 25 at fast_cold and 41 after the retune
+(kick_high, extracted). Deleting that one capacitor from the extracted
+netlist brought the Q back to 8.4. The straps now run side by side, ep
+below the emitter row and en above it, at 7.7 fF, and the kick Q is 8.7 at
+most at tt and fast_cold in both ranges. The narrower straps raise the
+returns to 2.2 pH (driver) and 8.6 pH (output stage).
+
+## Extraction cost the short range its margin
+On the extracted, retuned core the short range gave -1.01 dBm at
+slow_hot, just under its -1 dBm limit, and the driver compressed by 0.46
+dB there (compression_low, extracted). The long range gave 5.85 dBm.
+
+5. The driver went back to 4 x Nx=1 a half (4.8 mA), with the input balun
+   retuned, and its CB divider was cut from 0.5 to 0.3 mA to pay for it in
+   the short range (its CB bases draw at most 7 uA each and it never swings
+   near BVceo). On the extracted core this gives 6.63 dBm and 0.38 dBm at
+   slow_hot, a driver compression at slow_hot of 0.13 dB (long) and
+   0.24 dB (short), and 61.1 mW and 35.3 mW at tt.
+
+The short-range supply misses its 35 mW target by 0.3 mW, though it
+meets the 37 mW limit, and the short-range driver misses the 0.2 dB
+target by 0.04 dB. Both stand in signoff/pending with these figures.
+
+## Output CB bases move 40 mV at compression
+At the long-range OP1dB the output CB base current reverses (-40 uA for
+both bases at fast_cold) and each base rises by up to 40 mV through its
+2 kohm of divider (compression_high, extracted). The first plan sized the
+divider for 20 mV. Halving the shift would take another 0.5 mA in both
+ranges, which the short-range supply cannot pay, so it stands in
+signoff/pending. The avalanche-hot make target records the same figures
+at 2.625 V and 85 C.
