@@ -26,12 +26,14 @@ Solid-State Circuits, 2022), Sections II, III and III-E.
 
 ## Results
 
-All figures come from ngspice 45 runs of the schematic netlist (the
-hand-written subcircuits with their estimated wire capacitance and the
-top-level interconnect estimates) on the IHP SG13G2 kit's device models, at
-the corners below. Nothing has been drawn or extracted yet, so no figure comes
-from a layout, and the behavioural model is not written yet. The benches and
-corners are those of signoff/aubade_chirp.toml.
+All figures come from ngspice 45 on the IHP SG13G2 kit's device models. The
+two cascode stages and the cb_bypass cells are drawn (layout/core.py), and
+every figure below simulates their extraction (capacitance only, from
+`signoff`), with the strip and emitter-return inductances between them
+computed from the drawn geometry. The bias mirror is not drawn and stays
+schematic, and the transformers are models. The behavioural model is not
+written yet. The benches and corners are those of signoff/aubade_chirp.toml,
+and the figures are from the clean-clone CI run of this version.
 
 | Corner | Process | res, cap, hbt | vcc | Temperature | Range pin high |
 |---|---|---|---|---|---|
@@ -40,40 +42,33 @@ corners are those of signoff/aubade_chirp.toml.
 | slow_cold | ss | wcs | 2.375 V | -20 C | 1.08 V |
 | fast_cold | ff | bcs | 2.625 V | -20 C | 1.32 V |
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
-|---|---|---|---|---|---|---|
-| S21 at 60 GHz, long range | at least 12 dB | 35.25 | 28.69 | 33.20 | 39.06 | sparam_high |
-| OP1dB at 60 GHz, long range | at least 5 dBm | 7.13 | 5.07 | 6.33 | 8.75 | compression_high |
-| OP1dB at 60 GHz, short range | at least -1 dBm | 2.27 | -0.55 | 1.34 | 4.52 | compression_low |
-| Supply power up to OP1dB, long range | at most 70 mW (tt) | 57.3 | | | | compression_high |
-| Supply power up to OP1dB, short range | at most 37 mW (tt) | 33.8 | | | | compression_low |
-| Least mu, 1 to 200 GHz, long range | above 1 | 1.032 | 1.025 | 1.025 | 1.041 | sparam_high |
-| Least mu, 1 to 200 GHz, short range | above 1 | 1.032 | 1.026 | 1.025 | 1.042 | sparam_low |
-| Slowest stage settling after a range toggle | at most 100 ns | 7.9 | 5.5 | 6.9 | 11.3 | range_settle |
-| Transient gain at 60 GHz, long range | at least 12 dB | 35.21 | 28.57 | 33.08 | 39.13 | compression_high |
-| Model against transistors, OP1dB | within 1 dB | not built | | | | model_agreement |
-| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -11.45 | -9.94 | -10.16 | -15.84 | sparam_high |
-| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -13.12 | -11.60 | -11.09 | -11.65 | sparam_low |
-| Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.04 long, 0.80 short | | | | sparam_high, sparam_low |
+RESULTS_TABLE
 
-The stretch rows gate nothing. The long-range S11 at slow_hot and the
-long-range flatness at tt miss their stretch goals.
+The stretch rows gate nothing. S11 misses its stretch goal at fast_cold in
+both ranges and in the short range at tt, and the flatness misses at tt in
+the long range.
 
-Mismatch runs 10 fixed seeds at tt: S21 at 60 GHz spans 34.73 to 35.58 dB
-(sparam_high), and the no-drive supply power spans 49.8 to 58.0 mW in the long
-range (idle_high) and 28.6 to 31.8 mW in the short range (idle_low).
+MISMATCH_TEXT
 
-The project adds its own rows, met at every corner: each stage's short-range
-current is 0.501 to 0.503 of its long-range current (range_settle, limit 0.45
-to 0.55), and each stage current lies within 1% of its target in both ranges
-(idle_high and idle_low, limit 5%).
+The project adds its own rows, met at every corner: each stage current lies
+within 5% of its target in both ranges (idle_high and idle_low), the short
+range runs each stage at 0.45 to 0.55 of its long-range current
+(range_settle), the kick Q is at most 20, the mirror loop has at least 10 dB
+of gain margin, and the imbalance between the halves at 60 GHz stays within
+2 dB and 20 degrees at the output stage and 2 dB and 30 degrees at the driver,
+at every corner and over 10 mismatch samples.
 
-At the long-range OP1dB the highest CB collector-emitter voltage is 2.53 V at
-tt and 3.04 V at fast_cold (compression_high), above BVceo (1.6 V typical)
-and below BVcbo (4.8 V typical, 3.8 V minimum). At fast_cold the output CB
-pair then returns 10 uA of base current and its base moves 11 mV, inside the
-20 mV that the divider is sized for. The thinnest margins are the long-range
-OP1dB at slow_hot (0.07 dB) and the short-range OP1dB at slow_hot (0.45 dB).
+## Breakdown
+
+The table gives the highest voltage across each group of HBTs at the first
+drive level past the long-range OP1dB (compression_high). The kit gives
+BVceo of 1.4 V minimum and 1.6 V typical and BVcbo of 3.8 V minimum and
+4.8 V typical ("SG13G2 Process Specification", Rev. 1.2, Section 3.1). The
+CB devices swing above BVceo, which is safe only because their bases are held
+by the divider and the bypass cells, so their Vcb is the figure to hold under
+BVcbo.
+
+BREAKDOWN_TABLE
 
 ## Ports
 
@@ -89,61 +84,105 @@ OP1dB at slow_hot (0.07 dB) and the short-range OP1dB at slow_hot (0.45 dB).
 ## Design
 
 Each stage is a CE pair under a CB pair. The CE side of a half is built from
-separate npn13G2 Nx = 2 instances (three in the driver, five in the output
-stage), because the kit draws a 10% area error for every instance and only
-separate instances average it. The CB side of a half is one larger device
-(Nx = 6 and Nx = 10), since every npn13G2 instance also brings its own
-substrate network to the collector, and five of them would take about
-107 ohm off a 125 ohm half load at 60 GHz.
+separate npn13G2 instances (four Nx = 1 in the driver, seven Nx = 2 in the
+output stage, 0.6 mA an emitter), because the kit draws a 10% area error for
+every instance and only separate instances average it. The CB side of a half
+is one larger device (Nx = 4 and Nx = 10), since every npn13G2 instance also
+brings its own substrate network to the collector. Most of the current sits
+in the output stage (16.8 mA against 4.8 mA in the driver), because the
+output power is set by the output stage's own current. Its collectors see
+about 370 ohm differential through the output balun, which is as high as the
+slow_cold headroom allows.
 
-The CB bases sit at 0.72 of vcc on an rppd divider of 0.5 mA. Their strip
-runs to a cb_bypass capacitor at each end, and the strip and the emitter
-returns are estimated at the top level (15 and 25 pH of strip, 8 pH of
-emitter return), where extraction keeps them. The output stage adds an RC
-snubber on its CB base, and both vcc center taps reach their capacitor
-through about 10 ohm, which damps a common-mode resonance near 100 GHz.
+Each CB base has its own port and its own divider leg, 0.72 of vcc. The strip
+that joins the two bases runs to a cb_bypass cell at each end, and all of its
+inductance sits in the top level (circuits/interconnect.spice, written by the
+layout script from the drawn lengths). Two things keep the CB pair stable.
+The 1.4 pF bypass resonates the drawn end strips near the band, because a
+capacitive CB base makes the collector resistance negative, and a 0.49 pF
+capacitor in series with 10 ohm across the two bases grounds them
+differentially without forming a tank with the strip between them. The
+output stage adds an RC snubber on each base and 8 kohm across its
+collectors, the driver 2 kohm, and both vcc center taps reach their
+capacitor through about 10 ohm, which damps a common-mode resonance near
+100 GHz.
 
-The bias mirror holds two Nx = 1 reference units at the stage density
-(0.6 mA an emitter) and switches two more in for the short range. The
-reference is cascoded to the CE collector voltage, so it heats like the stage
-devices, and every reference base carries 48 kohm of rppd while each stage
-feed is 48 kohm over its CE emitter count, which cancels the base-current drop
-at any beta. The feeds are kept this high on purpose, because they hold down
-the rise of the stage currents under drive, which would otherwise take the
-short range past its supply limit at compression. The range switches are a
-PMOS series switch and an NMOS pull-down in the bases of the switched units.
-A PMOS is used because at slow_cold the pin gives 1.08 V and an NMOS with its
-gate on range could not pass one Vbe.
+The bias mirror holds two Nx = 1 reference units at the stage density and
+switches two more in for the short range. The reference is cascoded to the CE
+collector voltage, so it heats like the stage devices, and every reference
+base carries 48 kohm of rppd while each stage feed is 48 kohm over its CE
+emitter count, which cancels the base-current drop at any beta. The feeds are
+kept this high on purpose, because they hold down the rise of the stage
+currents under drive, which would otherwise take the short range past its
+supply limit at compression. The ibias node carries 2 pF and a series 8 pF
+with 50 ohm, which gives the mirror's loop at least 60 degrees of phase
+margin. The range switches are a PMOS series switch and an NMOS pull-down in
+the bases of the switched units. A PMOS is used because at slow_cold the pin
+gives 1.08 V and an NMOS with its gate on range could not pass one Vbe.
+
+The layout places the CE units of both halves in one row, interleaved so that
+the two halves share a centroid, with the two halves mirrored about the
+differential axis and the CB pair above the row. The emitter straps of the
+two halves run side by side and never overlap, since stacked straps put
+65 fF between the emitters and rang at 180 GHz. driver_core and output_core
+hold each stage with its drawn strip and both bypass cells, for DRC and LVS
+of the joints only.
+
+![driver stage](doc/driver_stage.png)
+
+![output stage](doc/output_stage.png)
 
 | File | Contents |
 |---|---|
-| circuits/driver_stage.spice | driver cascode, its CB divider and base feed |
-| circuits/output_stage.spice | output cascode, its CB divider, snubber and base feed |
+| circuits/driver_stage.spice | driver cascode, its CB divider, damper and base feed |
+| circuits/output_stage.spice | output cascode, its CB divider, damper, snubbers and base feed |
 | circuits/cb_bypass.spice | the MIM bypass at one end of a CB base strip |
-| circuits/bias_mirror.spice | reference, cascode, beta helper and range switches |
+| circuits/bias_mirror.spice | reference, cascode, beta helper, loop compensation and range switches |
 | circuits/coupled_pair.spice | the transformer model (Q and k given for whole windings) |
-| circuits/aubade_chirp.spice | the top level with the transformers and estimated interconnect |
+| circuits/aubade_chirp.spice | the top level with the transformers and the strip inductors |
+| circuits/interconnect.spice | strip and emitter-return inductances, generated by layout/core.py |
+| circuits/driver_core.spice, output_core.spice | each stage with its strip and bypass cells, for layout checks only |
+| layout/core.py | the klayout.db script that draws the core from the kit's PCells |
+| layout/plot.py | writes the two stage pictures in doc/ |
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
-| measure/ | the Python measurements the benches call (S-parameters, stepped compression) |
+| measure/ | the Python measurements the benches call (S-parameters, stepped compression, ring fit, loop gain) |
+| sweeps/ | the recorded runs that are too long for CI |
+| doc/records/ | what those runs printed, failures too |
 | doc/design_review.rst | the design review's findings and the check that covers each |
 | doc/design_notes.md | design failures met, with cause and fix |
 
 ## Use
 
-Both commands install the Python packages from requirements.txt first.
+Every command installs the Python packages from requirements.txt first, and
+every command that simulates first builds the GDS with `make layout`.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs every bench of the driver at the typical corner on the schematic and prints its figures and rows |
-| `make test` | runs the measurement tests, prints signoff/pending, then runs `signoff run signoff/aubade_chirp.toml` whole |
+| `make layout` | draws the core into build/gds and writes build/interconnect.spice |
+| `make interconnect` | copies the drawn inductances into circuits/interconnect.spice after a layout change |
+| `make plots` | redraws doc/driver_stage.png and doc/output_stage.png |
+| `make typical` | runs every bench of the driver at the typical corner and prints its figures and rows |
+| `make test` | runs the measurement tests, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/ |
+| `make strip-sweep` | every strip and emitter-return inductance at half and twice its value, mu and kick at fast_cold |
+| `make mismatch-100` | the no-drive supply power over 100 mismatch samples at tt |
+| `make avalanche-hot` | long-range compression at 2.625 V and 85 C, with peak voltages and CB base shift |
+| `make crossed-corners` | the short benches at corners that cross the locked ones |
+| `make worst-seed` | compression at slow_hot on the mismatch sample with the lowest stage currents |
+| `make mismatch-schematic` | the mismatch rows on the schematic netlist |
+
+RECORDS_TEXT
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and
 temperature, with a short fixed-seed mismatch run, and holds each figure to
 the specification's limits (signoff/aubade_chirp.limits.toml, an exact copy
-of the locked limits). Only a last line of SIGNOFF PASS is signed off. While
-rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
+of the locked limits). For each drawn cell it also runs DRC, LVS and the
+extraction (signoff/driver_stage.toml, output_stage.toml, cb_bypass.toml,
+driver_core.toml and output_core.toml, one DC or AC row each). Only a last
+line of SIGNOFF PASS is signed off. While rows or parts stand in
+signoff/pending the verdict is SIGNOFF OPEN.
 
-The ngspice simulator (version 45) and the IHP SG13G2 kit under $PDK_ROOT
-must be on the machine. CI runs `.ci/run`, which installs make and calls
-`make test`.
+The ngspice simulator (version 45), KLayout's Python module and the IHP
+SG13G2 kit under $PDK_ROOT must be on the machine. CI runs `.ci/run`, which
+installs make (and KLayout's Python module where $PYTHON_EXE lacks it) and
+calls `make test`. CI_TIME_TEXT
