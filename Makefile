@@ -57,7 +57,7 @@ clean:
 
 worst-seed: setup layout
 	python3 sweeps/record.py doc/records/worst_seed.md "Compression at slow_hot on the worst no-drive mismatch sample" \
-	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --samples 2 --out build/worst_seed
+	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --out build/worst_seed
 
 # the mismatch rows on the schematic, where every CE instance keeps its own draw
 mismatch-schematic: setup

@@ -26,9 +26,10 @@ part that is not built yet, and every one names the check that covers it.
      - cb_bypass is a leaf cell of its own. The strip inductance (15 pH for
        the driver, 25 pH for the output stage, to each end) and one emitter
        return per half (8 pH) sit in the top level, where extraction keeps them.
-     - Rows mu_high and mu_low at every corner (sparam benches). The sweep of
-       the estimates from half to twice with a kicked ring-down is not built
-       yet and is listed as pending.
+     - Rows mu_high and mu_low at every corner (sparam benches), the kick
+       rows, and the strip-sweep make target (doc/records). At twice the
+       drawn inductance mu and the kick pass at fast_cold, at half they fail
+       (mu 0.30), which stands in the pending list.
    * - R2
      - major
      - A 10 um switch in the emitter leg of the switched reference adds 90 to
@@ -75,8 +76,8 @@ part that is not built yet, and every one names the check that covers it.
      - Two long-range reference instances, at least three instances in each
        stage half, common centroid in the layout.
      - Rows supply_power_high_mismatch, supply_power_low_mismatch and
-       s21_60g_high_mismatch (10 seeds). The 100-sample make target is not
-       built yet and is listed as pending.
+       s21_60g_high_mismatch (10 seeds), and the 100-sample make target
+       mismatch-100 (doc/records).
    * - R8
      - major
      - A level of the stepped transient can be accepted before it settles. Two
@@ -91,8 +92,8 @@ part that is not built yet, and every one names the check that covers it.
      - At 2.625 V and 85 C the reversed CB base current moves the base 45 to
        53 mV through a 1.6 kohm divider.
      - Each CB divider carries 0.5 mA at about 0.8 kohm.
-     - A recorded compression run at 2.625 V and 85 C printing peak Vce, Vcb
-       and the CB base shift. Not built yet, listed as pending.
+     - The make target avalanche-hot, a compression run at 2.625 V and 85 C
+       printing peak Vce, Vcb and the CB base shift (doc/records).
    * - R10
      - minor
      - An untuned 50 ohm port leaves a third of the winding as leakage, 1.6 to
@@ -142,7 +143,8 @@ part that is not built yet, and every one names the check that covers it.
      - Each stage is to be drawn with its strips and bypass capacitors in a
        parent cell, checked by DRC and LVS against a netlist with the strip
        inductors shorted, while the leaf extractions serve simulation.
-     - The layout is not built yet. The rule stands in the pending list.
+     - signoff/driver_core.toml and output_core.toml: DRC and LVS of each
+       stage with its drawn strip and bypass cells, and a DC row.
 
 Review of the first cut
 -----------------------

@@ -19,10 +19,8 @@ write rc.raw v(out) v(in)
 """
 
 
-
-
-def simulate(tmp_path, mode):
-    (tmp_path / "rc.sp").write_text(DECK.format(mode=mode))
+def simulate(tmp_path, mode, deck=DECK):
+    (tmp_path / "rc.sp").write_text(deck.format(mode=mode))
     subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True)
     return tmp_path / "rc.raw"
 

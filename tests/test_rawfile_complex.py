@@ -1,9 +1,8 @@
-import subprocess
-
 import numpy as np
 import pytest
 
 from measure import rawfile
+from test_rawfile import simulate as simulate_deck
 
 DECK = """rc low-pass
 V1 in 0 dc 0 ac 1
@@ -20,9 +19,7 @@ write rc.raw v(out) i(v1)
 
 
 def simulate(tmp_path, mode):
-    (tmp_path / "rc.sp").write_text(DECK.format(mode=mode))
-    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True)
-    return tmp_path / "rc.raw"
+    return simulate_deck(tmp_path, mode, DECK)
 
 
 @pytest.mark.parametrize("mode", ["", "set filetype=ascii"])

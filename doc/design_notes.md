@@ -247,5 +247,28 @@ both bases at fast_cold) and each base rises by up to 40 mV through its
 2 kohm of divider (compression_high, extracted). The first plan sized the
 divider for 20 mV. Halving the shift would take another 0.5 mA in both
 ranges, which the short-range supply cannot pay, so it stands in
-signoff/pending. The avalanche-hot make target records the same figures
-at 2.625 V and 85 C.
+signoff/pending. At 2.625 V and 85 C (avalanche-hot, extracted) the two
+bases return 22 uA, the shift is 57 mV, and the CB peaks reach 2.77 V Vce
+and 2.04 V Vcb, so review case R9 stands open for this design.
+
+## Recorded runs
+The long runs are make targets, and their output is kept in doc/records
+(every one on the extracted stages):
+- strip-sweep: at twice the drawn strip and emitter-return inductance the
+  core keeps mu of 1.008 and a kick Q under 20 at fast_cold, but at half it
+  goes unstable (mu 0.30, kick Q 33). A run by hand gave mu of 1.023 at
+  0.75 times and 0.84 at 0.625 times (sparam_high, fast_cold). A larger
+  bypass moves the window down but does not widen it (2 pF: stable at half,
+  mu 0.94 at twice), so the bypass stays at 1.4 pF, centred on the drawn
+  value, and the half case stands in signoff/pending.
+- mismatch-100: no-drive supply power of 54.4 to 64.3 mW (long) and 30.2
+  to 34.8 mW (short) over 100 samples at tt.
+- worst-seed: sample 2 drew the lowest stage currents of the ten no-drive
+  samples in both ranges (driver 0.96 and 0.93 of target, output stage 0.99
+  and 0.96, schematic idle runs). At slow_hot it gives 6.87 dBm (long) and
+  0.97 dBm (short) against 6.64 and 0.38 dBm with no mismatch, so the
+  reference's share of the spread costs no margin and was left as it is.
+- crossed-corners: every binding and project row holds at slow process
+  with 2.625 V at -20 C, fast process with 2.375 V at 85 C, and passives of
+  one extreme against transistors of the other. Only the stretch rows
+  (S11 and flatness) miss there.
