@@ -196,10 +196,13 @@ from the first reading and P from the second.
      - major
      - Ten seeds spread the stage currents from 0.90 to 1.10 of target, and
        a current-limited output stage at 0.92 loses about 0.7 dB.
-     - The second cut keeps the two reference instances. Its margin at
-       slow_hot is checked on the worst no-drive sample instead.
-     - The worst-seed make target (compression at slow_hot on sample 2, the
-       lowest stage currents of the ten in both ranges).
+     - The second cut keeps the two reference instances. On the worst
+       no-drive samples the OP1dB at slow_hot is 6.26 dBm (long) and
+       -0.41 dBm (short), so the short range keeps 0.59 dB over its limit,
+       less than the 1 dB target, which stands in the pending list.
+     - The worst-seed make target: compression at slow_hot on the samples
+       up to the one with the lowest no-drive stage currents of the ten
+       (sample 4 in the long range, 8 in the short range).
    * - F5
      - minor
      - rppd vmax warnings in some runs, unexplained.

@@ -42,13 +42,43 @@ and the figures are from the clean-clone CI run of this version.
 | slow_cold | ss | wcs | 2.375 V | -20 C | 1.08 V |
 | fast_cold | ff | bcs | 2.625 V | -20 C | 1.32 V |
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| S21 at 60 GHz, long range | at least 12 dB | 35.82 | 29.09 | 33.76 | 39.21 | sparam_high |
+| OP1dB at 60 GHz, long range | at least 5 dBm | 8.70 | 6.64 | 8.28 | 10.73 | compression_high |
+| OP1dB at 60 GHz, short range | at least -1 dBm | 3.84 | 0.38 | 2.62 | 8.44 | compression_low |
+| Supply power up to OP1dB, long range | at most 70 mW (tt) | 61.1 |  |  |  | compression_high |
+| Supply power up to OP1dB, short range | at most 37 mW (tt) | 35.3 |  |  |  | compression_low |
+| Least mu, 1 to 200 GHz, long range | above 1 | 1.049 | 1.042 | 1.040 | 1.049 | sparam_high |
+| Least mu, 1 to 200 GHz, short range | above 1 | 1.049 | 1.043 | 1.041 | 1.049 | sparam_low |
+| Least phase margin of the mirror loop, both ranges | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain |
+| Slowest stage settling after a range toggle | at most 100 ns | 6.2 | 9.2 | 5.7 | 10.2 | range_settle |
+| Transient gain at 60 GHz, long range | at least 12 dB | 35.81 | 28.95 | 33.62 | 39.37 | compression_high |
+| Model against transistors, OP1dB | within 1 dB | not built |  |  |  | model_agreement |
+| Largest kick Q, long range (project) | at most 20 | 8.6 | 8.9 | 9.0 | 8.3 | kick_high |
+| Largest kick Q, short range (project) | at most 20 | 8.5 | 8.9 | 9.1 | 8.3 | kick_low |
+| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -10.69 | -13.25 | -12.34 | -6.88 | sparam_high |
+| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -7.79 | -11.38 | -11.26 | -5.18 | sparam_low |
+| Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.25 long, 1.10 short | | | | sparam_high, sparam_low |
 
 The stretch rows gate nothing. S11 misses its stretch goal at fast_cold in
 both ranges and in the short range at tt, and the flatness misses at tt in
-the long range.
+both ranges.
 
-MISMATCH_TEXT
+Mismatch runs 10 fixed samples at tt: S21 at 60 GHz spans 34.73 to 36.32 dB
+(sparam_high), and the no-drive supply power spans 55.6 to 63.8 mW in the long
+range (idle_high) and 30.3 to 34.3 mW in the short range (idle_low). Over 100
+samples (make mismatch-100) the spans are 54.4 to 64.3 mW and 30.2 to
+34.8 mW. The extraction merges the four CE units of each driver half into one
+device, so these runs draw one area error a driver half instead of four and
+overstate the driver's spread (see signoff/pending).
+
+At the chain's OP1dB the driver itself is compressed by 0.13 dB (long range)
+and 0.24 dB (short range) at slow_hot, and by up to 0.53 dB at fast_cold in
+the long range (compression_high and compression_low print it). The short
+range draws 35.3 mW at tt, 1.7 mW under its limit. Both miss the design
+targets of the second cut (0.2 dB and 2 mW), and stand in signoff/pending
+with their attempts in doc/design_notes.md.
 
 The project adds its own rows, met at every corner: each stage current lies
 within 5% of its target in both ranges (idle_high and idle_low), the short
@@ -68,7 +98,27 @@ CB devices swing above BVceo, which is safe only because their bases are held
 by the divider and the bypass cells, so their Vcb is the figure to hold under
 BVcbo.
 
-BREAKDOWN_TABLE
+| Devices | Peak (V) | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| output CB | Vce | 2.86 | 2.57 | 2.77 | 3.72 |
+| output CB | Vcb | 2.07 | 1.83 | 1.94 | 2.95 |
+| output CE | Vce | 1.04 | 0.95 | 0.88 | 1.12 |
+| output CE | Vcb | 0.24 | 0.19 | 0.03 | 0.30 |
+| driver CB | Vce | 1.66 | 1.61 | 1.67 | 1.81 |
+| driver CB | Vcb | 0.83 | 0.83 | 0.80 | 0.96 |
+| driver CE | Vce | 0.96 | 0.90 | 0.82 | 1.03 |
+| mirror beta helper | Vce | 1.21 | 0.73 | 0.96 | 1.44 |
+| mirror cascode | Vce | 0.76 | 0.87 | 1.02 | 0.71 |
+
+At fast_cold the output CB collectors peak at 3.72 V Vce with 2.95 V across
+the collector-base junction, 0.85 V under the minimum BVcbo. At that drive
+the output CB bases move 4 mV, and at slow_hot, where their base current
+falls most, 44 mV. The first plan sized the divider for 20 mV, so this
+stands in signoff/pending. At 2.625 V and 85 C (make avalanche-hot) the CB
+peaks are 2.77 V Vce and 2.04 V Vcb, the bases return 22 uA and move
+57 mV. The beta helper of the mirror sits at 1.44 V Vce at fast_cold, inside
+its 5 kohm collector resistor and above the minimum BVceo, with its base on
+the low-impedance ibias node.
 
 ## Ports
 
@@ -170,7 +220,12 @@ every command that simulates first builds the GDS with `make layout`.
 | `make worst-seed` | compression at slow_hot on the mismatch sample with the lowest stage currents |
 | `make mismatch-schematic` | the mismatch rows on the schematic netlist |
 
-RECORDS_TEXT
+The recorded runs keep their output in doc/records. In short: every binding
+and project row holds at the four crossed corners; on the worst no-drive
+mismatch samples the OP1dB at slow_hot falls to 6.26 dBm (long) and
+-0.41 dBm (short), still over both limits; and the core stays stable from
+0.75 to 2 times the drawn strip inductance but not at half. The last two
+stand in signoff/pending.
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and
@@ -185,4 +240,6 @@ signoff/pending the verdict is SIGNOFF OPEN.
 The ngspice simulator (version 45), KLayout's Python module and the IHP
 SG13G2 kit under $PDK_ROOT must be on the machine. CI runs `.ci/run`, which
 installs make (and KLayout's Python module where $PYTHON_EXE lacks it) and
-calls `make test`. CI_TIME_TEXT
+calls `make test`. On this version a clean clone took 9.2 minutes of wall
+time and 53 CPU minutes on 8 cores, most of it in the eight compression runs
+(about 7 CPU minutes each).

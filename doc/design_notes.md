@@ -241,10 +241,11 @@ The short-range supply misses its 35 mW target by 0.3 mW, though it
 meets the 37 mW limit, and the short-range driver misses the 0.2 dB
 target by 0.04 dB. Both stand in signoff/pending with these figures.
 
-## Output CB bases move 40 mV at compression
-At the long-range OP1dB the output CB base current reverses (-40 uA for
-both bases at fast_cold) and each base rises by up to 40 mV through its
-2 kohm of divider (compression_high, extracted). The first plan sized the
+## Output CB bases move 44 mV at compression
+At the long-range OP1dB the output CB base current falls from its idle value
+and reverses at tt and fast_cold, and each base rises by up to 44 mV at
+slow_hot and 42 mV at tt through its 2 kohm of divider (compression_high,
+extracted, 15 ns holds). The first plan sized the
 divider for 20 mV. Halving the shift would take another 0.5 mA in both
 ranges, which the short-range supply cannot pay, so it stands in
 signoff/pending. At 2.625 V and 85 C (avalanche-hot, extracted) the two
@@ -255,19 +256,23 @@ and 2.04 V Vcb, so review case R9 stands open for this design.
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages):
 - strip-sweep: at twice the drawn strip and emitter-return inductance the
-  core keeps mu of 1.008 and a kick Q under 20 at fast_cold, but at half it
-  goes unstable (mu 0.30, kick Q 33). A run by hand gave mu of 1.023 at
-  0.75 times and 0.84 at 0.625 times (sparam_high, fast_cold). A larger
-  bypass moves the window down but does not widen it (2 pF: stable at half,
-  mu 0.94 at twice), so the bypass stays at 1.4 pF, centred on the drawn
-  value, and the half case stands in signoff/pending.
+  core keeps mu of 1.008 and a kick Q under 20 at fast_cold, but at half
+  it goes unstable (mu 0.30, kick Q 33). Separate runs outside the target
+  gave mu of 1.023 at 0.75 times and 0.84 at 0.625 times (sparam_high,
+  fast_cold). A larger bypass moves the window down but does not widen it
+  (2 pF: stable at half, mu 0.94 at twice), so the bypass stays at 1.4 pF,
+  centred on the drawn value, and the half case stands in signoff/pending.
 - mismatch-100: no-drive supply power of 54.4 to 64.3 mW (long) and 30.2
   to 34.8 mW (short) over 100 samples at tt.
-- worst-seed: sample 2 drew the lowest stage currents of the ten no-drive
-  samples in both ranges (driver 0.96 and 0.93 of target, output stage 0.99
-  and 0.96, schematic idle runs). At slow_hot it gives 6.87 dBm (long) and
-  0.97 dBm (short) against 6.64 and 0.38 dBm with no mismatch, so the
-  reference's share of the spread costs no margin and was left as it is.
+- worst-seed: of the ten no-drive samples at tt on the extracted stages,
+  sample 4 drew the lowest currents in the long range (driver 0.90 and
+  output stage 0.94 of target) and sample 8 in the short range (0.92 and
+  0.93). At slow_hot they give 6.26 dBm (long) and -0.41 dBm (short)
+  against 6.64 and 0.38 dBm with no mismatch. The short range then keeps
+  only 0.59 dB over its limit. The two reference instances were kept,
+  because the extracted driver draws one area error a half where the
+  drawn one has four (signoff/pending), so these samples overstate the
+  driver's share, and the margin on a sample stands in signoff/pending.
 - crossed-corners: every binding and project row holds at slow process
   with 2.625 V at -20 C, fast process with 2.375 V at 85 C, and passives of
   one extreme against transistors of the other. Only the stretch rows
