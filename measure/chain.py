@@ -74,11 +74,11 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         data = rawfile.read(arguments.raw)
         peaks, shifts, means, swings = probes(data)
-        stages = {"driver": swings["driver_swing_vpk"], "output_stage": _v(data, "xdut.xopen.out_op") - _v(data, "xdut.xopen.out_on")}
         figures = compression.analyse(
             rawfile.vector(data, "time"), _v(data, "rfout"), _v(data, "drive_amplitude"),
             supply_power=-vdd * rawfile.vector(data, "i(vsupply)"),
-            swings=swings, peaks=peaks, shifts=shifts, means=means, stages=stages,
+            swings=swings, peaks=peaks, shifts=shifts, means=means,
+            stages={"driver": swings["driver_swing_vpk"]},
             hold=arguments.hold, gap=arguments.gap, expected_levels=arguments.levels)
     except (compression.CompressionError, rawfile.RawFileError, OSError, ValueError) as error:
         print(f"chain: {error}", file=sys.stderr)
