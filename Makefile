@@ -21,7 +21,7 @@ plots: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # the project's test command
-test: setup layout pytest signoff
+test: setup pytest signoff
 
 pytest: setup
 	python3 -m pytest -q tests
@@ -52,9 +52,6 @@ crossed-corners: setup layout
 	    -- signoff sim sweeps/crossed.toml sparam_high sparam_low idle_high idle_low range_settle loop_gain kick_high kick_low \
 	    --corner $(CROSSED) --samples 0 --out build/crossed
 
-clean:
-	rm -rf build .pytest_cache
-
 worst-seed: setup layout
 	python3 sweeps/record.py doc/records/worst_seed.md "Compression at slow_hot on the worst no-drive mismatch sample" \
 	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --out build/worst_seed
@@ -63,3 +60,6 @@ worst-seed: setup layout
 mismatch-schematic: setup
 	python3 sweeps/record.py doc/records/mismatch_schematic.md "Mismatch rows on the schematic netlist at tt" \
 	    -- signoff sim $(CONFIG) sparam_high idle_high idle_low imbalance --corner tt --samples 10 --schematic --out build/mismatch_schematic
+
+clean:
+	rm -rf build .pytest_cache
