@@ -240,6 +240,6 @@ signoff/pending the verdict is SIGNOFF OPEN.
 The ngspice simulator (version 45), KLayout's Python module and the IHP
 SG13G2 kit under $PDK_ROOT must be on the machine. CI runs `.ci/run`, which
 installs make (and KLayout's Python module where $PYTHON_EXE lacks it) and
-calls `make test`. On this version a clean clone took 9.2 minutes of wall
-time and 53 CPU minutes on 8 cores, most of it in the eight compression runs
+calls `make test`. On this version a clean clone took 8.9 minutes of wall
+time and 51 CPU minutes on 8 cores, most of it in the eight compression runs
 (about 7 CPU minutes each).
