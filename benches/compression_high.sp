@@ -38,12 +38,12 @@ Rload rfout 0 50
 Xdut rfin rfout vcc 0 range ibias aubade_chirp
 
 .save v(rfout) v(drive_amplitude) i(vsupply)
-.save v(xdut.xopen.drv_bp) v(xdut.xopen.drv_bn) v(xdut.xopen.drv_ep) v(xdut.xopen.drv_en) v(xdut.xopen.drv_cbp) v(xdut.xopen.drv_cbn)
-.save v(xdut.xopen.xdriver.cp) v(xdut.xopen.xdriver.cn) v(xdut.xopen.drv_op) v(xdut.xopen.drv_on)
-.save v(xdut.xopen.out_bp) v(xdut.xopen.out_bn) v(xdut.xopen.out_ep) v(xdut.xopen.out_en) v(xdut.xopen.out_cbp) v(xdut.xopen.out_cbn)
-.save v(xdut.xopen.xoutput.cp) v(xdut.xopen.xoutput.cn) v(xdut.xopen.out_op) v(xdut.xopen.out_on)
-.save @q.xdut.xopen.xdriver.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xdriver.xcb_n.qnpn13g2[ib]
-.save @q.xdut.xopen.xoutput.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xoutput.xcb_n.qnpn13g2[ib]
+.save v(xdut.xopen.xdrv.drv_bp) v(xdut.xopen.xdrv.drv_bn) v(xdut.xopen.xdrv.drv_ep) v(xdut.xopen.xdrv.drv_en) v(xdut.xopen.xdrv.drv_cbp) v(xdut.xopen.xdrv.drv_cbn)
+.save v(xdut.xopen.xdrv.xdriver.cp) v(xdut.xopen.xdrv.xdriver.cn) v(xdut.xopen.drv_op) v(xdut.xopen.drv_on)
+.save v(xdut.xopen.out_bp) v(xdut.xopen.out_bn) v(xdut.xopen.xout.out_ep) v(xdut.xopen.xout.out_en) v(xdut.xopen.xout.out_cbp) v(xdut.xopen.xout.out_cbn)
+.save v(xdut.xopen.xout.xoutput.cp) v(xdut.xopen.xout.xoutput.cn) v(xdut.xopen.out_op) v(xdut.xopen.out_on)
+.save @q.xdut.xopen.xdrv.xdriver.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xdrv.xdriver.xcb_n.qnpn13g2[ib]
+.save @q.xdut.xopen.xout.xoutput.xcb_p.qnpn13g2[ib] @q.xdut.xopen.xout.xoutput.xcb_n.qnpn13g2[ib]
 .save v(ibias) v(xdut.xopen.bias2) v(xdut.xopen.xbias.helper_c) v(xdut.xopen.xbias.cascode_b) v(xdut.xopen.xbias.ref_c)
 
 .control

@@ -17,7 +17,7 @@ Rout rfout 0 50
 
 Xdut rfin rfout vcc 0 range ibias aubade_chirp
 
-.save v(vdd_pkg) i(vsupply) @l.xdut.xopen.lint_feed[i] @l.xdut.xopen.lbout_feed[i]
+.save v(vdd_pkg) i(vsupply) @l.xdut.xopen.xint.lint_feed[i] @l.xdut.xopen.xbalun.lbout_feed[i]
 
 .control
 set num_threads=1
@@ -26,8 +26,8 @@ tran 50p 200n 0 200p
 * averages over the last 50 ns, after the devices have warmed up
 meas tran supply_a avg i(vsupply) from=150n to=200n
 meas tran supply_v avg v(vdd_pkg) from=150n to=200n
-meas tran driver_a avg @l.xdut.xopen.lint_feed[i] from=150n to=200n
-meas tran output_a avg @l.xdut.xopen.lbout_feed[i] from=150n to=200n
+meas tran driver_a avg @l.xdut.xopen.xint.lint_feed[i] from=150n to=200n
+meas tran output_a avg @l.xdut.xopen.xbalun.lbout_feed[i] from=150n to=200n
 
 let power_mw = -supply_a * supply_v * 1e3
 let driver_ma = driver_a * 1e3

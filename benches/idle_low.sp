@@ -17,21 +17,21 @@ Rout rfout 0 50
 
 Xdut rfin rfout vcc 0 range ibias aubade_chirp
 
-.save v(vdd_pkg) i(vsupply) @l.xdut.xopen.lint_feed[i] @l.xdut.xopen.lbout_feed[i]
+.save v(vdd_pkg) i(vsupply) @l.xdut.xopen.xint.lint_feed[i] @l.xdut.xopen.xbalun.lbout_feed[i]
 
 .control
 set num_threads=1
 tran 50p 400n 0 200p
 
 * long range, the reference for the ratio
-meas tran driver_long avg @l.xdut.xopen.lint_feed[i] from=150n to=200n
-meas tran output_long avg @l.xdut.xopen.lbout_feed[i] from=150n to=200n
+meas tran driver_long avg @l.xdut.xopen.xint.lint_feed[i] from=150n to=200n
+meas tran output_long avg @l.xdut.xopen.xbalun.lbout_feed[i] from=150n to=200n
 
 * short range, over the last 50 ns
 meas tran supply_a avg i(vsupply) from=350n to=400n
 meas tran supply_v avg v(vdd_pkg) from=350n to=400n
-meas tran driver_a avg @l.xdut.xopen.lint_feed[i] from=350n to=400n
-meas tran output_a avg @l.xdut.xopen.lbout_feed[i] from=350n to=400n
+meas tran driver_a avg @l.xdut.xopen.xint.lint_feed[i] from=350n to=400n
+meas tran output_a avg @l.xdut.xopen.xbalun.lbout_feed[i] from=350n to=400n
 
 let power_mw = -supply_a * supply_v * 1e3
 let driver_ma = driver_a * 1e3

@@ -1,59 +1,6 @@
-* aubade_chirp: two-stage 60 GHz driver, top level
-.include coupled_pair.spice
+* aubade_chirp: two-stage 60 GHz driver with its leaf cells
 .include cb_bypass.spice
 .include driver_stage.spice
 .include output_stage.spice
 .include bias_mirror.spice
-.include interconnect.spice
-
-.subckt aubade_chirp rfin rfout vcc gnd range ibias
-* the mirror's cascode collector meets the ibias pin here
-Xopen rfin rfout vcc gnd range ibias ibias aubade_chirp_open
-.ends aubade_chirp
-
-* The driver with its mirror loop open at the cascode collector, where
-* the loop_gain bench places its probe.
-.subckt aubade_chirp_open rfin rfout vcc gnd range ibias cascode
-
-* input balun
-Xin_tune rfin gnd cap_cmim w=6.5u l=6.5u
-Xbalun_in rfin bin_pct gnd drv_bp drv_ct drv_bn coupled_pair lpri=45p lsec=200p
-
-* driver stage
-Xdriver drv_bp drv_bn drv_op drv_on drv_cbp drv_cbn drv_ct bias1 drv_ep drv_en vcc gnd driver_stage
-Ldrv_ep drv_ep gnd {drv_return}
-Ldrv_en drv_en gnd {drv_return}
-Ldrv_strip1 drv_cbx1 drv_cbp {drv_strip_end1}
-Ldrv_strip_mid drv_cbp drv_cbn {drv_strip_mid}
-Ldrv_strip2 drv_cbn drv_cbx2 {drv_strip_end2}
-Xdrv_bypass1 drv_cbx1 gnd cb_bypass
-Xdrv_bypass2 drv_cbx2 gnd cb_bypass
-
-* interstage transformer
-Xxfmr_inter drv_op int_pct drv_on out_bp out_ct out_bn coupled_pair lpri=210p lsec=48p
-Lint_feed vcc int_feed 20p
-XRint_feed int_feed int_pct Rparasitic r=0.1
-Xint_ct int_pct int_damp cap_cmim w=20u l=20u
-Xint_damp int_damp gnd gnd rppd w=20u l=0.5u
-
-* output stage
-Xoutput out_bp out_bn out_op out_on out_cbp out_cbn out_ct bias2 out_ep out_en vcc gnd output_stage
-Lout_ep out_ep gnd {out_return}
-Lout_en out_en gnd {out_return}
-Lout_strip1 out_cbx1 out_cbp {out_strip_end1}
-Lout_strip_mid out_cbp out_cbn {out_strip_mid}
-Lout_strip2 out_cbn out_cbx2 {out_strip_end2}
-Xout_bypass1 out_cbx1 gnd cb_bypass
-Xout_bypass2 out_cbx2 gnd cb_bypass
-
-* output balun
-Xbalun_out out_op bout_pct out_on rfout bout_sct gnd coupled_pair lpri=280p lsec=38p
-Lbout_feed vcc bout_feed 20p
-XRbout_feed bout_feed bout_pct Rparasitic r=0.1
-Xbout_ct bout_pct bout_damp cap_cmim w=20u l=20u
-Xbout_damp bout_damp gnd gnd rppd w=20u l=0.5u
-Xout_tune rfout gnd cap_cmim w=7.5u l=7.5u
-
-* bias
-Xbias ibias cascode range bias1 bias2 vcc gnd bias_mirror
-.ends aubade_chirp_open
+.include top_level.spice

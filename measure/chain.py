@@ -15,7 +15,12 @@ import numpy as np
 
 from measure import compression, rawfile
 
-STAGES = {"drv": "xdriver", "out": "xoutput"}
+# stage prefix -> (its section, where its bases are, its instance); the
+# output stage's bases are the interstage secondary, outside its section
+STAGES = {
+    "drv": ("xdut.xopen.xdrv", "xdut.xopen.xdrv", "xdriver"),
+    "out": ("xdut.xopen.xout", "xdut.xopen", "xoutput"),
+}
 
 
 def _v(data, node):
@@ -28,15 +33,15 @@ def _worse(first, second):
 
 def probes(data):
     peaks, shifts, means, swings = {}, {}, {}, {}
-    for stage, instance in STAGES.items():
+    for stage, (inner, bases, instance) in STAGES.items():
         half = {}
         for side in ("p", "n"):
             half[side] = {
-                "base": _v(data, f"xdut.xopen.{stage}_b{side}"),
-                "emitter": _v(data, f"xdut.xopen.{stage}_e{side}"),
-                "middle": _v(data, f"xdut.xopen.{instance}.c{side}"),
+                "base": _v(data, f"{bases}.{stage}_b{side}"),
+                "emitter": _v(data, f"{inner}.{stage}_e{side}"),
+                "middle": _v(data, f"{inner}.{instance}.c{side}"),
                 "collector": _v(data, f"xdut.xopen.{stage}_o{side}"),
-                "cb_base": _v(data, f"xdut.xopen.{stage}_cb{side}"),
+                "cb_base": _v(data, f"{inner}.{stage}_cb{side}"),
             }
         for quantity, pick in {
             "ce_vce": lambda h: h["middle"] - h["emitter"],
@@ -48,7 +53,7 @@ def probes(data):
         for side in ("p", "n"):
             shifts[f"{stage}_cb{side}_shift_mv"] = half[side]["cb_base"] * 1e3
         means[f"{stage}_cb_base_ua"] = 1e6 * sum(
-            rawfile.vector(data, f"i(@q.xdut.xopen.{instance}.xcb_{side}.qnpn13g2[ib])") for side in ("p", "n"))
+            rawfile.vector(data, f"i(@q.{inner}.{instance}.xcb_{side}.qnpn13g2[ib])") for side in ("p", "n"))
     mirror = {"ibias": rawfile.vector(data, "v(ibias)"), "bias": _v(data, "xdut.xopen.bias2")}
     for node in ("helper_c", "cascode_b", "ref_c"):
         mirror[node] = _v(data, f"xdut.xopen.xbias.{node}")

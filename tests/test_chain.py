@@ -23,17 +23,16 @@ def chain_vectors(levels):
     tone = np.sin(2 * math.pi * 60e9 * time)
     vectors = {"time": time, "v(rfout)": output, "v(drive_amplitude)": drive,
                "i(vsupply)": np.full_like(time, -0.02)}
-    for stage, instance in chain.STAGES.items():
+    for stage, (inner, bases, instance) in chain.STAGES.items():
         for side, sign in (("p", 1), ("n", -1)):
             swing = 0.5 if side == "p" else 0.8
-            vectors[f"v(xdut.xopen.{stage}_b{side})"] = 0.85 + 0.01 * sign * tone
-            vectors[f"v(xdut.xopen.{stage}_e{side})"] = np.zeros_like(time)
-            vectors[f"v(xdut.xopen.xdriver.c{side})" if stage == "drv" else f"v(xdut.xopen.xoutput.c{side})"] = \
-                0.9 + 0.05 * sign * tone
+            vectors[f"v({bases}.{stage}_b{side})"] = 0.85 + 0.01 * sign * tone
+            vectors[f"v({inner}.{stage}_e{side})"] = np.zeros_like(time)
+            vectors[f"v({inner}.{instance}.c{side})"] = 0.9 + 0.05 * sign * tone
             vectors[f"v(xdut.xopen.{stage}_o{side})"] = 2.5 + swing * sign * tone
-            vectors[f"i(@q.xdut.xopen.{instance}.xcb_{side}.qnpn13g2[ib])"] = np.full_like(time, 5e-6)
-        vectors[f"v(xdut.xopen.{stage}_cbp)"] = 1.8 - 0.004 * (drive > 0)
-        vectors[f"v(xdut.xopen.{stage}_cbn)"] = 1.8 - 0.006 * (drive > 0)
+            vectors[f"i(@q.{inner}.{instance}.xcb_{side}.qnpn13g2[ib])"] = np.full_like(time, 5e-6)
+        vectors[f"v({inner}.{stage}_cbp)"] = 1.8 - 0.004 * (drive > 0)
+        vectors[f"v({inner}.{stage}_cbn)"] = 1.8 - 0.006 * (drive > 0)
     vectors["v(ibias)"] = np.full_like(time, 1.1)
     vectors["v(xdut.xopen.bias2)"] = np.full_like(time, 0.9)
     vectors["v(xdut.xopen.xbias.helper_c)"] = np.full_like(time, 2.2)
@@ -72,11 +71,11 @@ def test_chain_reads_every_figure(tmp_path, monkeypatch, capsys):
 
 def test_chain_fails_on_a_missing_probe(tmp_path, monkeypatch, capsys):
     vectors = chain_vectors(LEVELS)
-    del vectors["v(xdut.xopen.xoutput.cn)"]
+    del vectors["v(xdut.xopen.xout.xoutput.cn)"]
     write_raw(tmp_path / "run.raw", vectors)
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     assert chain.main([str(tmp_path / "run.raw"), "--levels", str(len(LEVELS)), "--hold", "3e-9", "--gap", "2e-9"]) == 1
-    assert "xdut.xopen.xoutput.cn" in capsys.readouterr().err
+    assert "xdut.xopen.xout.xoutput.cn" in capsys.readouterr().err
 
 
 def test_chain_fails_without_supply_voltage(tmp_path, monkeypatch):
