@@ -1,46 +1,40 @@
-"""Reader for ngspice raw files (real or complex data, binary or ASCII)."""
+"""Reader for ngspice raw files (real or complex data, binary or ASCII), built on spicelib."""
 
 import numpy as np
+from spicelib import RawRead
 
 
 class RawFileError(ValueError):
     pass
 
 
-def _parse_header(blob):
-    header = {}
-    names = []
-    position = 0
-    while True:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise RawFileError("raw file ends inside its header")
-        line = blob[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
-        if line.startswith("Binary:") or line.startswith("Values:"):
-            header["format"] = line[:-1].lower()
-            return header, names, position
-        if ":" in line and not line.startswith("\t"):
-            key, value = line.split(":", 1)
-            header[key.strip().lower()] = value.strip()
-            if key.strip().lower() == "variables":
-                count = int(header["no. variables"])
-                for _ in range(count):
-                    end = blob.find(b"\n", position)
-                    if end < 0:
-                        raise RawFileError("raw file ends inside its variable list")
-                    fields = blob[position:end].decode("latin-1").split()
-                    position = end + 1
-                    if len(fields) < 3:
-                        raise RawFileError(f"garbled variable line: {fields}")
-                    names.append(fields[1].lower())
+def _check_layout(blob, points, count, complex_data):
+    # RawRead returns no plot at all for a file cut inside its header, and it
+    # takes a short last ASCII value, extra points or a low point count without
+    # complaint. So the first plot must end exactly where its header says,
+    # either at the end of the file or at the next plot's title.
+    found = sorted((blob.find(marker), marker) for marker in (b"\nBinary:\n", b"\nValues:\n"))
+    found = [(position, marker) for position, marker in found if position >= 0]
+    if not found:
+        raise RawFileError("raw file ends inside its header")
+    position, marker = found[0]
+    start = position + len(marker)
 
+    if marker == b"\nBinary:\n":
+        end = start + points * count * (16 if complex_data else 8)
+        if end > len(blob):
+            raise RawFileError(f"raw file truncated: {len(blob) - start} of {end - start} data bytes")
+        if end < len(blob) and not blob.startswith(b"Title:", end):
+            raise RawFileError("raw data runs past the point count of its header")
+        return
 
-def _number(token, complex_data):
-    if not complex_data:
-        return float(token)
-    real, imaginary = token.split(",")
-    return complex(float(real), float(imaginary))
+    end = blob.find(b"\nTitle:", start)
+    section = blob[start:] if end < 0 else blob[start:end + 1]
+    if not section.endswith(b"\n"):
+        raise RawFileError("raw file truncated inside its last value")
+    lines = sum(1 for line in section.split(b"\n") if line.strip())
+    if lines != points * count:
+        raise RawFileError(f"raw file holds {lines} values where its header gives {points * count}")
 
 
 def read(path):
@@ -51,46 +45,29 @@ def read(path):
     """
     with open(path, "rb") as handle:
         blob = handle.read()
-    header, names, position = _parse_header(blob)
+
+    # RawRead raises KeyError, ValueError and its own exception on a garbled
+    # header, so every failure inside it is reported as a raw file error.
     try:
-        count = int(header["no. variables"])
-        points = int(header["no. points"])
-    except (KeyError, ValueError) as error:
-        raise RawFileError(f"raw header lacks its counts: {error}") from error
-    complex_data = "complex" in header.get("flags", "").lower()
-    if len(names) != count or points <= 0:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        if raw.get_nr_plots() == 0:
+            raise RawFileError("raw file has no complete plot")
+        points = raw.nPoints
+        count = raw.nVariables
+        data = {name.lower(): np.array(raw.get_wave(name)) for name in raw.get_trace_names()}
+    except RawFileError:
+        raise
+    except Exception as error:
+        raise RawFileError(f"raw file truncated or garbled: {type(error).__name__}: {error}") from error
+
+    if len(data) != count or points <= 0:
         raise RawFileError("raw header counts do not match its variables")
-
-    if header["format"] == "binary":
-        width = 16 if complex_data else 8
-        needed = count * points * width
-        body = blob[position:position + needed]
-        if len(body) < needed:
-            raise RawFileError(
-                f"raw file truncated: {len(body)} of {needed} data bytes")
-        data = np.frombuffer(body, dtype="<c16" if complex_data else "<f8").reshape(points, count)
-    else:
-        tokens = blob[position:].decode("latin-1").split()
-        values = []
-        index = 0
-        try:
-            for point in range(points):
-                if int(tokens[index]) != point:
-                    raise RawFileError(f"garbled ASCII raw data at point {point}")
-                row = tokens[index + 1:index + 1 + count]
-                if len(row) < count:
-                    raise RawFileError(f"raw file truncated at point {point}")
-                values.append([_number(token, complex_data) for token in row])
-                index += 1 + count
-        except (IndexError, ValueError) as error:
-            raise RawFileError(f"raw file truncated or garbled: {error}") from error
-        data = np.array(values)
-        if data.shape != (points, count):
-            raise RawFileError("raw file truncated")
-
-    if not np.all(np.isfinite(data)):
+    if any(len(values) != points for values in data.values()):
+        raise RawFileError("raw file truncated")
+    _check_layout(blob, points, count, any(np.iscomplexobj(values) for values in data.values()))
+    if not all(np.all(np.isfinite(values)) for values in data.values()):
         raise RawFileError("raw data holds NaN or infinity")
-    return {name: data[:, column].copy() for column, name in enumerate(names)}
+    return data
 
 
 def vector(data, name):
