@@ -2,9 +2,10 @@ CONFIG := signoff/aubade_chirp.toml
 BENCHES := sparam_high sparam_low idle_high idle_low compression_high compression_low range_settle kick_high kick_low loop_gain imbalance
 CONFIGS := $(CONFIG) signoff/driver_stage.toml signoff/output_stage.toml signoff/cb_bypass.toml signoff/driver_core.toml signoff/output_core.toml
 PYTHON_EXE ?= python3
+CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
-.PHONY: setup layout interconnect plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic
+.PHONY: setup model layout interconnect plots datasheet-plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -13,6 +14,13 @@ setup:
 layout:
 	$(PYTHON_EXE) layout/core.py
 
+# the behavioural stage model
+model: build/model/chirp_stage.osdi
+
+build/model/chirp_stage.osdi: model/chirp_stage.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # after a layout change: the drawn strip inductances into the top level
 interconnect: layout
 	cp build/interconnect.spice circuits/interconnect.spice
@@ -20,13 +28,17 @@ interconnect: layout
 plots: layout
 	$(PYTHON_EXE) layout/plot.py
 
+# the datasheet's curves, from the last `make signoff` and the band-sweep record
+datasheet-plots: plots
+	python3 doc/plots.py
+
 # the project's test command
 test: setup pytest signoff
 
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
@@ -60,6 +72,18 @@ worst-seed: setup layout
 mismatch-schematic: setup
 	python3 sweeps/record.py doc/records/mismatch_schematic.md "Mismatch rows on the schematic netlist at tt" \
 	    -- signoff sim $(CONFIG) sparam_high idle_high idle_low imbalance --corner tt --samples 10 --schematic --out build/mismatch_schematic
+
+# the behavioural model in the short range, fitted and compared with its own transistor run
+low-range-fit: setup layout model
+	python3 sweeps/record.py doc/records/low_range_fit.md "Short-range model fit and agreement at every corner" \
+	    -- signoff sim sweeps/model.toml model_agreement_short --corner $(CORNERS) --samples 0 --out build/low_range_fit
+
+# the model's OP1dB from 57 to 64 GHz in both ranges, fitted at each corner
+band-sweep: setup layout model
+	python3 sweeps/record.py --note "The points are also in doc/records/band_sweep.csv, written by sweeps/band_csv.py from the same run." \
+	    doc/records/band_sweep.md "Model OP1dB from 57 to 64 GHz in both ranges at every corner" \
+	    -- signoff sim sweeps/model.toml band_sweep_long band_sweep_short --corner $(CORNERS) --samples 0 --out build/band_sweep
+	python3 sweeps/band_csv.py build/band_sweep/spec doc/records/band_sweep.csv
 
 clean:
 	rm -rf build .pytest_cache

@@ -131,11 +131,16 @@ part that is not built yet, and every one names the check that covers it.
      - major
      - A model fitted to the same chain run that it is compared with agrees
        almost by construction.
-     - Each stage is to be fitted from its own block run at the same corner,
-       with a realistic source and the next stage as load, and compared with
-       a separate full-chain run.
-     - The model and model_agreement are not built yet. The rule stands in
-       the pending list.
+     - Each stage is fitted from its own block run at the same corner. The
+       output stage is driven through the interstage transformer by a
+       current with the driver's 2 kohm shunt and loaded by its balun and
+       the 50 ohm feed. The driver is driven from 50 ohm and loaded by the
+       output stage in its place, because the output stage's input follows
+       its collector load. The model chain is compared with a separate
+       full-chain run stepped around the model's 1 dB point.
+     - model_op1db_agreement at every corner (0.006 to 0.14 dB), the fit's
+       known-answer tests, and the planted fault output_tune, which the
+       fitted output-stage centre (output_band) catches.
    * - S4
      - major
      - The stages and their cb_bypass cells are separate leaves, so no DRC or
@@ -226,8 +231,12 @@ from the first reading and P from the second.
      - major
      - The model agreement would take CI to 330 to 440 CPU minutes.
      - Holds cut from 25 to 15 ns on the measured settling, and the level
-       ladder kept at 11 levels. The model and its agreement bench come with
-       the model.
+       ladder kept at 11 levels in the compression benches. The agreement
+       bench holds its levels 12 ns, fits from long-range block runs only,
+       and steps its transistor chain run at four levels around the model's
+       1 dB point, 8 to 11 CPU minutes a corner. The model fault is aimed at
+       the output stage's small-signal block run, seconds a corner. The
+       short-range fit and the band sweep are recorded make targets.
      - The CI wall time and CPU minutes in the README.
    * - P3
      - major
@@ -244,8 +253,9 @@ from the first reading and P from the second.
        there, over the 0.2 dB target, recorded with its attempts and listed
        in signoff/pending.
      - driver_compression_db, printed by compression_high and
-       compression_low. The measurement is tested with a tanh driver into a
-       hard clipper.
+       compression_low. The fit is tested with a tanh driver into a hard
+       clipper, and its limiter carries a sharpness exponent and a linear
+       share, fitted between 0.2 and 1.5 dB of compression.
    * - P5
      - major
      - With the strip shorted for LVS, a bypass that slides along its strip

@@ -252,6 +252,38 @@ signoff/pending. At 2.625 V and 85 C (avalanche-hot, extracted) the two
 bases return 22 uA, the shift is 57 mV, and the CB peaks reach 2.77 V Vce
 and 2.04 V Vcb, so review case R9 stands open for this design.
 
+## Driver block with its load on vcc misread the driver
+The first driver block run loaded the driver with the output stage's input
+alone, its CB collectors tied to vcc so that it could not compress. Its
+small-signal gain from the source to the output stage's bases came out
+0.3 dB under the full chain's at tt and 1.0 dB over it at slow_hot (AC at
+60 GHz, extracted stages). The CB base network makes the output stage's
+input follow its collector load, so the driver's load is now the output
+stage in its place, with its balun and the 50 ohm feed, and only the
+voltage at the output stage's bases is read from that run. The output
+stage then also loads the driver harder as it compresses, and the driver's
+gain there falls by about 0.3 dB at the chain's 1 dB point at tt.
+
+## A plain tanh limiter missed the driver by 0.37 dB
+With the driver fitted by a tanh with a sharpness exponent alone, the model
+gave 8.19 dBm at tt against 8.56 dBm from the transistors (model_agreement,
+extracted). The driver's gain under that load starts to fall steeply and
+then levels off about 2 dB down, because the output stage's input draws
+more current once it saturates and not because the driver clips. The fitted
+tanh put 0.38 dB of driver compression at -27 dBm of input where the block
+run shows 0.19 dB, and the chain's own slow compression turns that into
+0.4 dB of OP1dB. The limiter now passes a fitted linear share of its input
+untouched (0.57 to 0.80 in the driver, zero in the output stage), which
+follows the block run within 0.01 dB over the fitted levels, and the error
+fell to 0.08 dB at tt and at most 0.14 dB at the four corners.
+
+## The model's envelope read low at 0.5 ps steps
+With 0.5 ps steps the model chain's OP1dB came out 0.15 dB above what its
+own fit predicts, because the low-passed square of the 60 GHz resonator
+voltage read 3.5% low (model tests, ngspice 45). Plain ngspice elements
+show the same. At 0.1 ps the error is 0.013 dB, and a ten-level model run
+still takes about a second, so the model always runs at 0.1 ps.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages):
