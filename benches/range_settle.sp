@@ -20,7 +20,7 @@ Rout rfout 0 50
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save @l.xdut.xopen.lint_feed[i] @l.xdut.xopen.lbout_feed[i]
+save @l.xdut.xopen.xint.lint_feed[i] @l.xdut.xopen.xbalun.lbout_feed[i] v(range)
 tran 20p 420n 0 100p
 
 * run check
@@ -31,10 +31,11 @@ if complete = 0
   echo "ERROR: transient did not reach 420 ns"
   quit 1
 end
+write range_settle.raw @l.xdut.xopen.xint.lint_feed[i] @l.xdut.xopen.xbalun.lbout_feed[i] v(range)
 
 * stage currents
-let driver = @l.xdut.xopen.lint_feed[i]
-let output = @l.xdut.xopen.lbout_feed[i]
+let driver = @l.xdut.xopen.xint.lint_feed[i]
+let output = @l.xdut.xopen.xbalun.lbout_feed[i]
 let window_short = (time ge 200n) and (time le 220n)
 let window_long = (time ge 400n) and (time le 420n)
 let after_up = (time ge 20n) and (time le 220n)
