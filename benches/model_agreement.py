@@ -21,8 +21,11 @@ SOURCE = 50.0
 RAMP = 0.1e-9
 SMALL_SIGNAL_DBM = -50.0
 
-# transistor runs
+# Transistor runs. The chain holds its levels as long as the compression
+# benches, because at fast_cold a level near the 1 dB point still moved
+# 0.023 dB between 7 and 12 ns.
 HOLD = 12e-9
+CHAIN_HOLD = 15e-9
 MINIMUM_HOLD = 10e-9
 WINDOW = 1e-9
 GAP = 5e-9
@@ -239,7 +242,7 @@ def model_chain(corner, cards, driver, output, frequency=FREQUENCY):
 def transistor_chain(corner, input_1db):
     """OP1dB of the transistor chain, stepped around the model's 1 dB point."""
     powers = [SMALL_SIGNAL_DBM] + [input_1db + offset for offset in CHAIN_OFFSETS_DB]
-    drive, stop = staircase([emf(power) for power in powers], HOLD)
+    drive, stop = staircase([emf(power) for power in powers], CHAIN_HOLD)
     folder = corner.simulate("chain.sp", "chain", drive=drive, stop=stop)
     time, out, amplitude = read(folder / "chain.raw", "time", "v(rfout)", "v(drive_amplitude)")
     return compression.analyse(time, out, amplitude, hold=MINIMUM_HOLD, gap=GAP,
