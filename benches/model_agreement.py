@@ -131,11 +131,9 @@ def held(time, drive, signals, expected):
         raise AgreementError(f"{len(segments)} levels were held, the run drives {expected}")
     levels = []
     for _, end, amplitude in segments:
-        values = [compression.fundamental(time, signal, FREQUENCY, end, WINDOW) for signal in signals]
-        early = compression.fundamental(time, signals[0], FREQUENCY, end - GAP, WINDOW)
-        if abs(values[0]) == 0 or abs(early) == 0:
-            raise AgreementError(f"no output at the level held to {end * 1e9:.1f} ns")
-        drift = 20.0 * math.log10(abs(values[0]) / abs(early))
+        first, drift = compression.settled_fundamental(time, signals[0], FREQUENCY, end, WINDOW, GAP)
+        values = [first] + [compression.fundamental(time, signal, FREQUENCY, end, WINDOW)
+                            for signal in signals[1:]]
         if abs(drift) > SETTLED_DB:
             raise AgreementError(
                 f"level held to {end * 1e9:.1f} ns did not settle ({drift:+.3f} dB in {GAP * 1e9:g} ns)")

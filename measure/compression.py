@@ -59,6 +59,15 @@ def fundamental(time, signal, frequency, stop, length):
     return 2.0 * np.mean(values * np.exp(-2j * math.pi * frequency * grid))
 
 
+def settled_fundamental(time, signal, frequency, stop, window, gap):
+    """The fundamental at stop, and how far (dB) it moved from the window gap earlier."""
+    late = fundamental(time, signal, frequency, stop, window)
+    early = fundamental(time, signal, frequency, stop - gap, window)
+    if abs(late) == 0 or abs(early) == 0:
+        raise CompressionError(f"no output at the level held to {stop:.4g} s")
+    return late, 20.0 * math.log10(abs(late) / abs(early))
+
+
 def window_mean(time, signal, stop, length):
     mask = (time >= stop - length) & (time <= stop)
     if mask.sum() < 2:
@@ -100,11 +109,8 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
 
     levels = []
     for start, end, amplitude in driven:
-        late = abs(fundamental(time, output, frequency, end, window))
-        early = abs(fundamental(time, output, frequency, end - gap, window))
-        if late <= 0 or early <= 0:
-            raise CompressionError(f"no output at the level held to {end:.4g} s")
-        drift = 20.0 * math.log10(late / early)
+        late, drift = settled_fundamental(time, output, frequency, end, window, gap)
+        late = abs(late)
         available = dbm(amplitude / 2.0, source)
         delivered = dbm(late, load)
         levels.append({"end": end, "pin": available, "pout": delivered,
