@@ -1,7 +1,7 @@
 * aubade_chirp_model: behavioural chain of the driver, two chirp_stage instances
-* The deck loads chirp_stage.osdi (pre_osdi) and the fitted cards chirp_driver
-* and chirp_output, and steps the transient by 0.1 ps at most, because coarser
-* steps make the stage envelopes read low.
+* The deck loads chirp_stage.osdi (osdi in .spiceinit, or pre_osdi) and the
+* fitted cards chirp_driver and chirp_output, and steps the transient by
+* 0.1 ps at most, because coarser steps make the stage envelopes read low.
 
 .subckt aubade_chirp_model rfin rfout vcc gnd range ibias
 
