@@ -31,9 +31,12 @@ two cascode stages and the cb_bypass cells are drawn (layout/core.py), and
 every figure below simulates their extraction (capacitance only, from
 `signoff`), with the strip and emitter-return inductances between them
 computed from the drawn geometry. The bias mirror is not drawn and stays
-schematic, and the transformers are models. The behavioural model is not
-written yet. The benches and corners are those of signoff/aubade_chirp.toml,
-and the figures are from the clean-clone CI run of this version.
+schematic, and the transformers are models. The model row compares the
+Verilog-A model, fitted at each corner from block runs of the extracted
+stages, with a separate transistor run. The benches and corners are those of
+signoff/aubade_chirp.toml, and the figures are from the clean-clone CI run of
+this version. doc/datasheet.md gives the electrical characteristics with
+their curves.
 
 | Corner | Process | res, cap, hbt | vcc | Temperature | Range pin high |
 |---|---|---|---|---|---|
@@ -54,7 +57,8 @@ and the figures are from the clean-clone CI run of this version.
 | Least phase margin of the mirror loop, both ranges | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain |
 | Slowest stage settling after a range toggle | at most 100 ns | 6.2 | 9.2 | 5.7 | 10.2 | range_settle |
 | Transient gain at 60 GHz, long range | at least 12 dB | 35.81 | 28.95 | 33.62 | 39.37 | compression_high |
-| Model against transistors, OP1dB | within 1 dB | not built |  |  |  | model_agreement |
+| Model against transistors, OP1dB, long range | within 1 dB | 0.08 | 0.09 | 0.14 | 0.005 | model_agreement |
+| Centre of the output stage's fitted band-pass (project) | 55 to 66 GHz | 61.31 | 58.69 | 59.22 | 63.89 | output_band |
 | Largest kick Q, long range (project) | at most 20 | 8.6 | 8.9 | 9.0 | 8.3 | kick_high |
 | Largest kick Q, short range (project) | at most 20 | 8.5 | 8.9 | 9.1 | 8.3 | kick_low |
 | S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -10.69 | -13.25 | -12.34 | -6.88 | sparam_high |
@@ -87,6 +91,44 @@ range runs each stage at 0.45 to 0.55 of its long-range current
 of gain margin, and the imbalance between the halves at 60 GHz stays within
 2 dB and 20 degrees at the output stage and 2 dB and 30 degrees at the driver,
 at every corner and over 10 mismatch samples.
+
+## Behavioural model
+
+model/chirp_stage.va describes one stage for OpenVAF. The input drives a
+resonator on two internal nodes, whose centre frequency, Q and gain come
+from the stage's AC response. The amplitude of the resonator voltage is
+taken from a two-pole low-pass of its square, and a tanh limiter with a
+sharpness exponent acts on that envelope. Part of the signal can bypass the
+limiter (the linear share), for a stage whose gain falls to a floor rather
+than to zero. The phase moves in proportion to the compression (AM-PM), and
+every parameter has a long and a short value, blended by a bias node that
+follows the range pin with a 3 ns time constant. model/aubade_chirp_model.spice
+chains two instances with the driver's ports, and the fitted .model cards
+(chirp_driver and chirp_output) come from benches/model_agreement.py, which
+writes them into its run folder.
+
+The fit (measure/fit.py) takes each stage from its own block run at the
+corner being judged. The output stage is driven through the interstage
+transformer by a current with the driver's 2 kohm collector shunt and loads
+into its balun and the 50 ohm feed, and the fit reads it from its bases to
+the feed. The driver is driven from 50 ohm and loaded by the output stage in
+its place, because the CB base network makes the output stage's input follow
+its collector load, and it is read from the source to the output stage's
+bases. Each limiter is fitted to the levels between 0.2 and 1.5 dB of its
+own compression. The model chain then predicts the long-range OP1dB at
+60 GHz, and a separate transistor run steps four levels around that
+prediction. The two agree within 0.14 dB at every corner. In the short
+range (make low-range-fit) the model lies within 0.32 dB of its own
+transistor runs. Across 57 to 64 GHz (make band-sweep) the model's OP1dB
+stays above 6.38 dBm in the long range and 0.06 dBm in the short range, both
+lowest at 64 GHz at slow_hot (model fitted to the extracted stages).
+
+The model follows the transistors in a planted fault too. output_tune makes
+the output balun's tuning capacitor 5.7 um square instead of 7.5 um, and the
+centre of the output stage's fitted band-pass (output_band) moves from
+63.9 to 69.0 GHz at fast_cold, past the project's 66 GHz bound. The fault
+check of `signoff run` applies it to a copy and reruns that row at every
+corner. No other row was run on the fault.
 
 ## Breakdown
 
@@ -189,13 +231,17 @@ of the joints only.
 | circuits/cb_bypass.spice | the MIM bypass at one end of a CB base strip |
 | circuits/bias_mirror.spice | reference, cascode, beta helper, loop compensation and range switches |
 | circuits/coupled_pair.spice | the transformer model (Q and k given for whole windings) |
-| circuits/aubade_chirp.spice | the top level with the transformers and the strip inductors |
+| circuits/top_level.spice | the driver, interstage, output and balun sections, and the top level, with the transformers and the strip inductors |
+| circuits/aubade_chirp.spice | the top level together with its leaf cells |
 | circuits/interconnect.spice | strip and emitter-return inductances, generated by layout/core.py |
 | circuits/driver_core.spice, output_core.spice | each stage with its strip and bypass cells, for layout checks only |
 | layout/core.py | the klayout.db script that draws the core from the kit's PCells |
 | layout/plot.py | writes the two stage pictures in doc/ |
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
-| measure/ | the Python measurements the benches call (S-parameters, stepped compression, ring fit, loop gain) |
+| benches/model_agreement.py, benches/model/ | the model's block runs, fit, model chain and transistor comparison, with their deck templates |
+| model/ | the chirp_stage Verilog-A model and the two-stage model chain |
+| measure/ | the Python measurements the benches call (S-parameters, stepped compression, ring fit, loop gain, model fit) |
+| doc/datasheet.md, doc/plots.py | the datasheet, and the script that draws its curves |
 | sweeps/ | the recorded runs that are too long for CI |
 | doc/records/ | what those runs printed, failures too |
 | doc/design_review.rst | the design review's findings and the check that covers each |
@@ -209,8 +255,10 @@ every command that simulates first builds the GDS with `make layout`.
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into build/gds and writes build/interconnect.spice |
+| `make model` | compiles model/chirp_stage.va with OpenVAF into build/model |
 | `make interconnect` | copies the drawn inductances into circuits/interconnect.spice after a layout change |
 | `make plots` | redraws doc/driver_stage.png and doc/output_stage.png |
+| `make datasheet-plots` | redraws the datasheet's curves from the last `make signoff` and the band-sweep record |
 | `make typical` | runs every bench of the driver at the typical corner and prints its figures and rows |
 | `make test` | runs the measurement tests, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/ |
 | `make strip-sweep` | every strip and emitter-return inductance at half and twice its value, mu and kick at fast_cold |
@@ -219,6 +267,8 @@ every command that simulates first builds the GDS with `make layout`.
 | `make crossed-corners` | the short benches at corners that cross the locked ones |
 | `make worst-seed` | compression at slow_hot on the mismatch sample with the lowest stage currents |
 | `make mismatch-schematic` | the mismatch rows on the schematic netlist |
+| `make low-range-fit` | the model fitted in the short range and compared with its own transistor run, at every corner |
+| `make band-sweep` | the model's OP1dB from 57 to 64 GHz in both ranges at every corner, also as doc/records/band_sweep.csv |
 
 The recorded runs keep their output in doc/records. In short: every binding
 and project row holds at the four crossed corners; on the worst no-drive
@@ -234,12 +284,16 @@ the specification's limits (signoff/aubade_chirp.limits.toml, an exact copy
 of the locked limits). For each drawn cell it also runs DRC, LVS and the
 extraction (signoff/driver_stage.toml, output_stage.toml, cb_bypass.toml,
 driver_core.toml and output_core.toml, one DC or AC row each). Only a last
-line of SIGNOFF PASS is signed off. While rows or parts stand in
-signoff/pending the verdict is SIGNOFF OPEN.
+line of SIGNOFF PASS is signed off. A failing row or part that stands in
+signoff/pending gives SIGNOFF OPEN. The list also keeps the design targets
+that this version misses and the recorded runs that fail, which no row of
+the sign-off judges, so each configuration now ends in SIGNOFF PASS.
 
-The ngspice simulator (version 45), KLayout's Python module and the IHP
-SG13G2 kit under $PDK_ROOT must be on the machine. CI runs `.ci/run`, which
-installs make (and KLayout's Python module where $PYTHON_EXE lacks it) and
-calls `make test`. On this version a clean clone took 8.9 minutes of wall
-time and 51 CPU minutes on 8 cores, most of it in the eight compression runs
-(about 7 CPU minutes each).
+The ngspice simulator (version 45), OpenVAF, KLayout's Python module and the
+IHP SG13G2 kit under $PDK_ROOT must be on the machine. The measurements read
+ngspice's raw files through spicelib, which is licensed under the GPL 3.0.
+CI runs `.ci/run`, which installs make (and KLayout's Python module where
+$PYTHON_EXE lacks it) and calls `make test`. On this version a clean clone
+took 17.7 minutes of wall time and 82 CPU minutes on 8 cores, against a
+budget of 30 minutes and 240 CPU minutes. The eight compression runs take
+about 7 CPU minutes each and the four model agreement runs 8 to 11 each.

@@ -284,6 +284,18 @@ voltage read 3.5% low (model tests, ngspice 45). Plain ngspice elements
 show the same. At 0.1 ps the error is 0.013 dB, and a ten-level model run
 still takes about a second, so the model always runs at 0.1 ps.
 
+## spicelib's RawRead accepts broken raw files
+measure/rawfile.py now reads raw files through spicelib's RawRead, which
+gave the same vectors and values as the earlier hand-written reader on
+binary and ASCII, transient and AC files from ngspice 45 and on the
+loop_gain and compression outputs. On its own RawRead returned an empty
+result for a file cut inside its header, misread the data into the wrong
+columns when one variable line was missing, and accepted a short last
+ASCII value, a lowered point count, trailing text and NaN. The reader
+therefore checks that the first plot ends exactly where its header says and
+that every value is finite, and the tests write their cases with ngspice
+from tests/cases/rawfile_deck.sp and damage them.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages):
@@ -309,3 +321,15 @@ The long runs are make targets, and their output is kept in doc/records
   with 2.625 V at -20 C, fast process with 2.375 V at 85 C, and passives of
   one extreme against transistors of the other. Only the stretch rows
   (S11 and flatness) miss there.
+- low-range-fit: the model fitted in the short range lies within 0.05 to
+  0.32 dB of its own transistor runs (model_agreement_short, extracted).
+  The first run stopped at fast_cold, where a transistor chain level near
+  the 1 dB point moved 0.023 dB between 7 and 12 ns and failed the settling
+  rule. The chain run now holds its levels 15 ns, as the compression
+  benches do.
+- band-sweep: the model's OP1dB from 57 to 64 GHz is lowest at 64 GHz at
+  slow_hot, 6.38 dBm in the long range and 0.06 dBm in the short range
+  (model fitted to the extracted stages at each corner). Its limiter is
+  fitted at 60 GHz only, so across the band the sweep follows the stages'
+  small-signal responses ahead of a saturation that does not change with
+  frequency.
