@@ -40,13 +40,13 @@ MODEL_OFFSETS_DB = np.arange(-4.0, 4.01, 0.5)
 
 # Output block: differential drive current (A) of the driver's stand-in. The
 # output stage compresses 0.2 to 1.5 dB between 1.2 and 3.5 mA at the corners.
-OUTPUT_LEVELS = [0.1e-3] + [step * 0.25e-3 for step in range(4, 16)]
+OUTPUT_LEVELS = [0.1e-3] + [step * 0.25e-3 for step in range(6, 15)]
 
 # Driver block: available power around the chain's 1 dB point as the output
 # fit and the driver's AC gain place it. The driver's output compresses 0.2
 # to 1.5 dB between 1.5 dB below that point (fast_cold) and 6 dB above it
 # (slow_hot), because the output stage loads it harder as it compresses.
-DRIVER_OFFSETS_DB = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.5, 7.0]
+DRIVER_OFFSETS_DB = [-2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.5]
 
 # transistor chain: two levels either side of the model's 1 dB point
 CHAIN_OFFSETS_DB = [-3.0, -1.0, 1.0, 3.0]
@@ -120,11 +120,8 @@ class Corner:
 
 
 def held(time, drive, signals, expected):
-    """Complex fundamentals of each signal at the end of every driven hold.
-
-    Each level must have settled: its first signal may move by no more than
-    SETTLED_DB between two windows GAP apart.
-    """
+    """Each driven level's amplitude, the complex fundamentals of the signals at the
+    end of its hold, and how far (dB) the first signal moved over the last GAP."""
     segments = [segment for segment in compression.hold_segments(time, drive, MINIMUM_HOLD)
                 if segment[2] > 0]
     if len(segments) != expected:
@@ -134,11 +131,24 @@ def held(time, drive, signals, expected):
         first, drift = compression.settled_fundamental(time, signals[0], FREQUENCY, end, WINDOW, GAP)
         values = [first] + [compression.fundamental(time, signal, FREQUENCY, end, WINDOW)
                             for signal in signals[1:]]
-        if abs(drift) > SETTLED_DB:
-            raise AgreementError(
-                f"level held to {end * 1e9:.1f} ns did not settle ({drift:+.3f} dB in {GAP * 1e9:g} ns)")
-        levels.append((amplitude, values))
+        levels.append((amplitude, values, drift))
     return levels
+
+
+def fit_levels(levels, inputs, outputs):
+    """The limiter fit of a block run, once every level that it can use has settled.
+
+    Levels compressed more than the fit window's top feed no parameter, so
+    they may still drift, as deep levels do at fast_cold.
+    """
+    gain = np.abs(outputs) / inputs
+    compressed = 20.0 * np.log10(gain[0] / gain)
+    for (amplitude, _, drift), loss in zip(levels, compressed):
+        if loss <= fit.WINDOW_DB[1] and abs(drift) > SETTLED_DB:
+            raise AgreementError(
+                f"the level of amplitude {amplitude:.4g} did not settle "
+                f"({drift:+.3f} dB in {GAP * 1e9:g} ns)")
+    return fit.limiter(inputs, outputs)
 
 
 def linear(shape):
@@ -170,9 +180,9 @@ def output_block(corner):
         folder / "output_tran.raw", "time", "v(drive_amplitude)", "v(out_bp)", "v(out_bn)", "v(rfout)")
     levels = held(time, amplitude, [out, bp - bn], len(OUTPUT_LEVELS))
     # the stage's input is its own base voltage, and the output phase is taken against it
-    inputs = np.array([abs(values[1]) for _, values in levels])
-    outputs = np.array([values[0] * abs(values[1]) / values[1] for _, values in levels])
-    return shape, fit.limiter(inputs, outputs)
+    inputs = np.array([abs(values[1]) for _, values, _ in levels])
+    outputs = np.array([values[0] * abs(values[1]) / values[1] for _, values, _ in levels])
+    return shape, fit_levels(levels, inputs, outputs)
 
 
 def driver_block(corner, output_limiter):
@@ -192,9 +202,9 @@ def driver_block(corner, output_limiter):
     time, amplitude, bp, bn = read(folder / "driver_tran.raw", "time", "v(drive_amplitude)",
                                    "v(xdut.xopen.out_bp)", "v(xdut.xopen.out_bn)")
     levels = held(time, amplitude, [bp - bn], len(powers))
-    inputs = np.array([level / 2.0 for level, _ in levels])
-    outputs = np.array([values[0] for _, values in levels])
-    return shape, fit.limiter(inputs, outputs)
+    inputs = np.array([level / 2.0 for level, _, _ in levels])
+    outputs = np.array([values[0] for _, values, _ in levels])
+    return shape, fit_levels(levels, inputs, outputs)
 
 
 def at_frequency(shape, limiter, frequency):

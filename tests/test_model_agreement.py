@@ -57,21 +57,52 @@ def test_held_reads_the_amplitude_of_each_level():
     levels = [0.01, 0.05, 0.2]
     time, drive, output = tone_run(levels)
     held = agreement.held(time, drive, [output], len(levels))
-    assert [amplitude for amplitude, _ in held] == pytest.approx(levels)
-    assert [abs(values[0]) for _, values in held] == pytest.approx([3 * level for level in levels], rel=1e-3)
+    assert [amplitude for amplitude, _, _ in held] == pytest.approx(levels)
+    assert [abs(values[0]) for _, values, _ in held] == pytest.approx([3 * level for level in levels], rel=1e-3)
+    assert all(abs(drift) < 0.002 for _, _, drift in held)
 
 
-def test_held_fails_on_a_level_that_still_drifts():
-    # a gain still 1.5% high at the end of a 12 ns hold moves 0.03 dB in 5 ns
+def test_held_measures_a_slow_drift():
+    # a 4% gain error decaying over 20 ns falls from 2.8% to 2.2% in the last 5 ns of a hold
     time, drive, output = tone_run([0.01, 0.05], drift=0.04)
-    with pytest.raises(agreement.AgreementError, match="did not settle"):
-        agreement.held(time, drive, [output], 2)
+    held = agreement.held(time, drive, [output], 2)
+    expected = 20 * math.log10((1 + 0.04 * math.exp(-11.9 / 20)) / (1 + 0.04 * math.exp(-6.9 / 20)))
+    assert [drift for _, _, drift in held] == pytest.approx([expected, expected], abs=0.003)
 
 
 def test_held_fails_on_a_missing_level():
     time, drive, output = tone_run([0.01, 0.05])
     with pytest.raises(agreement.AgreementError, match="2 levels were held, the run drives 3"):
         agreement.held(time, drive, [output], 3)
+
+
+def limiter_levels(drifts):
+    """Held levels of a tanh stage from small signal to 4 dB of compression, with given drifts."""
+    inputs = 0.1 / 7.0 * 10 ** (np.arange(-30.0, 9.0, 1.5) / 20)
+    outputs = fit.limited(7.0 * inputs, 0.1, 1.5).astype(complex)
+    levels = [(2 * value, [output], drift) for value, output, drift in zip(inputs, outputs, drifts)]
+    return levels, inputs, outputs
+
+
+def test_fit_levels_accepts_a_drift_past_the_window():
+    _, inputs, outputs = limiter_levels(np.zeros(26))
+    loss = 20 * np.log10(7.0 * inputs / np.abs(outputs))
+    drifts = np.where(loss > fit.WINDOW_DB[1], 0.05, 0.0)
+    assert drifts.any()
+    levels, inputs, outputs = limiter_levels(drifts)
+    fitted = agreement.fit_levels(levels, inputs, outputs)
+    assert fitted.saturation == pytest.approx(0.1, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fit_levels_fails_on_a_drift_inside_the_window(sign):
+    _, inputs, outputs = limiter_levels(np.zeros(26))
+    loss = 20 * np.log10(7.0 * inputs / np.abs(outputs))
+    drifts = np.where((loss > 0.5) & (loss < 1.0), sign * 0.03, 0.0)
+    assert drifts.any()
+    levels, inputs, outputs = limiter_levels(drifts)
+    with pytest.raises(agreement.AgreementError, match="did not settle"):
+        agreement.fit_levels(levels, inputs, outputs)
 
 
 # stages across the band

@@ -296,6 +296,31 @@ therefore checks that the first plot ends exactly where its header says and
 that every value is finite, and the tests write their cases with ngspice
 from tests/cases/rawfile_deck.sp and damage them.
 
+## The model bench set the CI time
+The first clean-clone CI with the model took 17.7 minutes, the second
+25.0 minutes and 111 CPU minutes, of which the sign-off of
+aubade_chirp.toml took 22 minutes. signoff started the four model
+agreement runs only after the eight compression runs had freed their cores,
+5.5 minutes in, and the slowest of them (fast_cold) then ran 16.6 minutes on
+its own. The block runs were cut to the levels that the fits use at some
+corner (nine driven levels of the output stage instead of twelve, eight of
+the driver instead of ten). Refitted from the earlier runs' data with only
+those levels, the model stayed within 0.13 dB of the transistors at every
+corner. With the shorter driver ladder its last level at fast_cold, 5.5 dB
+past the chain's 1 dB point and 2.2 dB into its own compression, still moved
+0.039 dB in the last 5 ns of its hold and stopped the run. That level feeds
+no parameter, so the block fits now require settling only of the levels
+that lie within the top of the fit window, as the compression measurement
+does for the levels past its 1 dB point.
+
+## Two fault builds raced on a kit file
+In the same run the planted layout fault slide_bypass stopped in its build,
+because the kit's PCell library writes and then deletes
+/tmp/bondpad_code_pre.py when it loads, and the build of the model fault
+output_tune ran the layout script at the same moment. The model fault does
+not change the layout, so it no longer builds anything, and only the layout
+fault runs the layout script.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages):
