@@ -57,7 +57,7 @@ their curves.
 | Least phase margin of the mirror loop, both ranges | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain |
 | Slowest stage settling after a range toggle | at most 100 ns | 6.2 | 9.2 | 5.7 | 10.2 | range_settle |
 | Transient gain at 60 GHz, long range | at least 12 dB | 35.81 | 28.95 | 33.62 | 39.37 | compression_high |
-| Model against transistors, OP1dB, long range | within 1 dB | 0.08 | 0.09 | 0.14 | 0.005 | model_agreement |
+| Model against transistors, OP1dB, long range | within 1 dB | 0.08 | 0.12 | 0.14 | 0.005 | model_agreement |
 | Centre of the output stage's fitted band-pass (project) | 55 to 66 GHz | 61.31 | 58.69 | 59.22 | 63.89 | output_band |
 | Largest kick Q, long range (project) | at most 20 | 8.6 | 8.9 | 9.0 | 8.3 | kick_high |
 | Largest kick Q, short range (project) | at most 20 | 8.5 | 8.9 | 9.1 | 8.3 | kick_low |
@@ -294,6 +294,8 @@ IHP SG13G2 kit under $PDK_ROOT must be on the machine. The measurements read
 ngspice's raw files through spicelib, which is licensed under the GPL 3.0.
 CI runs `.ci/run`, which installs make (and KLayout's Python module where
 $PYTHON_EXE lacks it) and calls `make test`. On this version a clean clone
-took 17.7 minutes of wall time and 82 CPU minutes on 8 cores, against a
+took 20.8 minutes of wall time and 98 CPU minutes on 8 cores, against a
 budget of 30 minutes and 240 CPU minutes. The eight compression runs take
-about 7 CPU minutes each and the four model agreement runs 8 to 11 each.
+about 4 to 8 CPU minutes each and the four model agreement runs 9 to 13
+each. signoff starts the model runs once the compression runs have freed
+their cores, so the slowest model run (fast_cold) sets the wall time.

@@ -311,7 +311,9 @@ past the chain's 1 dB point and 2.2 dB into its own compression, still moved
 0.039 dB in the last 5 ns of its hold and stopped the run. That level feeds
 no parameter, so the block fits now require settling only of the levels
 that lie within the top of the fit window, as the compression measurement
-does for the levels past its 1 dB point.
+does for the levels past its 1 dB point. The clean-clone CI then took
+20.8 minutes and 98 CPU minutes, with the fast_cold model run at
+13 minutes.
 
 ## Two fault builds raced on a kit file
 In the same run the planted layout fault slide_bypass stopped in its build,
