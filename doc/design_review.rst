@@ -138,7 +138,7 @@ part that is not built yet, and every one names the check that covers it.
        output stage in its place, because the output stage's input follows
        its collector load. The model chain is compared with a separate
        full-chain run stepped around the model's 1 dB point.
-     - model_op1db_agreement at every corner (0.006 to 0.14 dB), the fit's
+     - model_op1db_agreement at every corner (0.005 to 0.14 dB), the fit's
        known-answer tests, and the planted fault output_tune, which the
        fitted output-stage centre (output_band) catches.
    * - S4

@@ -118,9 +118,9 @@ bases. Each limiter is fitted to the levels between 0.2 and 1.5 dB of its
 own compression. The model chain then predicts the long-range OP1dB at
 60 GHz, and a separate transistor run steps four levels around that
 prediction. The two agree within 0.14 dB at every corner. In the short
-range (make low-range-fit) the model lies within 0.32 dB of its own
+range (make low-range-fit) the model lies within 0.29 dB of its own
 transistor runs. Across 57 to 64 GHz (make band-sweep) the model's OP1dB
-stays above 6.38 dBm in the long range and 0.06 dBm in the short range, both
+stays above 6.40 dBm in the long range and 0.06 dBm in the short range, both
 lowest at 64 GHz at slow_hot (model fitted to the extracted stages).
 
 The model follows the transistors in a planted fault too. output_tune makes

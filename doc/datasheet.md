@@ -55,8 +55,8 @@ models (k = 0.7, Q = 12) placed outside the drawn core.
 | Least mu | 1 to 200 GHz, both ranges | 1.040 | 1.049 | 1.049 | | sparam_high, sparam_low, extracted |
 | Output power at 1 dB compression | 60 GHz, long range | 6.64 | 8.70 | 10.73 | dBm | compression_high, extracted |
 | Output power at 1 dB compression | 60 GHz, short range | 0.38 | 3.84 | 8.44 | dBm | compression_low, extracted |
-| Least output power at 1 dB compression | 57 to 64 GHz, long range | 6.38 | 8.16 | 9.89 | dBm | band_sweep_long, model |
-| Least output power at 1 dB compression | 57 to 64 GHz, short range | 0.06 | 4.02 | 7.88 | dBm | band_sweep_short, model |
+| Least output power at 1 dB compression | 57 to 64 GHz, long range | 6.40 | 8.16 | 9.89 | dBm | band_sweep_long, model |
+| Least output power at 1 dB compression | 57 to 64 GHz, short range | 0.06 | 3.90 | 7.87 | dBm | band_sweep_short, model |
 | Transient small-signal gain | 60 GHz, long range | 28.95 | 35.81 | 39.37 | dB | compression_high, extracted |
 | Driver compression at the chain's OP1dB | 60 GHz, long range | 0.13 | 0.30 | 0.53 | dB | compression_high, extracted |
 | Supply power, no drive | long range | 56.0 | 59.3 | 62.9 | mW | idle_high, extracted |
@@ -74,7 +74,7 @@ models (k = 0.7, Q = 12) placed outside the drawn core.
 | Output-stage phase imbalance | 60 GHz, long range | 0.12 | 0.28 | 0.48 | degrees | imbalance, extracted |
 | Peak output CB collector-base voltage | first level past OP1dB, long range | 1.83 | 2.07 | 2.95 | V | compression_high, extracted |
 | Model against transistors, OP1dB | 60 GHz, long range | 0.005 | 0.08 | 0.14 | dB | model_agreement, model and extracted |
-| Model against transistors, OP1dB | 60 GHz, short range | 0.05 | 0.32 | 0.32 | dB | make low-range-fit, model and extracted |
+| Model against transistors, OP1dB | 60 GHz, short range | 0.04 | 0.19 | 0.29 | dB | make low-range-fit, model and extracted |
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
 27 C, slow_hot at 2.375 V and 85 C, slow_cold at 2.375 V and -20 C,
@@ -139,10 +139,10 @@ model_cards.spice. The fitted values at tt are:
 | center_frequency | GHz | 59.75 | 60.55 | 61.31 | 61.25 |
 | quality_factor | | 5.18 | 5.47 | 3.88 | 3.93 |
 | gain | V/V | 7.04 | 4.86 | 17.79 | 12.27 |
-| saturation | V | 0.101 | 0.455 | 2.50 | 1.23 |
-| sharpness | | 3.75 | 1.02 | 1.51 | 1.06 |
-| am_pm | degrees/dB | 0.84 | 17.37 | -9.81 | -1.66 |
-| linear_share | | 0.69 | 0.00 | 0.00 | 0.51 |
+| saturation | V | 0.101 | 0.843 | 2.50 | 1.21 |
+| sharpness | | 3.74 | 0.75 | 1.51 | 1.07 |
+| am_pm | degrees/dB | 0.84 | 20.08 | -9.81 | -1.64 |
+| linear_share | | 0.69 | 0.00 | 0.00 | 0.52 |
 
 (make band-sweep, tt, fitted to the extracted stages.) The driver's input
 resistance is 50 ohm and its output resistance 1 ohm, the output stage's

@@ -273,7 +273,7 @@ more current once it saturates and not because the driver clips. The fitted
 tanh put 0.38 dB of driver compression at -27 dBm of input where the block
 run shows 0.19 dB, and the chain's own slow compression turns that into
 0.4 dB of OP1dB. The limiter now passes a fitted linear share of its input
-untouched (0.57 to 0.80 in the driver, zero in the output stage), which
+untouched (0.57 to 0.81 in the driver, zero in the output stage), which
 follows the block run within 0.01 dB over the fitted levels, and the error
 fell to 0.08 dB at tt and at most 0.14 dB at the four corners.
 
@@ -348,14 +348,14 @@ The long runs are make targets, and their output is kept in doc/records
   with 2.625 V at -20 C, fast process with 2.375 V at 85 C, and passives of
   one extreme against transistors of the other. Only the stretch rows
   (S11 and flatness) miss there.
-- low-range-fit: the model fitted in the short range lies within 0.05 to
-  0.32 dB of its own transistor runs (model_agreement_short, extracted).
+- low-range-fit: the model fitted in the short range lies within 0.04 to
+  0.29 dB of its own transistor runs (model_agreement_short, extracted).
   The first run stopped at fast_cold, where a transistor chain level near
   the 1 dB point moved 0.023 dB between 7 and 12 ns and failed the settling
   rule. The chain run now holds its levels 15 ns, as the compression
   benches do.
 - band-sweep: the model's OP1dB from 57 to 64 GHz is lowest at 64 GHz at
-  slow_hot, 6.38 dBm in the long range and 0.06 dBm in the short range
+  slow_hot, 6.40 dBm in the long range and 0.06 dBm in the short range
   (model fitted to the extracted stages at each corner). Its limiter is
   fitted at 60 GHz only, so across the band the sweep follows the stages'
   small-signal responses ahead of a saturation that does not change with
