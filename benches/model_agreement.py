@@ -68,7 +68,8 @@ def emf(dbm):
 
 
 def available_dbm(amplitude):
-    return 10.0 * math.log10(amplitude ** 2 / (8.0 * SOURCE) / 1e-3)
+    """Available power behind the source for an open-circuit peak amplitude."""
+    return compression.dbm(amplitude / 2.0, SOURCE)
 
 
 def staircase(amplitudes, hold):
@@ -141,9 +142,7 @@ def fit_levels(levels, inputs, outputs):
     Levels compressed more than the fit window's top feed no parameter, so
     they may still drift, as deep levels do at fast_cold.
     """
-    gain = np.abs(outputs) / inputs
-    compressed = 20.0 * np.log10(gain[0] / gain)
-    for (amplitude, _, drift), loss in zip(levels, compressed):
+    for (amplitude, _, drift), loss in zip(levels, fit.compression_db(inputs, outputs)):
         if loss <= fit.WINDOW_DB[1] and abs(drift) > SETTLED_DB:
             raise AgreementError(
                 f"the level of amplitude {amplitude:.4g} did not settle "

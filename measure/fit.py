@@ -146,6 +146,12 @@ def limited(u, saturation, sharpness, linear_share=0.0):
     return u * stage_ratio(u / saturation, sharpness, linear_share)
 
 
+def compression_db(amplitude, output):
+    """Each level's loss of gain (dB) against the lowest level's."""
+    gain = np.abs(output) / amplitude
+    return 20.0 * np.log10(gain[0] / gain)
+
+
 def _wrap_degrees(angle):
     return (np.asarray(angle) + 180.0) % 360.0 - 180.0
 
@@ -172,7 +178,7 @@ def limiter(input_amplitude, output):
 
     gain_ss = magnitude[0] / amplitude[0]
     phase_ss = math.degrees(float(np.angle(output[0])))
-    compression = 20.0 * np.log10(gain_ss * amplitude / magnitude)
+    compression = compression_db(amplitude, output)
     if compression.min() < -EXPANSION_DB:
         worst = int(np.argmin(compression))
         raise FitError(
