@@ -1,11 +1,11 @@
 CONFIG := signoff/aubade_chirp.toml
-BENCHES := sparam_high sparam_low idle_high idle_low compression_high compression_low range_settle kick_high kick_low loop_gain imbalance
-CONFIGS := $(CONFIG) signoff/driver_stage.toml signoff/output_stage.toml signoff/cb_bypass.toml signoff/driver_core.toml signoff/output_core.toml
+BENCHES ?= sparam_high sparam_low idle_high idle_low compression_high compression_low range_settle kick_high kick_low loop_gain imbalance
+CONFIGS := $(CONFIG) signoff/driver_stage.toml signoff/output_stage.toml signoff/cb_bypass.toml signoff/cb_bypass_damped.toml signoff/driver_core.toml signoff/output_core.toml
 PYTHON_EXE ?= python3
 CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
-.PHONY: setup model layout interconnect plots datasheet-plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep
+.PHONY: setup model layout interconnect plots datasheet-plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,33 +43,33 @@ signoff: layout model
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-# the driver's benches at the typical corner
-typical: setup layout
+# the driver's benches at the typical corner (BENCHES narrows them)
+typical: setup layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # recorded runs, too long for CI; each writes doc/records/, failures too
-strip-sweep: setup layout
+strip-sweep: setup layout model
 	sh sweeps/strip_sweep.sh
 
-mismatch-100: setup layout
+mismatch-100: setup layout model
 	python3 sweeps/record.py doc/records/mismatch_100.md "No-drive supply power over 100 mismatch samples at tt" \
 	    -- signoff sim $(CONFIG) idle_high idle_low --corner tt --samples 100 --out build/mismatch_100
 
-avalanche-hot: setup layout
+avalanche-hot: setup layout model
 	python3 sweeps/record.py doc/records/avalanche_hot.md "Long-range compression at 2.625 V and 85 C" \
 	    -- signoff sim $(CONFIG) compression_high --corner tt --at vdd=2.625 --at temp=85 --samples 0 --out build/avalanche_hot
 
-crossed-corners: setup layout
+crossed-corners: setup layout model
 	python3 sweeps/record.py doc/records/crossed_corners.md "Short benches at the crossed corners" \
 	    -- signoff sim sweeps/crossed.toml sparam_high sparam_low idle_high idle_low range_settle loop_gain kick_high kick_low \
 	    --corner $(CROSSED) --samples 0 --out build/crossed
 
-worst-seed: setup layout
+worst-seed: setup layout model
 	python3 sweeps/record.py doc/records/worst_seed.md "Compression at slow_hot on the worst no-drive mismatch sample" \
 	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --out build/worst_seed
 
 # the mismatch rows on the schematic, where every CE instance keeps its own draw
-mismatch-schematic: setup
+mismatch-schematic: setup model
 	python3 sweeps/record.py doc/records/mismatch_schematic.md "Mismatch rows on the schematic netlist at tt" \
 	    -- signoff sim $(CONFIG) sparam_high idle_high idle_low imbalance --corner tt --samples 10 --schematic --out build/mismatch_schematic
 
@@ -84,6 +84,17 @@ band-sweep: setup layout model
 	    doc/records/band_sweep.md "Model OP1dB from 57 to 64 GHz in both ranges at every corner" \
 	    -- signoff sim sweeps/model.toml band_sweep_long band_sweep_short --corner $(CORNERS) --samples 0 --out build/band_sweep
 	python3 sweeps/band_csv.py build/band_sweep/spec doc/records/band_sweep.csv
+
+# saturated drive into 3:1 at eight phases: collector-base peaks, spurs, base settling
+saturation-phases: setup layout model
+	python3 sweeps/record.py doc/records/saturation_phases.md "Saturated drive into a 3:1 load at eight phases, fast_cold" \
+	    -- signoff sim sweeps/saturation.toml saturation_vswr --corner fast_cold \
+	    --at phase=0,45,90,135,180,225,270,315 --samples 0 --out build/saturation_phases
+
+# the model against transistor chains at 57 and 64 GHz, long range
+band-edges: setup layout model
+	python3 sweeps/record.py doc/records/band_edges.md "Model and transistors at the band edges, long range" \
+	    -- signoff sim sweeps/model.toml band_edges_long --corner slow_hot,fast_cold --samples 0 --out build/band_edges
 
 clean:
 	rm -rf build .pytest_cache

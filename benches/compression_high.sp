@@ -14,23 +14,26 @@ Rrange range_src range 1k
 * drive: EMF peak for an available power in dBm behind 50 ohm
 .func emf(dbm) {sqrt(0.4*pow(10, dbm/10))}
 
-* one idle span, then 11 levels of 15 ns
+* one idle span, the small-signal level, then 7 levels of 15 ns
+* The input 1 dB point runs from -27.6 dBm (fast_cold) to -21.3 dBm (slow_hot), and the
+* ladder reaches 2 to 3 dB past both, so the gain can move by 2 dB and still leave a level
+* on each side. The saturation bench holds the deeper drive.
 * At slow_cold the output settled within 0.01 dB 2 ns after each step, but at fast_cold
-* the level just past the 1 dB point still moved 0.025 dB between 5 and 10 ns.
-.param hold=15n ramp=0.1n
+* the level just past the 1 dB point still moved 0.025 dB between 5 and 10 ns. The
+* small-signal level moved less than 0.001 dB between 2 and 8 ns after its step at tt,
+* slow_hot and fast_cold, so it is held 8 ns.
+.param idle=15n small=8n hold=15n ramp=0.1n
+.param ladder={idle+small}
 Vdrive_amplitude drive_amplitude 0 pwl(
-+ 0 0 {hold} 0
-+ {1*hold+ramp} {emf(-50)} {2*hold} {emf(-50)}
-+ {2*hold+ramp} {emf(-34)} {3*hold} {emf(-34)}
-+ {3*hold+ramp} {emf(-32)} {4*hold} {emf(-32)}
-+ {4*hold+ramp} {emf(-30)} {5*hold} {emf(-30)}
-+ {5*hold+ramp} {emf(-28)} {6*hold} {emf(-28)}
-+ {6*hold+ramp} {emf(-26)} {7*hold} {emf(-26)}
-+ {7*hold+ramp} {emf(-24)} {8*hold} {emf(-24)}
-+ {8*hold+ramp} {emf(-22)} {9*hold} {emf(-22)}
-+ {9*hold+ramp} {emf(-20)} {10*hold} {emf(-20)}
-+ {10*hold+ramp} {emf(-18)} {11*hold} {emf(-18)}
-+ {11*hold+ramp} {emf(-16)} {12*hold} {emf(-16)} )
++ 0 0 {idle} 0
++ {idle+ramp} {emf(-50)} {ladder} {emf(-50)}
++ {ladder+ramp} {emf(-30)} {ladder+hold} {emf(-30)}
++ {ladder+hold+ramp} {emf(-28)} {ladder+2*hold} {emf(-28)}
++ {ladder+2*hold+ramp} {emf(-26)} {ladder+3*hold} {emf(-26)}
++ {ladder+3*hold+ramp} {emf(-24)} {ladder+4*hold} {emf(-24)}
++ {ladder+4*hold+ramp} {emf(-22)} {ladder+5*hold} {emf(-22)}
++ {ladder+5*hold+ramp} {emf(-20)} {ladder+6*hold} {emf(-20)}
++ {ladder+6*hold+ramp} {emf(-18)} {ladder+7*hold} {emf(-18)} )
 Bdrive drive_emf 0 v=v(drive_amplitude)*sin(2*3.141592653589793*60e9*time)
 Rsource drive_emf rfin 50
 Rload rfout 0 50
@@ -53,7 +56,7 @@ set num_threads=1
 * 1e-4 up to the 1 dB point (0.07 dB at 4 dB of compression) in a third of
 * the time. Gear damps the tone by 0.25 dB and 1 ps steps lose 0.1 dB.
 option reltol=1e-3
-tran 0.5p 180n 0 0.5p
+tran 0.5p 128n 0 0.5p
 write compression.raw
 .endc
 .end

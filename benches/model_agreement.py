@@ -26,10 +26,15 @@ SMALL_SIGNAL_DBM = -50.0
 # 0.023 dB between 7 and 12 ns.
 HOLD = 12e-9
 CHAIN_HOLD = 15e-9
-MINIMUM_HOLD = 10e-9
 WINDOW = 1e-9
 GAP = 5e-9
 SETTLED_DB = 0.02
+
+# Every run starts from its operating point, so it needs no idle hold. The
+# small-signal level heats nothing and is held only as long as its settling
+# check (GAP + WINDOW) needs.
+SMALL_HOLD = 7e-9
+MINIMUM_HOLD = 6e-9
 
 # model runs, which settle within a few periods
 MODEL_HOLD = 1e-9
@@ -38,18 +43,26 @@ MODEL_WINDOW = 0.2e-9
 MODEL_GAP = 0.5e-9
 MODEL_OFFSETS_DB = np.arange(-4.0, 4.01, 0.5)
 
-# Output block: differential drive current (A) of the driver's stand-in. The
-# output stage compresses 0.2 to 1.5 dB between 1.2 and 3.5 mA at the corners.
-OUTPUT_LEVELS = [0.1e-3] + [step * 0.25e-3 for step in range(6, 15)]
+# Output block: differential drive current (A) of the driver's stand-in, a
+# small level and then seven steps of 1.23 dB. The stage compresses by 0.2 to
+# 1.5 dB from 1.5 mA or less up to 3.1 mA at tt, slow_hot and slow_cold, and
+# from 1.7 to 3.5 mA at fast_cold, so six levels fall in the fit window at
+# every corner. That window follows the drive current more closely than the
+# stage's AC gain, which spans 314 to 410 V/A from slow_hot to fast_cold, so
+# the levels are not scaled by the AC run.
+OUTPUT_LEVELS = [0.1e-3] + list(np.geomspace(1.5e-3, 3.5e-3, 7))
 
 # Driver block: available power around the chain's 1 dB point as the output
-# fit and the driver's AC gain place it. The driver's output compresses 0.2
-# to 1.5 dB between 1.5 dB below that point (fast_cold) and 6 dB above it
-# (slow_hot), because the output stage loads it harder as it compresses.
-DRIVER_OFFSETS_DB = [-2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.5]
+# fit and the driver's AC gain place it. The driver's own 0.2 dB point lies
+# between 1.9 dB below that point (fast_cold) and 0.8 dB above it (slow_hot),
+# because the output stage loads it harder as it compresses, and its 1.5 dB
+# point between 2.2 dB (fast_cold) and more than 4 dB above it (slow_hot,
+# slow_cold). Four to six of these levels fall in the fit window.
+DRIVER_OFFSETS_DB = [-1.0, 0.0, 1.0, 2.0, 3.0, 4.0]
 
-# transistor chain: two levels either side of the model's 1 dB point
-CHAIN_OFFSETS_DB = [-3.0, -1.0, 1.0, 3.0]
+# Transistor chain: the model's 1 dB point and 2 dB either side. The
+# crossing then lies near a level, where the interpolation errs least.
+CHAIN_OFFSETS_DB = [-2.0, 0.0, 2.0]
 
 # Model ports: a matched 50 ohm input, a stiff driver output into the output
 # stage's high input resistance, and a 50 ohm output into the 50 ohm feed.
@@ -72,13 +85,18 @@ def available_dbm(amplitude):
     return compression.dbm(amplitude / 2.0, SOURCE)
 
 
-def staircase(amplitudes, hold):
-    """PWL points of an idle hold and then each amplitude held in turn, and the stop time."""
-    points = ["0 0", f"{hold:.6g} 0"]
-    for index, amplitude in enumerate(amplitudes, start=1):
-        start = index * hold
-        points.append(f"{start + RAMP:.6g} {amplitude:.9g} {start + hold:.6g} {amplitude:.9g}")
-    return "\n+ ".join(points), f"{(len(amplitudes) + 1) * hold:.6g}"
+def staircase(amplitudes, hold, first_hold=None):
+    """PWL points of each amplitude held in turn from the operating point, and the stop time.
+
+    The first amplitude, the small-signal level, is held for first_hold if given.
+    """
+    points = ["0 0"]
+    start = 0.0
+    for index, amplitude in enumerate(amplitudes):
+        length = first_hold if index == 0 and first_hold is not None else hold
+        points.append(f"{start + RAMP:.6g} {amplitude:.9g} {start + length:.6g} {amplitude:.9g}")
+        start += length
+    return "\n+ ".join(points), f"{start:.6g}"
 
 
 def read(path, *names):
@@ -120,7 +138,7 @@ class Corner:
         return self.folder
 
 
-def held(time, drive, signals, expected):
+def held(time, drive, signals, expected, frequency=FREQUENCY):
     """Each driven level's amplitude, the complex fundamentals of the signals at the
     end of its hold, and how far (dB) the first signal moved over the last GAP."""
     segments = [segment for segment in compression.hold_segments(time, drive, MINIMUM_HOLD)
@@ -129,25 +147,26 @@ def held(time, drive, signals, expected):
         raise AgreementError(f"{len(segments)} levels were held, the run drives {expected}")
     levels = []
     for _, end, amplitude in segments:
-        first, drift = compression.settled_fundamental(time, signals[0], FREQUENCY, end, WINDOW, GAP)
-        values = [first] + [compression.fundamental(time, signal, FREQUENCY, end, WINDOW)
+        first, drift = compression.settled_fundamental(time, signals[0], frequency, end, WINDOW, GAP)
+        values = [first] + [compression.fundamental(time, signal, frequency, end, WINDOW)
                             for signal in signals[1:]]
         levels.append((amplitude, values, drift))
     return levels
 
 
-def fit_levels(levels, inputs, outputs):
+def fit_levels(levels, inputs, outputs, form=None):
     """The limiter fit of a block run, once every level that it can use has settled.
 
     Levels compressed more than the fit window's top feed no parameter, so
-    they may still drift, as deep levels do at fast_cold.
+    they may still drift, as deep levels do at fast_cold. Given form, only
+    the saturation is fitted (fit.limiter).
     """
     for (amplitude, _, drift), loss in zip(levels, fit.compression_db(inputs, outputs)):
         if loss <= fit.WINDOW_DB[1] and abs(drift) > SETTLED_DB:
             raise AgreementError(
                 f"the level of amplitude {amplitude:.4g} did not settle "
                 f"({drift:+.3f} dB in {GAP * 1e9:g} ns)")
-    return fit.limiter(inputs, outputs)
+    return fit.limiter(inputs, outputs, form)
 
 
 def linear(shape):
@@ -161,84 +180,148 @@ def linear(shape):
 AC_SWEEP = "ac lin 41 40g 80g"
 
 
-def output_band(corner):
-    """Band-pass fit of the output stage's small-signal gain, base voltage to the 50 ohm feed."""
-    folder = corner.simulate("output_block.sp", "output_ac", drive="0 0",
+def output_ac(corner):
+    """The output block's AC run: frequency, and the base and feed voltages for 1 mA of drive."""
+    folder = corner.simulate("output_block.sp", "output_ac", drive="0 0", frequency=f"{FREQUENCY:.6g}",
                              analysis=f"{AC_SWEEP}\nwrite {corner.folder}/output_ac.raw")
     frequency, bp, bn, out = read(folder / "output_ac.raw", "frequency", "v(out_bp)", "v(out_bn)", "v(rfout)")
-    return fit.band_pass(frequency.real, out / (bp - bn), *BAND)
+    return frequency.real, bp - bn, out
+
+
+def output_band(corner):
+    """Band-pass fit of the output stage's small-signal gain, base voltage to the 50 ohm feed."""
+    frequency, base, out = output_ac(corner)
+    return fit.band_pass(frequency, out / base, *BAND)
+
+
+def output_levels(corner, currents, frequency=FREQUENCY):
+    """The output block's held levels at one drive frequency: base amplitudes and feed phasors."""
+    name = "output_tran" if frequency == FREQUENCY else f"output_tran_{frequency / 1e9:g}ghz"
+    drive, stop = staircase(currents, HOLD, SMALL_HOLD)
+    folder = corner.simulate("output_block.sp", name.replace("tran", "block"), drive=drive,
+                             frequency=f"{frequency:.6g}",
+                             analysis=f"tran 0.5p {stop} 0 0.5p\nwrite {corner.folder}/{name}.raw")
+    time, amplitude, bp, bn, out = read(
+        folder / f"{name}.raw", "time", "v(drive_amplitude)", "v(out_bp)", "v(out_bn)", "v(rfout)")
+    levels = held(time, amplitude, [out, bp - bn], len(currents), frequency)
+    # the stage's input is its own base voltage, and the output phase is taken against it
+    inputs = np.array([abs(values[1]) for _, values, _ in levels])
+    outputs = np.array([values[0] * abs(values[1]) / values[1] for _, values, _ in levels])
+    return levels, inputs, outputs
 
 
 def output_block(corner):
     """Fits of the output stage, from the interstage secondary to the 50 ohm feed."""
     shape = output_band(corner)
-    drive, stop = staircase(OUTPUT_LEVELS, HOLD)
-    folder = corner.simulate("output_block.sp", "output_block", drive=drive,
-                             analysis=f"tran 0.5p {stop} 0 0.5p\nwrite {corner.folder}/output_tran.raw")
-    time, amplitude, bp, bn, out = read(
-        folder / "output_tran.raw", "time", "v(drive_amplitude)", "v(out_bp)", "v(out_bn)", "v(rfout)")
-    levels = held(time, amplitude, [out, bp - bn], len(OUTPUT_LEVELS))
-    # the stage's input is its own base voltage, and the output phase is taken against it
-    inputs = np.array([abs(values[1]) for _, values, _ in levels])
-    outputs = np.array([values[0] * abs(values[1]) / values[1] for _, values, _ in levels])
-    return shape, fit_levels(levels, inputs, outputs)
+    return shape, fit_levels(*output_levels(corner, OUTPUT_LEVELS))
+
+
+def driver_band(corner):
+    """Band-pass fit of the driver's small-signal gain, source to the output stage's bases."""
+    folder = corner.simulate("driver_block.sp", "driver_ac", drive="0 0", frequency=f"{FREQUENCY:.6g}",
+                             analysis=f"{AC_SWEEP}\nwrite {corner.folder}/driver_ac.raw")
+    frequency, bp, bn = read(folder / "driver_ac.raw", "frequency", "v(xdut.xopen.out_bp)", "v(xdut.xopen.out_bn)")
+    # referred to the voltage across a matched input, half the EMF of 1 V
+    return fit.band_pass(frequency.real, (bp - bn) / 0.5, *BAND)
+
+
+def driver_levels(corner, driver_stage, output_limiter, frequency=FREQUENCY):
+    """The driver block's held levels around the chain's 1 dB point at one drive frequency.
+
+    driver_stage, a stage with no limit, gives the driver's small-signal gain there,
+    and with output_limiter, the output stage's fit, it places that point.
+    """
+    point = fit.chain_op1db([1e-6, 10.0], [driver_stage, output_limiter])
+    centre = available_dbm(2.0 * point.input_amplitude)
+    powers = [SMALL_SIGNAL_DBM] + [centre + offset for offset in DRIVER_OFFSETS_DB]
+    name = "driver_tran" if frequency == FREQUENCY else f"driver_tran_{frequency / 1e9:g}ghz"
+    drive, stop = staircase([emf(power) for power in powers], HOLD, SMALL_HOLD)
+    folder = corner.simulate("driver_block.sp", name.replace("tran", "block"), drive=drive,
+                             frequency=f"{frequency:.6g}",
+                             analysis=f"tran 0.5p {stop} 0 0.5p\nwrite {corner.folder}/{name}.raw")
+    time, amplitude, bp, bn = read(folder / f"{name}.raw", "time", "v(drive_amplitude)",
+                                   "v(xdut.xopen.out_bp)", "v(xdut.xopen.out_bn)")
+    levels = held(time, amplitude, [bp - bn], len(powers), frequency)
+    inputs = np.array([level / 2.0 for level, _, _ in levels])
+    outputs = np.array([values[0] for _, values, _ in levels])
+    return levels, inputs, outputs
 
 
 def driver_block(corner, output_limiter):
     """Fits of the driver, from the 50 ohm source to the output stage's bases."""
-    folder = corner.simulate("driver_block.sp", "driver_ac", drive="0 0",
-                             analysis=f"{AC_SWEEP}\nwrite {corner.folder}/driver_ac.raw")
-    frequency, bp, bn = read(folder / "driver_ac.raw", "frequency", "v(xdut.xopen.out_bp)", "v(xdut.xopen.out_bn)")
-    # referred to the voltage across a matched input, half the EMF of 1 V
-    shape = fit.band_pass(frequency.real, (bp - bn) / 0.5, *BAND)
-
-    point = fit.chain_op1db([1e-6, 10.0], [linear(shape), output_limiter])
-    centre = available_dbm(2.0 * point.input_amplitude)
-    powers = [SMALL_SIGNAL_DBM] + [centre + offset for offset in DRIVER_OFFSETS_DB]
-    drive, stop = staircase([emf(power) for power in powers], HOLD)
-    corner.simulate("driver_block.sp", "driver_block", drive=drive,
-                    analysis=f"tran 0.5p {stop} 0 0.5p\nwrite {corner.folder}/driver_tran.raw")
-    time, amplitude, bp, bn = read(folder / "driver_tran.raw", "time", "v(drive_amplitude)",
-                                   "v(xdut.xopen.out_bp)", "v(xdut.xopen.out_bn)")
-    levels = held(time, amplitude, [bp - bn], len(powers))
-    inputs = np.array([level / 2.0 for level, _, _ in levels])
-    outputs = np.array([values[0] for _, values, _ in levels])
-    return shape, fit_levels(levels, inputs, outputs)
+    shape = driver_band(corner)
+    return shape, fit_levels(*driver_levels(corner, linear(shape), output_limiter))
 
 
-def at_frequency(shape, limiter, frequency):
-    """A fitted stage with its small-signal gain moved to another drive frequency."""
+def at_frequency(shape, limiter, frequency, exponent=0.0):
+    """A fitted stage moved to another drive frequency: its small-signal gain by the
+    band-pass, its saturation by the power law of the given exponent."""
     def response(value):
         return float(fit.normalised_band_pass(value, shape.center_frequency, shape.quality_factor))
-    return limiter._replace(small_signal_gain=limiter.small_signal_gain * response(frequency) / response(FREQUENCY))
+    return limiter._replace(
+        small_signal_gain=limiter.small_signal_gain * response(frequency) / response(FREQUENCY),
+        saturation=limiter.saturation * (frequency / FREQUENCY) ** exponent)
 
 
-def write_cards(corner, range_name, driver, output):
-    """The fitted .model cards of both stages, and the parameters in them."""
+def learn_saturation(corner, driver, output, frequencies):
+    """Saturation exponents of both stages, with their misfits (dB), from block runs at other
+    drive frequencies.
+
+    Each stage keeps the sharpness and linear share of its fit at FREQUENCY and is
+    refitted for its saturation alone. The output block's drive is scaled by its AC
+    transimpedance, so that its levels give the same output amplitudes as at FREQUENCY.
+    """
+    frequency, _, feed = output_ac(corner)
+
+    def transimpedance(value):
+        return abs(np.interp(value, frequency, feed.real) + 1j * np.interp(value, frequency, feed.imag))
+
+    edges = [value for value in frequencies if value != FREQUENCY]
+    saturations = {"driver": [], "output": []}
+    for value in edges:
+        scale = transimpedance(FREQUENCY) / transimpedance(value)
+        currents = [OUTPUT_LEVELS[0]] + [current * scale for current in OUTPUT_LEVELS[1:]]
+        output_edge = fit_levels(*output_levels(corner, currents, value), form=output[1])
+        driver_stage = at_frequency(driver[0], linear(driver[0]), value)
+        driver_edge = fit_levels(*driver_levels(corner, driver_stage, output_edge, value), form=driver[1])
+        saturations["output"].append(output_edge.saturation)
+        saturations["driver"].append(driver_edge.saturation)
+    return {name: fit.saturation_exponent(edges, saturations[name], FREQUENCY, stage[1].saturation)
+            for name, stage in (("driver", driver), ("output", output))}
+
+
+def write_cards(corner, range_name, driver, output, exponents=(0.0, 0.0), name="model_cards"):
+    """The fitted .model cards of both stages, and the parameters in them.
+
+    exponents holds the driver's and the output stage's saturation exponents.
+    """
     driver_parameters = fit.range_parameters(
         range_name, *driver, FREQUENCY,
         load_share=OUTPUT_PORTS["input_resistance"]
-        / (OUTPUT_PORTS["input_resistance"] + DRIVER_PORTS["output_resistance"]))
+        / (OUTPUT_PORTS["input_resistance"] + DRIVER_PORTS["output_resistance"]),
+        exponent=exponents[0])
     output_parameters = fit.range_parameters(
         range_name, *output, FREQUENCY,
-        load_share=LOAD / (LOAD + OUTPUT_PORTS["output_resistance"]))
-    cards = corner.folder / "model_cards.spice"
+        load_share=LOAD / (LOAD + OUTPUT_PORTS["output_resistance"]),
+        exponent=exponents[1])
+    common = {"saturation_frequency": FREQUENCY}
+    cards = corner.folder / f"{name}.spice"
     cards.write_text(
         f"* chirp_stage cards fitted at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, "
         f"{range_name} range, written by benches/model_agreement.py\n"
-        + fit.model_card("chirp_driver", {**driver_parameters, **DRIVER_PORTS})
-        + fit.model_card("chirp_output", {**output_parameters, **OUTPUT_PORTS}))
+        + fit.model_card("chirp_driver", {**driver_parameters, **DRIVER_PORTS, **common})
+        + fit.model_card("chirp_output", {**output_parameters, **OUTPUT_PORTS, **common}))
     return cards, driver_parameters, output_parameters
 
 
-def model_chain(corner, cards, driver, output, frequency=FREQUENCY):
+def model_chain(corner, cards, driver, output, frequency=FREQUENCY, exponents=(0.0, 0.0), label=""):
     """Compression figures of the model chain at one drive frequency."""
-    stages = [at_frequency(*driver, frequency), at_frequency(*output, frequency)]
+    stages = [at_frequency(*driver, frequency, exponents[0]), at_frequency(*output, frequency, exponents[1])]
     point = fit.chain_op1db([1e-6, 10.0], stages)
     centre = available_dbm(2.0 * point.input_amplitude)
     powers = [centre - 30.0] + [centre + offset for offset in MODEL_OFFSETS_DB]
     drive, stop = staircase([emf(power) for power in powers], MODEL_HOLD)
-    name = f"model_chain_{frequency / 1e9:g}ghz"
+    name = f"model_chain{label}_{frequency / 1e9:g}ghz"
     folder = corner.simulate("model_chain.sp", name, drive=drive, stop=stop, cards=cards,
                              frequency=f"{frequency:.6g}")
     time, out, amplitude = read(folder / f"{name}.raw", "time", "v(rfout)", "v(drive_amplitude)")
@@ -246,14 +329,36 @@ def model_chain(corner, cards, driver, output, frequency=FREQUENCY):
                                window=MODEL_WINDOW, gap=MODEL_GAP, expected_levels=len(powers))
 
 
-def transistor_chain(corner, input_1db):
-    """OP1dB of the transistor chain, stepped around the model's 1 dB point."""
+def transistor_chain(corner, input_1db, frequency=FREQUENCY):
+    """Compression figures of the transistor chain, stepped around the model's 1 dB point."""
     powers = [SMALL_SIGNAL_DBM] + [input_1db + offset for offset in CHAIN_OFFSETS_DB]
-    drive, stop = staircase([emf(power) for power in powers], CHAIN_HOLD)
-    folder = corner.simulate("chain.sp", "chain", drive=drive, stop=stop)
-    time, out, amplitude = read(folder / "chain.raw", "time", "v(rfout)", "v(drive_amplitude)")
-    return compression.analyse(time, out, amplitude, hold=MINIMUM_HOLD, gap=GAP,
+    drive, stop = staircase([emf(power) for power in powers], CHAIN_HOLD, SMALL_HOLD)
+    name = "chain" if frequency == FREQUENCY else f"chain_{frequency / 1e9:g}ghz"
+    folder = corner.simulate("chain.sp", name, drive=drive, stop=stop, frequency=f"{frequency:.6g}")
+    time, out, amplitude = read(folder / f"{name}.raw", "time", "v(rfout)", "v(drive_amplitude)")
+    return compression.analyse(time, out, amplitude, frequency=frequency, hold=MINIMUM_HOLD, gap=GAP,
                                expected_levels=len(powers))
+
+
+def band_edge_figures(points):
+    """Figures of the model against the transistors at each band-edge frequency.
+
+    points holds (frequency in GHz, model OP1dB, transistor OP1dB) rows.
+    """
+    if not points:
+        raise AgreementError("no band-edge frequency was run")
+    frequencies = [ghz for ghz, _, _ in points]
+    if len(set(frequencies)) != len(frequencies):
+        raise AgreementError("a band-edge frequency is given twice")
+    figures = {}
+    for ghz, model, transistor in points:
+        if not (math.isfinite(model) and math.isfinite(transistor)):
+            raise AgreementError(f"the OP1dB at {ghz:g} GHz is not finite")
+        figures[f"model_op1db_{ghz:g}ghz_dbm"] = model
+        figures[f"transistor_op1db_{ghz:g}ghz_dbm"] = transistor
+        figures[f"band_edge_error_{ghz:g}ghz_db"] = abs(model - transistor)
+    figures["band_edge_error_max_db"] = max(abs(model - transistor) for _, model, transistor in points)
+    return figures
 
 
 def stage_figures(prefix, shape, limiter, parameters, range_name):
@@ -281,9 +386,20 @@ def main(argv=None):
     parser.add_argument("--range", choices=("long", "short"), default="long")
     parser.add_argument("--output-band", action="store_true",
                         help="only the output stage's small-signal block run and its band-pass fit")
-    parser.add_argument("--band-sweep", type=float, nargs="+", metavar="GHZ",
+    others = parser.add_mutually_exclusive_group()
+    others.add_argument("--band-sweep", type=float, nargs="+", metavar="GHZ",
                         help="sweep the model's OP1dB over these frequencies instead of the transistor run")
+    others.add_argument("--band-edges", type=float, nargs="+", metavar="GHZ",
+                        help="hold the model against a transistor chain at these frequencies "
+                             "instead of at 60 GHz")
     arguments = parser.parse_args(argv)
+    if arguments.band_edges:
+        if len(set(arguments.band_edges)) != len(arguments.band_edges):
+            parser.error("a band-edge frequency is given twice")
+        outside = [ghz for ghz in arguments.band_edges if not BAND[0] <= ghz * 1e9 <= BAND[1]]
+        if outside:
+            parser.error(f"band edges must lie within the band-pass fit, {BAND[0] / 1e9:g} to "
+                         f"{BAND[1] / 1e9:g} GHz ({', '.join(f'{ghz:g}' for ghz in outside)} GHz given)")
     try:
         if not os.environ.get("SIGNOFF_DIR"):
             raise AgreementError("SIGNOFF_DIR is not set; the bench runs through signoff")
@@ -311,15 +427,41 @@ def main(argv=None):
         figures.update(stage_figures("output", *output, output_parameters, arguments.range))
 
         if arguments.band_sweep:
+            # the saturation's frequency exponents come from block runs at the band edges
+            learned = learn_saturation(corner, driver, output, [57e9, 64e9])
+            exponents = (learned["driver"][0], learned["output"][0])
+            band_cards, _, _ = write_cards(corner, arguments.range, driver, output, exponents,
+                                           name="model_cards_band")
+            for stage in ("driver", "output"):
+                figures[f"{stage}_model_saturation_exponent"] = learned[stage][0]
             rows = ["range,corner,frequency_ghz,op1db_dbm"]
             for ghz in arguments.band_sweep:
-                point = model_chain(corner, cards, driver, output, ghz * 1e9)
+                point = model_chain(corner, band_cards, driver, output, ghz * 1e9, exponents, label="_band")
                 figures[f"model_op1db_{ghz:g}ghz_dbm"] = point["op1db_dbm"]
                 rows.append(f"{arguments.range},{os.environ.get('SIGNOFF_CORNER', '')},{ghz:g},"
                             f"{point['op1db_dbm']:.4f}")
             figures["model_op1db_band_min_dbm"] = min(
                 figures[f"model_op1db_{ghz:g}ghz_dbm"] for ghz in arguments.band_sweep)
             (corner.folder / "band_sweep.csv").write_text("\n".join(rows) + "\n")
+        elif arguments.band_edges:
+            edges = [ghz * 1e9 for ghz in arguments.band_edges]
+            learned = learn_saturation(corner, driver, output, edges)
+            exponents = (learned["driver"][0], learned["output"][0])
+            band_cards, _, _ = write_cards(corner, arguments.range, driver, output, exponents,
+                                           name="model_cards_band")
+            for stage in ("driver", "output"):
+                figures[f"{stage}_model_saturation_exponent"] = learned[stage][0]
+                figures[f"{stage}_model_saturation_misfit_db"] = learned[stage][1]
+            points = []
+            for ghz, value in zip(arguments.band_edges, edges):
+                constant = model_chain(corner, cards, driver, output, value)
+                edge = model_chain(corner, band_cards, driver, output, value, exponents, label="_band")
+                chain = transistor_chain(corner, edge["ip1db_dbm"], value)
+                figures[f"model_gain_ss_{ghz:g}ghz_db"] = edge["gain_ss_db"]
+                figures[f"transistor_gain_ss_{ghz:g}ghz_db"] = chain["gain_ss_db"]
+                figures[f"model_constant_saturation_op1db_{ghz:g}ghz_dbm"] = constant["op1db_dbm"]
+                points.append((ghz, edge["op1db_dbm"], chain["op1db_dbm"]))
+            figures.update(band_edge_figures(points))
         else:
             chain = transistor_chain(corner, model["ip1db_dbm"])
             figures["transistor_gain_ss_db"] = chain["gain_ss_db"]

@@ -29,9 +29,10 @@ Xdamp_c cbp damp cap_cmim w=18u l=18u
 Xdamp_r damp cbn gnd rppd w=20u l=0.5u b=0
 
 * collector shunt
-* 2 kohm across the collectors makes the bare stage unconditionally stable
-* (mu above 1 from 1 to 200 GHz) for about 0.4 dB of gain.
-Xrsh op on gnd rppd w=1u l=7.55u
+* 4 kohm across the collectors. 2 kohm made the bare stage unconditionally stable,
+* but the gain it cost made the driver compress 0.23 dB at the short-range OP1dB
+* at slow_hot; the drawn core stays stable with 4 kohm (sparam, kick).
+Xrsh op on gnd rppd w=1u l=15.1u
 
 * collector tuning
 * 12 fF, resonates the interstage primary at 57 to 64 GHz

@@ -36,18 +36,18 @@ Xcb_n on cbn cn gnd npn13G2 Nx=10
 * at fast_cold (|S22| reached 1.013). It takes under 4% of the output power.
 Xrsh op on gnd rppd w=1u l=30.8u b=0
 
-* CB base damper
-* Each base sees half the strip between the bases in the differential mode, and that
-* inductance alone took mu to 0.87. 0.49 pF with 10 ohm across the bases grounds them
-* differentially, and the resistor damps the tank it would form with the strip.
-Xdamp_c cbp damp cap_cmim w=18u l=18u
-Xdamp_r damp cbn gnd rppd w=20u l=0.5u b=0
+* CB base cross capacitor
+* 4 pF straight across the bases holds them together differentially from 30 GHz up,
+* so the strips and bypasses no longer set the base impedance in band. Any series
+* resistance here made the core less stable with the strips at half or twice.
+Xdamp_c cbp cbn cap_cmim w=52u l=52u
 
 * CB base divider
-* One leg a base, 2.8k over 7.2k each: 0.72 of vcc, 0.5 mA, 1.0 kohm Thevenin together
-Xdiv_top_p vcc cbp gnd rppd w=1u l=10.5u b=0
+* One leg a base, 1.8k over 7.2k each: 0.8 of vcc, 0.56 mA, 0.72 kohm Thevenin together.
+* The high base keeps the saturated collector peak under BVcbo at fast_cold.
+Xdiv_top_p vcc cbp gnd rppd w=1u l=6.65u b=0
 Xdiv_bot_p cbp gnd gnd rppd w=1u l=27.5u b=0
-Xdiv_top_n vcc cbn gnd rppd w=1u l=10.5u b=0
+Xdiv_top_n vcc cbn gnd rppd w=1u l=6.65u b=0
 Xdiv_bot_n cbn gnd gnd rppd w=1u l=27.5u b=0
 
 * CB base snubber

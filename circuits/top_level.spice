@@ -4,8 +4,12 @@
 
 * input balun and driver, with its strips, bypasses and emitter returns
 .subckt driver_section rfin drv_op drv_on vcc gnd bias1
-Xin_tune rfin gnd cap_cmim w=6.5u l=6.5u
-Xbalun_in rfin bin_pct gnd drv_bp drv_ct drv_bn coupled_pair lpri=45p lsec=200p
+* The balun is large on purpose. The secondary's winding loss (about 13 ohm in
+* series with the bases) lowers the Q of the driver's input, whose reactance
+* moves by 20 ohm over the corners and ranges, so S11 holds in every case at
+* a cost of 0.4 to 1.3 dB of gain at 60 GHz.
+Xin_tune rfin gnd cap_cmim w=2.5u l=2.5u
+Xbalun_in rfin bin_pct gnd drv_bp drv_ct drv_bn coupled_pair lpri=175p lsec=405p
 Xdriver drv_bp drv_bn drv_op drv_on drv_cbp drv_cbn drv_ct bias1 drv_ep drv_en vcc gnd driver_stage
 Ldrv_ep drv_ep gnd {drv_return}
 Ldrv_en drv_en gnd {drv_return}
@@ -18,11 +22,14 @@ Xdrv_bypass2 drv_cbx2 gnd cb_bypass
 
 * interstage transformer with its center-tap feed
 .subckt interstage drv_op drv_on out_bp out_ct out_bn vcc gnd
-Xxfmr_inter drv_op int_pct drv_on out_bp out_ct out_bn coupled_pair lpri=210p lsec=48p
+* Tuned a little above 60 GHz to offset the driver input's gain, which falls
+* across the band, so S21 stays flat at tt. It gives up to 1.4 dB at 60 GHz
+* at fast_cold.
+Xxfmr_inter drv_op int_pct drv_on out_bp out_ct out_bn coupled_pair lpri=200p lsec=44p
 Lint_feed vcc int_feed 20p
 XRint_feed int_feed int_pct Rparasitic r=0.1
 Xint_ct int_pct int_damp cap_cmim w=20u l=20u
-Xint_damp int_damp gnd gnd rppd w=20u l=0.5u
+Xint_damp int_damp gnd gnd rppd w=40u l=0.5u
 .ends interstage
 
 * output stage, with its strips, bypasses and emitter returns
@@ -33,8 +40,8 @@ Lout_en out_en gnd {out_return}
 Lout_strip1 out_cbx1 out_cbp {out_strip_end1}
 Lout_strip_mid out_cbp out_cbn {out_strip_mid}
 Lout_strip2 out_cbn out_cbx2 {out_strip_end2}
-Xout_bypass1 out_cbx1 gnd cb_bypass
-Xout_bypass2 out_cbx2 gnd cb_bypass
+Xout_bypass1 out_cbx1 gnd cb_bypass_damped
+Xout_bypass2 out_cbx2 gnd cb_bypass_damped
 .ends output_section
 
 * output balun into the 50 ohm feed
@@ -42,8 +49,11 @@ Xout_bypass2 out_cbx2 gnd cb_bypass
 Xbalun_out out_op bout_pct out_on rfout bout_sct gnd coupled_pair lpri=280p lsec=38p
 Lbout_feed vcc bout_feed 20p
 XRbout_feed bout_feed bout_pct Rparasitic r=0.1
-Xbout_ct bout_pct bout_damp cap_cmim w=20u l=20u
-Xbout_damp bout_damp gnd gnd rppd w=20u l=0.5u
+* About 70 fF and 2.5 ohm series-resonate the primary's common-mode inductance
+* near 120 GHz. With a 0.6 pF short here the class-AB second harmonic stood
+* 0.93 V on the collectors at saturation and took the CB Vcb past BVcbo.
+Xbout_ct bout_pct bout_damp cap_cmim w=7u l=7u
+Xbout_damp bout_damp gnd gnd rppd w=80u l=0.5u
 Xout_tune rfout gnd cap_cmim w=7.5u l=7.5u
 .ends output_balun
 

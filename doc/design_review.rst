@@ -230,8 +230,9 @@ from the first reading and P from the second.
    * - P2
      - major
      - The model agreement would take CI to 330 to 440 CPU minutes.
-     - Holds cut from 25 to 15 ns on the measured settling, and the level
-       ladder kept at 11 levels in the compression benches. The agreement
+     - Holds cut from 25 to 15 ns on the measured settling. The third cut
+       steps the compression benches only to 2 to 3 dB past the 1 dB point
+       (8 and 7 levels, see L6). The agreement
        bench holds its levels 12 ns, fits from long-range block runs only,
        and steps its transistor chain run at four levels around the model's
        1 dB point, 8 to 11 CPU minutes a corner. The model fault is aimed at
@@ -263,3 +264,103 @@ from the first reading and P from the second.
      - The layout script computes each strip from its drawn geometry, and
        the include is compared with a fresh build.
      - The rebuilt comparison and the planted layout fault slide_bypass.
+
+Review of the second cut
+------------------------
+
+The landed second cut was reviewed by reading its netlists, benches, layout
+pictures and CI run, and by runs that CI does not make (the strips and
+emitter returns scaled alone, a 3:1 load, off-grid corners). Cases L come
+from that review and H from a reading of the plan past the specification.
+The H cases on the high-power variant and the power-down mode (H1, H2, H5)
+belong to parts that are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - critical
+     - With the output CB strips at half their drawn inductance the core is
+       potentially unstable at fast_cold (mu 0.51, a 59 GHz ring).
+     - A 4 pF capacitor straight across the output CB bases holds them
+       together differentially, and cb_bypass_damped puts about 3.3 ohm in
+       series with each output-stage bypass, which damps the loops it forms.
+     - make strip-sweep: strips and emitter returns at 0.5 and 2 times, alone
+       and together, mu and kick Q at fast_cold in both ranges
+       (doc/records/strip_sweep_*.md). The mu and kick rows at every corner.
+   * - L2
+     - critical
+     - At fast_cold, deep in saturation, the output CB Vcb peaks at 3.99 V
+       into 50 ohm and up to 5.18 V into 3:1, over the 3.8 V minimum BVcbo.
+     - The output balun's center tap series-resonates the primary's
+       common-mode inductance near 120 GHz (about 70 fF and 2.5 ohm), and the
+       output CB bases sit at 0.8 of vcc instead of 0.72.
+     - Rows output_cb_vcb_saturated (saturation, every corner) and
+       output_cb_vcb_vswr (saturation_vswr, fast_cold, four phases). make
+       saturation-phases: eight phases with the spur and base-settling
+       checks (doc/records/saturation_phases.md).
+   * - L3
+     - major
+     - S11 reaches -6.9 dB (long) and -5.2 dB (short) at fast_cold, and half
+       the S21 spread is 1.25 dB at tt.
+     - A larger input balun whose secondary loss lowers the input Q, and an
+       interstage tuned a little above 60 GHz. The output balun is unchanged.
+     - The stretch rows s11_band_high, s11_band_low, s21_flatness_high and
+       s21_flatness_low. Any stretch figure missed stands in signoff/pending.
+   * - L4
+     - major
+     - The model's band sweep uses limiters fitted at 60 GHz only.
+     - The model's saturation may scale as a power of frequency, with the
+       exponent of each stage learnt from block runs at 57 and 64 GHz. The
+       band sweep learns it too.
+     - make band-edges: the model against transistor chains at 57 and
+       64 GHz at slow_hot and fast_cold (doc/records/band_edges.md).
+   * - L5
+     - minor
+     - No bench prints PAE, and the band is a few pixels wide on the
+       datasheet's curves.
+     - The compression measurement prints pae_percent at OP1dB, and the
+       datasheet adds S21 and S11 from 50 to 70 GHz on a linear axis.
+     - compression_high and compression_low; doc/s_parameters.png.
+   * - L6
+     - major
+     - CI took 31.8 minutes and 156 CPU minutes on one 8-core machine.
+     - The compression ladders end 2 to 3 dB past the deepest 1 dB point
+       (8 and 7 levels, the small-signal level held 8 ns), and the model
+       agreement steps only the levels its fits use (its transistor chain
+       at three levels).
+     - The clean-clone CI time in the README, with the core count.
+   * - L7
+     - minor
+     - Four missed stretch figures stood in no pending row.
+     - Every missed stretch figure is listed in signoff/pending.
+     - signoff/pending.
+   * - L8
+     - major
+     - On a fresh clone make typical stopped at its first bench, because the
+       model was not built.
+     - Every target that simulates builds the layout and the model first.
+     - .ci/run runs make typical with one bench before make test. The
+       broken records were run again.
+   * - H3
+     - major
+     - A saturation bench driven 10 dB past each corner's own 1 dB point
+       under-drives fast_cold by 6 dB.
+     - The saturation benches drive every corner at -10 dBm available, the
+       datasheet's maximum rated input.
+     - saturation and saturation_vswr.
+   * - H4
+     - major
+     - Gain lost after the driver makes the driver work harder: each 0.1 dB
+       of its compression costs about 0.6 dB of short-range OP1dB at
+       slow_hot.
+     - The driver's collector shunt is 4 kohm instead of 2 kohm, and the
+       loss of the new input match sits ahead of the driver.
+     - Rows driver_compression_high and driver_compression_low (at most
+       0.2 dB at slow_hot).

@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.lines import Line2D
+from matplotlib.ticker import MultipleLocator
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -29,9 +30,9 @@ COMPRESSION_BENCHES = {"long": "compression_high", "short": "compression_low"}
 OP1DB_ROWS = {"long": "op1db_60g_high", "short": "op1db_60g_low"}
 
 # the compression benches as signoff/aubade_chirp.toml runs them
-HOLD = 12e-9
+HOLD = 6e-9
 GAP = 5e-9
-LEVELS = 11
+LEVELS = {"compression_high": 8, "compression_low": 7}
 
 DRIVER_CURRENT = "i(@l.xdut.xopen.xint.lint_feed[i])"
 OUTPUT_CURRENT = "i(@l.xdut.xopen.xbalun.lbout_feed[i])"
@@ -41,8 +42,13 @@ SETTLE_VIEW_NS = (-5.0, 45.0)
 BAND_HEADER = ["range", "corner", "frequency_ghz", "op1db_dbm"]
 BAND_GHZ = sparam.BAND_GHZ
 
+# S21 and S11 close to the band, on a linear axis
+NEAR_BAND_GHZ = (50.0, 70.0)
+NEAR_BAND_STEP_GHZ = 1.0
+
 SIZE = (7.0, 4.2)
 TALL = (7.0, 6.0)
+WIDE = (9.5, 6.0)
 DPI = 110
 
 
@@ -115,27 +121,42 @@ def corner_words(corners):
     return ", ".join(corners[:-1]) + " and " + corners[-1]
 
 
+def near_band(path, network):
+    """Frequency (GHz), S21 and S11 (dB) of one sweep from 50 to 70 GHz."""
+    low, high = NEAR_BAND_GHZ
+    frequency = network.f / 1e9
+    inside = (frequency >= low - 1e-6) & (frequency <= high + 1e-6)
+    shown = frequency[inside]
+    if (len(shown) < 2 or shown[0] > low + NEAR_BAND_STEP_GHZ or shown[-1] < high - NEAR_BAND_STEP_GHZ
+            or np.max(np.diff(shown)) > NEAR_BAND_STEP_GHZ + 1e-6):
+        raise PlotError(f"{path}: the sweep needs a point every {NEAR_BAND_STEP_GHZ:g} GHz "
+                        f"from {low:g} to {high:g} GHz")
+    return shown, sparam.db(network.s[inside, 1, 0]), sparam.db(network.s[inside, 0, 0])
+
+
 def load_sparams(runs, corners):
-    networks, folders = {}, []
+    networks, near, folders = {}, {}, []
     for range_name, bench in SPARAM_BENCHES.items():
         for corner in corners:
             folder = run_folder(runs, bench, corner)
             path = run_file(folder, "sparam.s2p")
             try:
-                networks[range_name, corner] = sparam.load(path)
+                network = sparam.load(path)
             except sparam.SparamError as error:
                 raise PlotError(f"{path}: {error}") from error
+            networks[range_name, corner] = network
+            near[range_name, corner] = near_band(path, network)
             folders.append(folder)
-    return networks, netlist(folders)
+    return networks, near, netlist(folders)
 
 
-def compression_levels(path, vdd):
+def compression_levels(path, vdd, levels):
     vectors = read_raw(path, ["time", "v(rfout)", "v(drive_amplitude)", "i(vsupply)"])
     try:
         return compression.analyse(
             vectors["time"], vectors["v(rfout)"], vectors["v(drive_amplitude)"],
             supply_power=-vdd * vectors["i(vsupply)"],
-            hold=HOLD, gap=GAP, expected_levels=LEVELS)
+            hold=HOLD, gap=GAP, expected_levels=levels)
     except compression.CompressionError as error:
         raise PlotError(f"{path}: {error}") from error
 
@@ -145,7 +166,8 @@ def load_compression(runs, corners):
     for range_name, bench in COMPRESSION_BENCHES.items():
         for corner, vdd in corners.items():
             folder = run_folder(runs, bench, corner)
-            figures[range_name, corner] = compression_levels(run_file(folder, "compression.raw"), vdd)
+            figures[range_name, corner] = compression_levels(
+                run_file(folder, "compression.raw"), vdd, LEVELS[bench])
             folders.append(folder)
     return figures, netlist(folders)
 
@@ -249,9 +271,15 @@ def range_key():
     return [Line2D([], [], color="0.3", linestyle=STYLES[name], label=f"{name} range") for name in STYLES]
 
 
-def draw_sparams(networks, corners, source):
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=TALL)
-    for axis in axes:
+def draw_sparams(networks, near, corners, source):
+    # near the band on the left, the whole sweep on the right
+    figure = plt.figure(figsize=WIDE)
+    grid = figure.add_gridspec(6, 2, width_ratios=(1, 1.25))
+    near_s21 = figure.add_subplot(grid[0:3, 0])
+    near_s11 = figure.add_subplot(grid[3:6, 0], sharex=near_s21)
+    axes = [figure.add_subplot(grid[0:2, 1])]
+    axes += [figure.add_subplot(grid[rows, 1], sharex=axes[0]) for rows in (slice(2, 4), slice(4, 6))]
+    for axis in [near_s21, near_s11] + axes:
         axis.axvspan(*BAND_GHZ, color="0.88", linewidth=0)
         axis.grid(True, which="both", linewidth=0.3, color="0.8")
     for (range_name, corner), network in networks.items():
@@ -260,6 +288,9 @@ def draw_sparams(networks, corners, source):
         axes[0].plot(frequency, sparam.db(network.s[:, 1, 0]), **style)
         axes[1].plot(frequency, sparam.db(network.s[:, 0, 0]), **style)
         axes[2].plot(frequency, sparam.mu(network), **style)
+        near_frequency, near_transmission, near_reflection = near[range_name, corner]
+        near_s21.plot(near_frequency, near_transmission, **style)
+        near_s11.plot(near_frequency, near_reflection, **style)
 
     # The far skirts of S21 and the peaks of mu would flatten the band, so both
     # are clipped. The clip never hides S11 above 0 dB or mu under 1.
@@ -277,6 +308,14 @@ def draw_sparams(networks, corners, source):
     axes[2].set_xscale("log")
     axes[2].set_xlim(sparam.SWEEP_GHZ)
     axes[2].set_xlabel("Frequency (GHz)")
+    for axis in axes[:2]:
+        axis.tick_params(labelbottom=False)
+    near_s21.set_ylabel("S21 (dB)")
+    near_s11.set_ylabel("S11 (dB)")
+    near_s11.set_xlim(NEAR_BAND_GHZ)
+    near_s11.xaxis.set_major_locator(MultipleLocator(5))
+    near_s11.set_xlabel("Frequency (GHz)")
+    near_s21.tick_params(labelbottom=False)
     finish(figure, key(corners, range_key()), source)
     return figure
 
@@ -367,7 +406,7 @@ def main(argv=None):
         corners, limits = specification()
         if not Path(arguments.runs).is_dir():
             raise PlotError(f"missing run folder {arguments.runs}")
-        networks, sparam_netlist = load_sparams(arguments.runs, list(corners))
+        networks, near, sparam_netlist = load_sparams(arguments.runs, list(corners))
         levels, compression_netlist = load_compression(arguments.runs, corners)
         records, settle_netlist = load_settle(arguments.runs, list(corners))
         series = load_band(arguments.band, list(corners))
@@ -378,7 +417,7 @@ def main(argv=None):
     everywhere = corner_words(list(corners))
     figures = {
         "s_parameters.png": draw_sparams(
-            networks, corners, f"sparam_high and sparam_low, {sparam_netlist}, {everywhere}"),
+            networks, near, corners, f"sparam_high and sparam_low, {sparam_netlist}, {everywhere}"),
         "compression.png": draw_compression(
             levels, corners, f"compression_high and compression_low, {compression_netlist}, {everywhere}"),
         "band_sweep.png": draw_band(

@@ -20,19 +20,20 @@ DRIVER = {
     "feed": (1.0, 23.2),
     "divider_top": (1.0, 17.67), "divider_bottom": (1.0, 45.83),
     "damper_cap": 18.0, "damper_res": (20.0, 0.5),
-    "shunt": (1.0, 7.55), "collector_cap": 2.8,
+    "shunt": (1.0, 15.1), "collector_cap": 2.8,
     "snubber": None,
 }
 OUTPUT = {
     "name": "output_stage", "prefix": "out",
     "ce_units": 7, "ce_nx": 2, "cb_nx": 10,
     "feed": (1.0, 6.47),
-    "divider_top": (1.0, 10.5), "divider_bottom": (1.0, 27.5),
-    "damper_cap": 18.0, "damper_res": (20.0, 0.5),
+    "divider_top": (1.0, 6.65), "divider_bottom": (1.0, 27.5),
+    "damper_cap": 52.0, "damper_res": None,
     "shunt": (1.0, 30.8), "collector_cap": None,
     "snubber": ((5.0, 0.5), 12.7),
 }
 BYPASS_SIDE = 30.0
+BYPASS_DAMPER = (60.0, 0.5)   # rppd w, l in um, about 3.3 ohm, output stage only
 
 # floor plan, um
 BUS_WIDTH = 1.2          # base and collector buses
@@ -201,6 +202,30 @@ def bypass_cell():
                   "plate": plates["M5"]}
 
 
+# damped bypass cell of the output stage, MIM from (0, 0), its damping resistor and the tie below it
+# The stage's lower metals run under the plate, so the resistor sits below the stage's edge.
+def damped_bypass_cell():
+    cell = layout.create_cell("cb_bypass_damped")
+    side = BYPASS_SIDE
+    plates = capacitor(cell, side, side / 2, side / 2)
+    plate = plates["M5"]
+    tab = (plate[0], plate[1] - 2.6, plate[2], plate[1] + 0.1)
+    rect(cell, "M5", tab)
+    stack(cell, (0.5, tab[1], side - 0.5, plate[1] - 0.4), "M1", "M5")
+    low, high = resistor(cell, BYPASS_DAMPER, side / 2, tab[1] - 0.6 - 0.68)
+    rect(cell, "M1", (max(high[0], 0.5), high[1], min(high[2], side - 0.5), tab[1] + 0.5))
+    tie = (low[0], low[1] - 2.0, low[2], low[1] - 1.0)
+    substrate_tie(cell, tie)
+    rect(cell, "M1", (tie[0], tie[1], tie[2], low[3]))
+    landing = widen(plates["TM1"], -0.6)
+    rect(cell, "TM2", landing)
+    cut_array(cell, METALS.index("TM1"), landing)
+    label(cell, "TM2", "top", side / 2, side / 2)
+    label(cell, "M1", "gnd", side / 2, (tie[1] + tie[3]) / 2)
+    return cell, {"landing": landing, "outline": (plate[0], tie[1], plate[2], plate[3]), "plate": plate,
+                  "gnd": (side / 2, (tie[1] + tie[3]) / 2)}
+
+
 def interleave(units):
     """Order of the CE row. Each half is the mirror of the other, so only the left half is free,
     and it is picked to bring the centroids of p and n closest, then to alternate most."""
@@ -363,15 +388,23 @@ def stage_cell(spec, bypass):
     if bypass_plate[2] > -2.6 - 1.2 - side - 2.0:
         top = max(top, bypass_plate[3] + 1.2)
 
-    # damper: capacitor left of the axis, resistor on the axis with its current across
-    width = spec["damper_res"][0]
-    damp = (-2.6, top + 0.6, -0.38, top + 0.6 + width)
-    damper = capacitor(cell, side, damp[0] - 0.6 - side / 2, (damp[1] + damp[3]) / 2)
-    _, high = resistor(cell, spec["damper_res"], 0.0, (damp[1] + damp[3]) / 2, horizontal=True)
-    rect(cell, "M1", damp)
-    stack(cell, (damp[0], damp[1], -0.9, damp[3]), "M1", "M5")
-    rect(cell, "M1", (high[0], high[1], 3.6, high[3]))
-    stack(cell, (0.9, high[1], 3.6, high[3]), "M1", "TM2")
+    # damper: capacitor left of the axis, resistor on the axis with its current across,
+    # or a Metal5 bar to the n riser where the stage has no damper resistor
+    if spec["damper_res"]:
+        width = spec["damper_res"][0]
+        damp = (-2.6, top + 0.6, -0.38, top + 0.6 + width)
+        damper = capacitor(cell, side, damp[0] - 0.6 - side / 2, (damp[1] + damp[3]) / 2)
+        _, high = resistor(cell, spec["damper_res"], 0.0, (damp[1] + damp[3]) / 2, horizontal=True)
+        rect(cell, "M1", damp)
+        stack(cell, (damp[0], damp[1], -0.9, damp[3]), "M1", "M5")
+        rect(cell, "M1", (high[0], high[1], 3.6, high[3]))
+        stack(cell, (0.9, high[1], 3.6, high[3]), "M1", "TM2")
+    else:
+        damper = capacitor(cell, side, -3.2 - side / 2, top + 1.2 + side / 2)
+        plate = damper["M5"]
+        high = (0.9, plate[1], 3.6, plate[1] + 4.0)
+        rect(cell, "M5", (plate[2] - 2.0, high[1], high[2], high[3]))
+        stack(cell, high, "M5", "TM2")
 
     # CB bases up to the damper on wide TopMetal2
     plate = damper["TM1"]
@@ -452,6 +485,10 @@ def core_cell(spec, stage, geometry, bypass, bypass_geometry):
     for trans in geometry["bypass_places"]:
         place(cell, bypass, trans)
         landings.append(moved(bypass_geometry["landing"], trans))
+        # a damped bypass's tie meets the stage's ground in the chip's ground plane, above this cell
+        if "gnd" in bypass_geometry:
+            tie = trans * db.DPoint(*bypass_geometry["gnd"])
+            label(cell, "M1", "gnd", tie.x, tie.y)
     pads = geometry["pads"]
     rect(cell, "TM2", (landings[0][2], pads[0][1], landings[1][0], pads[0][3]))
     for net, (name, x, y) in geometry["ports"].items():
@@ -478,10 +515,12 @@ def flat_inductance(length, width, thickness):
 
 def main():
     os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
-    bypass, bypass_geometry = bypass_cell()
-    write(bypass)
+    bypasses = {"driver_stage": bypass_cell(), "output_stage": damped_bypass_cell()}
+    for bypass, _ in bypasses.values():
+        write(bypass)
     lines = ["* aubade_chirp: strip and emitter-return inductance, generated by layout/core.py from the drawn cores"]
     for spec in (DRIVER, OUTPUT):
+        bypass, bypass_geometry = bypasses[spec["name"]]
         stage, geometry = stage_cell(spec, bypass_geometry)
         write(stage)
         core, inductance = core_cell(spec, stage, geometry, bypass, bypass_geometry)

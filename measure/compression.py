@@ -82,6 +82,10 @@ def dbm(peak_volts, resistance):
     return 10.0 * math.log10(power / 1e-3)
 
 
+def milliwatts(level_dbm):
+    return 10.0 ** (level_dbm / 10.0)
+
+
 def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
             hold=20e-9, window=1e-9, gap=5e-9, tolerance_db=0.02,
             supply_power=None, swings=None, peaks=None, shifts=None, means=None,
@@ -89,7 +93,9 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
     """Return the figures of a stepped compression run.
 
     drive is the open-circuit peak amplitude behind the source resistance,
-    supply_power the instantaneous DC input power in watts, swings a dict of
+    supply_power the instantaneous DC input power in watts (its largest mean
+    up to OP1dB gives supply_mw, its mean at OP1dB the power-added
+    efficiency pae_percent), swings a dict of
     name -> differential signal whose fundamental is read at OP1dB, peaks a
     dict of name -> signal whose maximum is read at the first compressed
     level, means a dict of name -> signal averaged at that level, and shifts
@@ -159,10 +165,15 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
         candidates = [mean_at(end) for _, end, _ in idle]
         candidates += [mean_at(level["end"]) for level in levels if level["pin"] <= below["pin"]]
         low, high = mean_at(below["end"]), mean_at(above["end"])
-        candidates.append(low + share * (high - low))
+        at_1db = low + share * (high - low)
+        candidates.append(at_1db)
         if min(candidates) <= 0:
             raise CompressionError("supply power is not positive")
         figures["supply_mw"] = max(candidates) * 1e3
+
+        # power-added efficiency at OP1dB
+        added = milliwatts(figures["op1db_dbm"]) - milliwatts(pin_1db)
+        figures["pae_percent"] = 100.0 * added / (at_1db * 1e3)
     for name, signal in (swings or {}).items():
         low = abs(fundamental(time, signal, frequency, below["end"], window))
         high = abs(fundamental(time, signal, frequency, above["end"], window))

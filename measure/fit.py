@@ -42,6 +42,7 @@ PARAMETERS = (
     "long_sharpness", "short_sharpness",
     "long_am_pm", "short_am_pm",
     "long_linear_share", "short_linear_share",
+    "long_saturation_exponent", "short_saturation_exponent", "saturation_frequency",
     "input_resistance", "output_resistance",
     "envelope_bandwidth", "range_threshold", "range_width", "bias_time_constant",
 )
@@ -156,11 +157,13 @@ def _wrap_degrees(angle):
     return (np.asarray(angle) + 180.0) % 360.0 - 180.0
 
 
-def limiter(input_amplitude, output):
+def limiter(input_amplitude, output, form=None):
     """Fit gain, saturation, sharpness and AM-PM to a stepped compression run.
 
     input_amplitude holds the drive amplitude of every held level, rising,
     and output the complex fundamental of the stage output at each level.
+    Given form, a limiter fitted elsewhere, its sharpness and linear share
+    are kept and only the saturation is fitted, as at a band edge.
     """
     amplitude = _vector(input_amplitude, "input amplitude")
     output = _vector(output, "output", complex_data=True)
@@ -201,6 +204,8 @@ def limiter(input_amplitude, output):
         return gain
 
     def unpack(values):
+        if form is not None:
+            return math.exp(values[0]), form.sharpness, form.linear_share
         return math.exp(values[0]), values[1], values[2]
 
     def residual(values):
@@ -213,15 +218,19 @@ def limiter(input_amplitude, output):
     # Several starts, a plain limiter among them, because the linear share
     # and the saturation trade against each other over a short window.
     scale = math.log(gain_ss * drive[-1])
-    lower = [scale - 8.0, SHARPNESS_BOUNDS[0], LINEAR_SHARE_BOUNDS[0]]
-    upper = [scale + 8.0, SHARPNESS_BOUNDS[1], LINEAR_SHARE_BOUNDS[1]]
+    if form is None:
+        lower = [scale - 8.0, SHARPNESS_BOUNDS[0], LINEAR_SHARE_BOUNDS[0]]
+        upper = [scale + 8.0, SHARPNESS_BOUNDS[1], LINEAR_SHARE_BOUNDS[1]]
+        starts = [[scale, sharpness, share] for sharpness in (0.7, 1.0, 2.0, 4.0, 8.0)
+                  for share in (0.0, 0.4, 0.8)]
+    else:
+        lower, upper = [scale - 8.0], [scale + 8.0]
+        starts = [[scale + shift] for shift in (-1.0, 0.0, 1.0)]
     best = None
-    for start_sharpness in (0.7, 1.0, 2.0, 4.0, 8.0):
-        for start_share in (0.0, 0.4, 0.8):
-            result = optimize.least_squares(
-                residual, [scale, start_sharpness, start_share], bounds=(lower, upper), max_nfev=2000)
-            if best is None or result.cost < best.cost:
-                best = result
+    for start in starts:
+        result = optimize.least_squares(residual, start, bounds=(lower, upper), max_nfev=2000)
+        if best is None or result.cost < best.cost:
+            best = result
     saturation, sharpness, share = unpack(best.x)
     gain = true_gain(saturation, sharpness, share)
     lowest_db = -20.0 * math.log10(float(stage_ratio(gain * amplitude[0] / saturation, sharpness, share)))
@@ -241,6 +250,29 @@ def limiter(input_amplitude, output):
         levels_used=int(window.sum()),
         linear_share=float(share),
     )
+
+
+def saturation_exponent(frequencies, saturations, reference_frequency, reference_saturation):
+    """Exponent k of saturation = reference_saturation * (f / reference_frequency)^k.
+
+    k is fitted by least squares in log-log to saturations fitted at other
+    frequencies. Returns k and the rms misfit of the power law in dB.
+    """
+    frequencies = _vector(frequencies, "frequencies")
+    saturations = _vector(saturations, "saturations")
+    if len(frequencies) != len(saturations):
+        raise FitError("frequencies and saturations differ in length")
+    if np.any(frequencies <= 0) or np.any(saturations <= 0):
+        raise FitError("frequencies and saturations must be positive")
+    if not (reference_frequency > 0 and reference_saturation > 0):
+        raise FitError("the reference frequency and saturation must be positive")
+    detune = np.log(frequencies / reference_frequency)
+    if len(detune) == 0 or np.all(np.abs(detune) < 1e-9):
+        raise FitError("no saturation was fitted away from the reference frequency")
+    ratio = np.log(saturations / reference_saturation)
+    exponent = float(np.sum(detune * ratio) / np.sum(detune ** 2))
+    misfit_db = 20.0 / math.log(10.0) * (ratio - exponent * detune)
+    return exponent, float(np.sqrt(np.mean(misfit_db ** 2)))
 
 
 def chain_output(input_amplitude, stages):
@@ -282,14 +314,15 @@ def chain_op1db(input_amplitudes, stages, points=4001):
                             output_amplitude=float(chain_output(point, stages)))
 
 
-def range_parameters(range_name, band, fitted, frequency, load_share=1.0):
+def range_parameters(range_name, band, fitted, frequency, load_share=1.0, exponent=0.0):
     """Model parameters of one range from its band-pass and limiter fits.
 
     fitted is the limiter fit at the drive frequency, its input amplitude
     taken across the input resistance. The model's gain is referred to the
     resonator peak, so the band-pass response at that frequency is divided
     out. load_share is the share of the open-circuit output that the fitted
-    run saw across its load (1 for an open-circuit output).
+    run saw across its load (1 for an open-circuit output), and exponent
+    that of the saturation's power law in frequency.
     """
     if range_name not in ("long", "short"):
         raise FitError(f"unknown range {range_name!r}")
@@ -304,6 +337,7 @@ def range_parameters(range_name, band, fitted, frequency, load_share=1.0):
         f"{range_name}_sharpness": fitted.sharpness,
         f"{range_name}_am_pm": fitted.am_pm,
         f"{range_name}_linear_share": fitted.linear_share,
+        f"{range_name}_saturation_exponent": exponent,
     }
 
 

@@ -6,7 +6,7 @@
 module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
     inout in_p, in_n, out_p, out_n, range, gnd;
     electrical in_p, in_n, out_p, out_n, range, gnd;
-    electrical a, b, envelope_first, envelope_second, bias;
+    electrical a, b, envelope_first, envelope_second, quadrature_first, quadrature_second, bias;
 
     // long range, range pin low
     parameter real long_center_frequency = 60e9 from (0:inf);   // Hz
@@ -16,6 +16,7 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
     parameter real long_sharpness = 1.0 from [0.2:50];          // dimensionless
     parameter real long_am_pm = 0.0 from [-90:90];              // degrees/dB
     parameter real long_linear_share = 0.0 from [0:0.95];       // dimensionless
+    parameter real long_saturation_exponent = 0.0 from [-20:20]; // dimensionless
 
     // short range, range pin high
     parameter real short_center_frequency = 60e9 from (0:inf);  // Hz
@@ -25,6 +26,11 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
     parameter real short_sharpness = 1.0 from [0.2:50];         // dimensionless
     parameter real short_am_pm = 0.0 from [-90:90];             // degrees/dB
     parameter real short_linear_share = 0.0 from [0:0.95];      // dimensionless
+    parameter real short_saturation_exponent = 0.0 from [-20:20]; // dimensionless
+
+    // The saturation holds at this drive frequency and scales as a power of
+    // the drive frequency with the exponent above.
+    parameter real saturation_frequency = 60e9 from (0:inf);    // Hz
 
     // ports, envelope and range control
     parameter real input_resistance = 50.0 from (0:inf);        // ohm
@@ -43,6 +49,7 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
     localparam real envelope_floor = 1e-9;                      // V
 
     real s, center_frequency, quality_factor, gain, saturation, sharpness, am_pm, linear_share;
+    real saturation_exponent, quadrature, drive_frequency;
     real w0, vin, va, vb, envelope_time;
     real square, amplitude, drive, power, ratio, compression_db, phase, vo, target;
 
@@ -56,6 +63,8 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
         sharpness = long_sharpness + s * (short_sharpness - long_sharpness);
         am_pm = long_am_pm + s * (short_am_pm - long_am_pm);
         linear_share = long_linear_share + s * (short_linear_share - long_linear_share);
+        saturation_exponent = long_saturation_exponent
+            + s * (short_saturation_exponent - long_saturation_exponent);
 
         // input
         vin = V(in_p, in_n);
@@ -79,6 +88,18 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
         square = 2.0 * V(envelope_second, gnd);
         square = 0.5 * (square + sqrt(square * square + pow(envelope_floor, 4)));
         amplitude = sqrt(square);
+
+        // drive frequency
+        // At a steady tone vb is w0/w times va in amplitude, so the mean squares
+        // of the two resonator states, low-passed alike, give the frequency.
+        I(quadrature_first, gnd) <+ node_capacitance
+            * (ddt(V(quadrature_first, gnd)) - (vb * vb - V(quadrature_first, gnd)) / envelope_time);
+        I(quadrature_second, gnd) <+ node_capacitance * (ddt(V(quadrature_second, gnd))
+            - (V(quadrature_first, gnd) - V(quadrature_second, gnd)) / envelope_time);
+        quadrature = 2.0 * V(quadrature_second, gnd);
+        quadrature = 0.5 * (quadrature + sqrt(quadrature * quadrature + pow(envelope_floor, 4)));
+        drive_frequency = center_frequency * amplitude / sqrt(quadrature);
+        saturation = saturation * pow(drive_frequency / saturation_frequency, saturation_exponent);
 
         // limiter
         // The linear share passes the limiter untouched. It stands for a

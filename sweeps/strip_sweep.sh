@@ -1,26 +1,42 @@
 #!/bin/sh
-# Strip and emitter-return inductances at half and twice their drawn values, fast_cold.
-# Each scale runs in a copy of the project, so the committed include stays as drawn.
+# Strip and emitter-return inductances at half and twice their drawn values, alone
+# and together, mu and kick Q at fast_cold in both ranges. Each case runs in a copy of
+# the project, so the committed include stays as drawn.
 set -u
 status=0
-for scale in 0.5 2; do
-    copy=build/strip_sweep/x$scale
+for case in strip:0.5 strip:2 return:0.5 return:2 both:0.5 both:2; do
+    group=${case%%:*}
+    scale=${case##*:}
+    copy=build/strip_sweep/${group}_x$scale
     rm -rf "$copy"
     mkdir -p "$copy/build"
     cp -r circuits benches measure signoff "$copy/"
-    if [ -d build/gds ]; then cp -r build/gds "$copy/build/"; fi
-    python3 - "$copy/circuits/interconnect.spice" "$scale" <<'PYTHON'
+    cp -r build/gds build/model "$copy/build/"
+    python3 - "$copy/circuits/interconnect.spice" "$group" "$scale" <<'PYTHON'
 import re, sys
-path, scale = sys.argv[1], float(sys.argv[2])
+path, group, scale = sys.argv[1], sys.argv[2], float(sys.argv[3])
 text = open(path).read()
-scaled, count = re.subn(r"=([0-9.]+)p\b", lambda m: f"={float(m.group(1)) * scale:.4g}p", text)
-if count == 0:
-    sys.exit("no inductance found to scale")
-open(path, "w").write(scaled)
+
+def scaled(match):
+    is_return = match.group(1).endswith("_return")
+    if group == "both" or (group == "return") == is_return:
+        return f"{match.group(1)}={float(match.group(2)) * scale:.4g}p"
+    return match.group(0)
+
+text, count = re.subn(r"(\w+)=([0-9.]+)p\b", scaled, text)
+if count != 8:
+    sys.exit(f"expected 8 inductances, found {count}")
+open(path, "w").write(text)
 PYTHON
+    case $group in
+        strip) what="Every CB strip inductance" ;;
+        return) what="Every emitter-return inductance" ;;
+        both) what="Every strip and emitter-return inductance" ;;
+    esac
     python3 sweeps/record.py --cwd "$copy" \
-        --note "Every strip and emitter-return inductance of circuits/interconnect.spice is multiplied by $scale in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges." \
-        "doc/records/strip_sweep_x$scale.md" "Strip and emitter-return inductance times $scale at fast_cold" -- signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low \
+        --note "$what of circuits/interconnect.spice is multiplied by $scale in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges (extracted stages)." \
+        "doc/records/strip_sweep_${group}_x$scale.md" "$what times $scale at fast_cold" \
+        -- signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low \
         --corner fast_cold --samples 0 --out build/strip || status=1
 done
 exit $status

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import chain
-from test_compression import stepped_run
+from test_compression import expected_pae, stepped_run
 
 
 def write_raw(path, vectors):
@@ -54,6 +54,7 @@ def test_chain_reads_every_figure(tmp_path, monkeypatch, capsys):
             name, value = line.split(" = ")
             figures[name] = float(value)
     assert figures["supply_mw"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["pae_percent"] == pytest.approx(expected_pae(20.0, 0.7, 50.0), rel=0.005)
     # the n half swings 0.8 V against 0.5 V on the p half, so it sets the peak
     assert figures["out_cb_vcb_peak_v"] == pytest.approx(2.5 + 0.8 - 1.794, abs=0.001)
     assert figures["drv_cb_vce_peak_v"] == pytest.approx(2.5 + 0.8 - 0.9 - 0.05, abs=0.01)

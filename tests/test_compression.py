@@ -172,6 +172,42 @@ def test_supply_power_of_wrong_sign_fails():
                             supply_power=np.full_like(time, -0.05))
 
 
+def expected_pae(small_gain, saturation, supply_mw):
+    output = 10 ** (expected_op1db(small_gain, saturation) / 10)
+    available = output / (small_gain ** 2 * 10 ** (-1 / 10))
+    return 100 * (output - available) / supply_mw
+
+
+# At a gain of 2 the input takes almost a third of the output power, so
+# leaving it out, or adding it, also misses by far more than the bound.
+@pytest.mark.parametrize("small_gain, saturation", [(20.0, 0.7), (2.0, 0.07)])
+def test_pae_of_a_tanh_limiter_at_known_supply(small_gain, saturation):
+    time, output, drive = stepped_run(LEVELS, 4e-9, small_gain, saturation)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                                  supply_power=np.full_like(time, 0.05))
+    assert figures["pae_percent"] == pytest.approx(expected_pae(small_gain, saturation, 50.0), rel=0.005)
+
+
+@pytest.mark.parametrize("slope", [0.02, -0.02])
+def test_pae_takes_the_supply_power_at_op1db(slope):
+    # The supply follows the drive amplitude, so neither the largest mean nor
+    # a neighbouring level's may stand in for it. This limiter puts the 1 dB
+    # point halfway between the -23 and -22 dBm levels.
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.665)
+    supply = 0.05 + slope * drive / drive.max()
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9, supply_power=supply)
+    assert -22.7 < figures["ip1db_dbm"] < -22.3
+    amplitude = 2 * math.sqrt(2 * SOURCE * 1e-3 * 10 ** (figures["ip1db_dbm"] / 10))
+    at_1db = 1e3 * (0.05 + slope * amplitude / drive.max())
+    assert figures["pae_percent"] == pytest.approx(expected_pae(20.0, 0.665, at_1db), rel=0.005)
+
+
+def test_no_pae_without_supply_power():
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9)
+    assert "pae_percent" not in figures and "supply_mw" not in figures
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_peaks_take_the_maximum_either_way(order):
     time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)

@@ -254,6 +254,80 @@ def test_chain_op1db_on_falling_amplitudes_fails():
         fit.chain_op1db(np.array([1.0, 1e-4]), [stage])
 
 
+# saturation at a band edge
+
+@pytest.mark.parametrize("saturation", [0.55, 0.9])
+def test_limiter_with_a_held_form_fits_the_saturation_alone(saturation):
+    form = fit.limiter(*stepped_levels(5.0, 0.7, 1.5))
+    # a stage of the same form at another frequency: less gain, another saturation
+    amplitude, output = stepped_levels(3.0, saturation, 1.5, am_pm=2.0)
+    fitted = fit.limiter(amplitude, output, form=form)
+    assert fitted.saturation == pytest.approx(saturation, rel=0.01)
+    assert fitted.small_signal_gain == pytest.approx(3.0, rel=1e-3)
+    assert fitted.sharpness == form.sharpness and fitted.linear_share == form.linear_share
+    assert fitted.am_pm == pytest.approx(2.0, rel=0.02)
+
+
+def test_limiter_with_a_held_form_keeps_a_linear_share():
+    gain, saturation, sharpness, share = 7.0, 0.1, 3.9, 0.7
+    amplitude = saturation / gain * 10 ** (np.arange(-30.0, 12.0, 1.0) / 20)
+    form = fit.limiter(amplitude, fit.limited(gain * amplitude, saturation, sharpness, share).astype(complex))
+    output = fit.limited(gain * amplitude, 0.13, sharpness, share).astype(complex)
+    fitted = fit.limiter(amplitude, output, form=form)
+    assert fitted.saturation == pytest.approx(0.13, rel=0.05)
+    assert fitted.linear_share == form.linear_share
+
+
+def test_limiter_with_a_held_form_and_too_few_levels_fails():
+    form = fit.limiter(*stepped_levels(5.0, 0.7, 1.5))
+    amplitude, output = stepped_levels(5.0, 0.7, 1.5, lowest_db=-30.0, step_db=6.0, top_db=6.0)
+    with pytest.raises(fit.FitError, match="levels lie between"):
+        fit.limiter(amplitude, output, form=form)
+
+
+@pytest.mark.parametrize("exponent", [-2.0, 1.5])
+def test_saturation_exponent_of_a_power_law(exponent):
+    frequencies = np.array([57e9, 64e9])
+    saturations = 1.2 * (frequencies / 60e9) ** exponent
+    fitted, misfit = fit.saturation_exponent(frequencies, saturations, 60e9, 1.2)
+    assert fitted == pytest.approx(exponent, rel=1e-9)
+    assert misfit < 1e-9
+    # the same points in the other order
+    assert fit.saturation_exponent(frequencies[::-1], saturations[::-1], 60e9, 1.2)[0] == pytest.approx(exponent)
+
+
+def test_saturation_exponent_reports_its_misfit():
+    # 57 GHz 1 dB up, 64 GHz 1 dB up: no power law through 60 GHz passes both
+    frequencies = np.array([57e9, 64e9])
+    saturations = 1.2 * 10 ** (np.array([1.0, 1.0]) / 20)
+    fitted, misfit = fit.saturation_exponent(frequencies, saturations, 60e9, 1.2)
+    residual = 20 * np.log10(saturations / 1.2) - 20 * np.log10((frequencies / 60e9) ** fitted)
+    assert misfit == pytest.approx(np.sqrt(np.mean(residual ** 2)), rel=1e-9)
+    assert misfit > 0.9
+
+
+@pytest.mark.parametrize("frequencies, saturations, message", [
+    ([57e9, 64e9], [1.0], "differ in length"),
+    ([57e9, -64e9], [1.0, 1.1], "must be positive"),
+    ([57e9, 64e9], [1.0, 0.0], "must be positive"),
+    ([60e9], [1.1], "away from the reference"),
+    ([], [], "away from the reference"),
+    ([57e9, float("nan")], [1.0, 1.1], "not finite"),
+])
+def test_saturation_exponent_with_bad_points_fails(frequencies, saturations, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.saturation_exponent(frequencies, saturations, 60e9, 1.2)
+
+
+def test_range_parameters_carry_the_saturation_exponent():
+    values = fit.range_parameters("long", fit.BandPass(60e9, 2.0, 9.0, 0.0),
+                                  fit.Limiter(4.0, 0, 0.6, 1.5, 0, 0, 5), 60e9, exponent=-2.1)
+    assert values["long_saturation_exponent"] == -2.1
+    card = fit.model_card("chirp_output", {**values, "saturation_frequency": 60e9})
+    assert "+ long_saturation_exponent=-2.1" in card.splitlines()
+    assert "+ saturation_frequency=6e+10" in card.splitlines()
+
+
 # tanh driver into a hard clipper, in the time domain
 
 THETA = 2 * np.pi * (np.arange(4096) + 0.5) / 4096

@@ -152,6 +152,53 @@ def test_short_range_gives_the_short_gain_and_limiter(stages):
     assert measured == pytest.approx(expected, abs=0.1)
 
 
+# saturation over frequency
+
+EXPONENT_STAGE = dict(STAGE, long_saturation_exponent=-2.0, saturation_frequency=60e9)
+EXPONENT_CASES = {
+    # name: (frequency, EMF peak)
+    "low_small": (54e9, 0.002),
+    "low_driven": (54e9, 0.3),
+    "high_small": (66e9, 0.002),
+    "high_driven": (66e9, 0.3),
+}
+
+
+@pytest.fixture(scope="module")
+def exponent_stages(osdi, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("exponent")
+    lines = [fit.model_card("stage", EXPONENT_STAGE)]
+    saved = []
+    for name, (frequency, emf) in EXPONENT_CASES.items():
+        lines += [
+            f"V{name} emf_{name} 0 sin(0 {emf} {frequency})",
+            f"Rsource_{name} emf_{name} in_{name} 50",
+            f"N{name} in_{name} 0 out_{name} 0 range 0 stage",
+            f"Rload_{name} out_{name} 0 50",
+        ]
+        saved += [f"v(in_{name})", f"v(out_{name})"]
+    lines.append("Vrange range 0 0")
+    data = simulate(folder, osdi, "exponent", "\n".join(lines), "0.1p", STOP, saved)
+    return {name: 2 * phasor(data, f"out_{name}", frequency, STOP, WINDOW)
+            / phasor(data, f"in_{name}", frequency, STOP, WINDOW)
+            for name, (frequency, _) in EXPONENT_CASES.items()}
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_saturation_follows_its_power_of_frequency(exponent_stages, side):
+    frequency, emf = EXPONENT_CASES[f"{side}_driven"]
+    response = float(fit.normalised_band_pass(frequency, 60e9, EXPONENT_STAGE["long_quality_factor"]))
+    saturation = EXPONENT_STAGE["long_saturation"] * (frequency / 60e9) ** EXPONENT_STAGE["long_saturation_exponent"]
+    x = EXPONENT_STAGE["long_gain"] * response * emf / 2 / saturation
+    expected = -db(closed_form_ratio(x, EXPONENT_STAGE["long_sharpness"]))
+    measured = db(exponent_stages[f"{side}_small"]) - db(exponent_stages[f"{side}_driven"])
+    # with the saturation held at its 60 GHz value the loss would differ by more than 0.4 dB
+    held = -db(closed_form_ratio(x * saturation / EXPONENT_STAGE["long_saturation"],
+                                 EXPONENT_STAGE["long_sharpness"]))
+    assert abs(held - expected) > 0.4
+    assert measured == pytest.approx(expected, abs=0.1)
+
+
 # range pin step
 
 @pytest.mark.parametrize("rising", [True, False])

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import string
 from pathlib import Path
 
 import numpy as np
@@ -26,14 +27,38 @@ def test_available_power_inverts_the_emf(power):
     assert agreement.available_dbm(agreement.emf(power)) == pytest.approx(power, abs=1e-9)
 
 
+def staircase_points(points):
+    pairs = [float(value) for value in points.replace("+", " ").split()]
+    return pairs[0::2], pairs[1::2]
+
+
 def test_staircase_holds_each_level_in_turn():
     points, stop = agreement.staircase([0.1, 0.3], 12e-9)
-    assert stop == "3.6e-08"
-    pairs = [float(value) for value in points.replace("+", " ").split()]
-    times, values = pairs[0::2], pairs[1::2]
-    assert times == pytest.approx([0, 12e-9, 12.1e-9, 24e-9, 24.1e-9, 36e-9])
-    assert values == pytest.approx([0, 0, 0.1, 0.1, 0.3, 0.3])
+    assert stop == "2.4e-08"
+    times, values = staircase_points(points)
+    assert times == pytest.approx([0, 0.1e-9, 12e-9, 12.1e-9, 24e-9])
+    assert values == pytest.approx([0, 0.1, 0.1, 0.3, 0.3])
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_staircase_holds_the_small_signal_level_for_its_own_time():
+    points, stop = agreement.staircase([0.001, 0.1, 0.3], 12e-9, 7e-9)
+    assert stop == "3.1e-08"
+    times, values = staircase_points(points)
+    assert times == pytest.approx([0, 0.1e-9, 7e-9, 7.1e-9, 19e-9, 19.1e-9, 31e-9])
+    assert values == pytest.approx([0, 0.001, 0.001, 0.1, 0.1, 0.3, 0.3])
+
+
+def test_block_ladders_rise():
+    for ladder in (agreement.OUTPUT_LEVELS, agreement.DRIVER_OFFSETS_DB, agreement.CHAIN_OFFSETS_DB):
+        assert all(later > earlier for earlier, later in zip(ladder, ladder[1:]))
+    # the small-signal level stays 23 dB under the first compressed one
+    assert agreement.OUTPUT_LEVELS[1] / agreement.OUTPUT_LEVELS[0] > 10 ** (23 / 20)
+    assert agreement.OUTPUT_LEVELS[1] == pytest.approx(1.5e-3) and agreement.OUTPUT_LEVELS[-1] == pytest.approx(3.5e-3)
+
+
+def test_small_signal_hold_fits_the_settling_check():
+    assert agreement.SMALL_HOLD - agreement.RAMP >= agreement.MINIMUM_HOLD >= agreement.GAP + agreement.WINDOW
 
 
 # held levels
@@ -68,6 +93,19 @@ def test_held_measures_a_slow_drift():
     held = agreement.held(time, drive, [output], 2)
     expected = 20 * math.log10((1 + 0.04 * math.exp(-11.9 / 20)) / (1 + 0.04 * math.exp(-6.9 / 20)))
     assert [drift for _, _, drift in held] == pytest.approx([expected, expected], abs=0.003)
+
+
+def test_held_reads_a_short_small_signal_level():
+    # the staircase as a block run drives it: 7 ns of small signal, then 12 ns levels
+    levels = [0.001, 0.05, 0.2]
+    points, stop = agreement.staircase(levels, 12e-9, agreement.SMALL_HOLD)
+    times, values = staircase_points(points)
+    time = np.arange(0.0, float(stop), 0.5e-12)
+    drive = np.interp(time, times, values)
+    output = 3.0 * drive * np.sin(2 * math.pi * 60e9 * time)
+    held = agreement.held(time, drive, [output], len(levels))
+    assert [amplitude for amplitude, _, _ in held] == pytest.approx(levels)
+    assert [abs(values[0]) for _, values, _ in held] == pytest.approx([3 * level for level in levels], rel=1e-3)
 
 
 def test_held_fails_on_a_missing_level():
@@ -118,6 +156,108 @@ def test_at_frequency_scales_the_gain_by_the_resonator():
     low, high = (agreement.at_frequency(shape, stage, value).small_signal_gain for value in (57e9, 64e9))
     assert low < 8.0 < at_peak.small_signal_gain and high < at_peak.small_signal_gain
     assert at_peak.saturation == stage.saturation and at_peak.sharpness == stage.sharpness
+
+
+# band edges
+
+def power_law_stage(saturation, sharpness, share, exponent, gain):
+    """Levels of a limiter whose saturation scales as (f / 60 GHz)^exponent."""
+    def levels(amplitudes, frequency):
+        inputs = np.asarray(amplitudes, dtype=float)
+        limit = saturation * (frequency / 60e9) ** exponent
+        outputs = fit.limited(gain * inputs, limit, sharpness, share).astype(complex)
+        return [(value, [output], 0.0) for value, output in zip(inputs, outputs)], inputs, outputs
+    return levels
+
+
+def test_learn_saturation_recovers_each_stage_exponent(monkeypatch):
+    driver_levels = power_law_stage(0.1, 3.7, 0.7, 1.0, 7.0)
+    output_levels = power_law_stage(1.2, 1.5, 0.0, -2.0, 8.7)
+    ladder = 0.1 / 7.0 * 10 ** (np.arange(-30.0, 12.0, 1.0) / 20)
+    base = 1.2 / 8.7 * 10 ** (np.arange(-30.0, 6.0, 0.75) / 20)
+    frequency = np.linspace(40e9, 80e9, 41)
+    monkeypatch.setattr(agreement, "output_ac", lambda corner: (frequency, None, 400.0e-3 + 0j * frequency))
+    monkeypatch.setattr(agreement, "output_levels",
+                        lambda corner, currents, value: output_levels(base, value))
+    monkeypatch.setattr(agreement, "driver_levels",
+                        lambda corner, stage, limiter, value: driver_levels(ladder, value))
+    shape = fit.BandPass(center_frequency=60e9, quality_factor=4.0, peak_gain=8.0, residual_db=0.0)
+    driver = (shape, fit.limiter(*driver_levels(ladder, 60e9)[1:]))
+    output = (shape, fit.limiter(*output_levels(base, 60e9)[1:]))
+    learned = agreement.learn_saturation(None, driver, output, [57e9, 60e9, 64e9])
+    assert learned["driver"][0] == pytest.approx(1.0, abs=0.05)
+    assert learned["output"][0] == pytest.approx(-2.0, abs=0.05)
+    assert learned["output"][1] < 0.02
+
+
+def test_at_frequency_moves_the_saturation_by_its_power_law():
+    shape = fit.BandPass(center_frequency=60e9, quality_factor=4.0, peak_gain=10.0, residual_db=0.0)
+    stage = fit.Limiter(small_signal_gain=8.0, small_signal_phase=0.0, saturation=1.2, sharpness=1.5,
+                        am_pm=0.0, residual_db=0.0, levels_used=5)
+    assert agreement.at_frequency(shape, stage, 64e9, -2.0).saturation == pytest.approx(1.2 * (64 / 60) ** -2)
+    assert agreement.at_frequency(shape, stage, 57e9, -2.0).saturation == pytest.approx(1.2 * (57 / 60) ** -2)
+    assert agreement.at_frequency(shape, stage, 64e9).saturation == 1.2
+
+
+def test_band_edge_figures_of_known_points():
+    figures = agreement.band_edge_figures([(57.0, 7.25, 7.75), (64.0, 6.40, 6.10)])
+    assert figures["model_op1db_57ghz_dbm"] == 7.25
+    assert figures["transistor_op1db_64ghz_dbm"] == 6.10
+    assert figures["band_edge_error_57ghz_db"] == pytest.approx(0.5)
+    assert figures["band_edge_error_64ghz_db"] == pytest.approx(0.3)
+    assert figures["band_edge_error_max_db"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("points", [
+    [(57.0, 8.0, 8.2), (64.0, 6.0, 7.1)],
+    [(57.0, 8.0, 9.1), (64.0, 6.0, 6.2)],
+    [(57.0, 9.1, 8.0), (64.0, 6.2, 6.0)],
+])
+def test_band_edge_error_takes_the_largest_miss_either_way(points):
+    assert agreement.band_edge_figures(points)["band_edge_error_max_db"] == pytest.approx(1.1)
+    assert agreement.band_edge_figures(points[::-1])["band_edge_error_max_db"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "no band-edge frequency"),
+    ([(57.0, 7.0, 7.1), (57.0, 7.0, 7.2)], "given twice"),
+    ([(57.0, float("nan"), 7.1)], "not finite"),
+    ([(64.0, 7.0, float("-inf"))], "not finite"),
+])
+def test_band_edge_figures_with_bad_points_fail(points, message):
+    with pytest.raises(agreement.AgreementError, match=message):
+        agreement.band_edge_figures(points)
+
+
+def chain_values(**values):
+    return dict(header="header.spice", netlist="cells.spice", root="ROOT", dir="DIR", range_level="0",
+                drive="0 0", stop="1e-09", **values)
+
+
+def test_chain_deck_takes_its_drive_frequency_and_name():
+    template = string.Template((ROOT / "benches" / "model" / "chain.sp").read_text())
+    deck = template.substitute(chain_values(name="chain_64ghz", frequency="6.4e+10"))
+    assert "sin(2*3.141592653589793*6.4e+10*time)" in deck
+    assert "write DIR/chain_64ghz.raw" in deck
+    assert "60e9" not in deck
+
+
+def test_chain_deck_without_a_frequency_fails():
+    template = string.Template((ROOT / "benches" / "model" / "chain.sp").read_text())
+    with pytest.raises(KeyError, match="frequency"):
+        template.substitute(chain_values(name="chain"))
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--band-edges", "57", "64", "--band-sweep", "57"],
+    ["--band-edges", "57", "57"],
+    ["--band-edges", "40"],
+    ["--band-edges"],
+])
+def test_main_refuses_bad_band_edges(arguments, capsys):
+    with pytest.raises(SystemExit) as stop:
+        agreement.main(arguments)
+    assert stop.value.code == 2
 
 
 # environment

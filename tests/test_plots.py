@@ -48,21 +48,38 @@ def write_band(path, rows=None):
     path.write_text("range,corner,frequency_ghz,op1db_dbm\n" + "\n".join(rows) + "\n")
 
 
+def near_s21_db(range_name, corner, frequency_ghz):
+    # a slope across the band, and its own offset for every range and corner
+    return 30.0 + 5 * CORNERS.index(corner) + 0.2 * (frequency_ghz - 60.0) - 12 * (range_name == "short")
+
+
+def near_s11_db(range_name, corner, frequency_ghz):
+    # under 0 dB over the whole sweep, so mu stays finite
+    away = np.minimum(np.abs(frequency_ghz - 60.0), 50.0)
+    return -12.0 - CORNERS.index(corner) + 0.1 * away + 0.5 * (range_name == "short")
+
+
+def write_sparam(folder, range_name, corner, points=399):
+    # the benches' grid: 399 points from 1 to 200 GHz, one every 0.5 GHz
+    frequency = skrf.Frequency(1, 200, points, unit="ghz")
+    ghz = frequency.f / 1e9
+    s = np.zeros((len(ghz), 2, 2), dtype=complex)
+    s[:, 0, 0] = 10 ** (near_s11_db(range_name, corner, ghz) / 20)
+    s[:, 1, 1] = 0.1
+    s[:, 1, 0] = 10 ** (near_s21_db(range_name, corner, ghz) / 20)
+    skrf.Network(frequency=frequency, s=s, z0=50).write_touchstone(str(folder / "sparam"))
+
+
 @pytest.fixture(scope="module")
 def pristine(tmp_path_factory):
     base = tmp_path_factory.mktemp("pristine")
     runs = base / "spec"
-    frequency = skrf.Frequency(1, 200, 67, unit="ghz")
     for range_name, bench in plots.SPARAM_BENCHES.items():
-        for index, corner in enumerate(CORNERS):
+        for corner in CORNERS:
             folder = runs / bench / corner
             folder.mkdir(parents=True)
             (folder / "cells.spice").write_text(EXTRACTED.format(bench=bench))
-            s = np.zeros((len(frequency.f), 2, 2), dtype=complex)
-            s[:, 0, 0] = s[:, 1, 1] = 0.1
-            s[:, 1, 0] = 10.0 + index
-            network = skrf.Network(frequency=frequency, s=s, z0=50)
-            network.write_touchstone(str(folder / "sparam"))
+            write_sparam(folder, range_name, corner)
     for range_name, bench in plots.COMPRESSION_BENCHES.items():
         for corner in CORNERS:
             folder = runs / bench / corner
@@ -84,6 +101,7 @@ def pristine(tmp_path_factory):
 def inputs(pristine, tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "HOLD", 3e-9)
     monkeypatch.setattr(plots, "GAP", 2e-9)
+    monkeypatch.setattr(plots, "LEVELS", {bench: len(LEVELS) for bench in plots.COMPRESSION_BENCHES.values()})
     shutil.copytree(pristine, tmp_path / "in")
     return tmp_path / "in"
 
@@ -97,7 +115,7 @@ def test_draws_every_plot(inputs, tmp_path):
     assert run(inputs, tmp_path) == 0
     for name in ("s_parameters.png", "compression.png", "band_sweep.png", "range_settle.png"):
         size = (tmp_path / "out" / name).stat().st_size
-        assert 10_000 < size < 120_000, name
+        assert 10_000 < size < 200_000, name
 
 
 def test_compression_levels_per_range_and_corner(inputs):
@@ -112,6 +130,30 @@ def test_compression_levels_per_range_and_corner(inputs):
                 expected_op1db(20.0, saturation(range_name, corner)), abs=0.1)
             # supply power is taken at the corner's own supply
             assert result["supply_mw"] == pytest.approx(1e3 * VDD[corner] * supply_current(corner), rel=1e-6)
+
+
+def test_near_band_curves_per_range_and_corner(inputs):
+    networks, near, netlist = plots.load_sparams(inputs / "spec", CORNERS)
+    assert netlist == "extracted stages"
+    assert set(near) == set(networks) == {(name, corner) for name in RANGES for corner in CORNERS}
+    for (range_name, corner), (frequency, s21, s11) in near.items():
+        assert frequency[0] == pytest.approx(50.0) and frequency[-1] == pytest.approx(70.0)
+        assert len(frequency) == 41
+        assert s21 == pytest.approx(near_s21_db(range_name, corner, frequency), abs=1e-6)
+        assert s11 == pytest.approx(near_s11_db(range_name, corner, frequency), abs=1e-6)
+
+
+def held_levels(deck):
+    """Driven levels of a compression deck, one for each emf() pair in its drive PWL."""
+    text = deck.read_text()
+    source = text[text.index("Vdrive_amplitude"):]
+    source = source[:source.index(")\n")]
+    return source.count("{emf(") // 2
+
+
+@pytest.mark.parametrize("bench", ["compression_high", "compression_low"])
+def test_level_counts_follow_the_decks(bench):
+    assert held_levels(ROOT / "benches" / f"{bench}.sp") == plots.LEVELS[bench]
 
 
 def test_specification_gives_corners_and_limits():
@@ -172,6 +214,11 @@ def short_sweep(inputs):
     folder = inputs / "spec" / "sparam_high" / "tt"
     network = skrf.Network(str(folder / "sparam.s2p"))
     network["1-100ghz"].write_touchstone(str(folder / "sparam"))
+
+
+def coarse_sweep(inputs):
+    # 67 points from 1 to 200 GHz leave a 3 GHz step, too coarse for the band view
+    write_sparam(inputs / "spec" / "sparam_low" / "tt", "short", "tt", points=67)
 
 
 def remove_compression(inputs):
@@ -288,6 +335,7 @@ FAULTS = [
     (remove_folder, "sparam_low/slow_cold"),
     (remove_touchstone, "sparam_high/fast_cold/sparam.s2p"),
     (short_sweep, "sparam_high/tt/sparam.s2p"),
+    (coarse_sweep, "sparam_low/tt/sparam.s2p: the sweep needs a point every 1 GHz"),
     (remove_compression, "compression_low/slow_hot/compression.raw"),
     (drop_drive, "v(drive_amplitude)"),
     (truncate_compression, "compression_high/slow_cold/compression.raw"),

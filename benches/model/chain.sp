@@ -13,7 +13,7 @@ Rrange range_src range 1k
 
 * drive: 50 ohm source, EMF stepped by the script
 Vdrive_amplitude drive_amplitude 0 pwl(${drive})
-Bdrive drive_emf 0 v=v(drive_amplitude)*sin(2*3.141592653589793*60e9*time)
+Bdrive drive_emf 0 v=v(drive_amplitude)*sin(2*3.141592653589793*${frequency}*time)
 Rsource drive_emf rfin 50
 Rload rfout 0 50
 
@@ -25,6 +25,6 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 set num_threads=1
 option reltol=1e-3
 tran 0.5p ${stop} 0 0.5p
-write ${dir}/chain.raw
+write ${dir}/${name}.raw
 .endc
 .end

@@ -13,7 +13,7 @@ Rrange range_src range 1k
 
 * drive: 50 ohm source, EMF stepped by the script, or 1 V for the AC run
 Vdrive_amplitude drive_amplitude 0 pwl(${drive})
-Bdrive drive_emf 0 v=v(drive_amplitude)*sin(2*3.141592653589793*60e9*time)
+Bdrive drive_emf 0 v=v(drive_amplitude)*sin(2*3.141592653589793*${frequency}*time)
 Vac drive_emf drive_ac dc 0 ac 1
 Rsource drive_ac rfin 50
 

@@ -13,12 +13,12 @@ Rrange range_src range 1k
 Xbias ibias ibias range bias1 bias2 vcc 0 bias_mirror
 
 * The source stands in for the driver's cascode collectors: a differential
-* current with the driver's 2 kohm collector shunt, stepped by the script,
+* current with the driver's 4 kohm collector shunt, stepped by the script,
 * or 1 mA for the AC run.
 Vdrive_amplitude drive_amplitude 0 pwl(${drive})
-Bdrive drv_on drv_op i=v(drive_amplitude)*sin(2*3.141592653589793*60e9*time)
+Bdrive drv_on drv_op i=v(drive_amplitude)*sin(2*3.141592653589793*${frequency}*time)
 Iac drv_on drv_op dc 0 ac 1m
-Rsource drv_op drv_on 2k
+Rsource drv_op drv_on 4k
 Xint drv_op drv_on out_bp out_ct out_bn vcc 0 interstage
 Xout out_bp out_ct out_bn out_op out_on vcc 0 bias2 output_section
 Xbalun out_op out_on rfout vcc 0 output_balun

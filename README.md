@@ -13,7 +13,7 @@ and the short range, which halves every stage current.
 ```
           balun_in           driver_stage          xfmr_inter          output_stage         balun_out
 rfin ---> )||( ---------> CE/CB pair --------> )||( -----------> CE/CB pair ---------> )||( ---> rfout
-50 ohm    sec. ct: bias1      | cb_bypass x2   pri. ct: vcc+cmim     | cb_bypass x2     pri. ct: vcc+cmim   50 ohm
+50 ohm    sec. ct: bias1      | cb_bypass x2   pri. ct: vcc+cmim     | damped x2        pri. ct: vcc+cmim   50 ohm
                                                sec. ct: bias2
                  bias1, bias2 <--- bias_mirror <--- ibias (1.2 mA in), range (1.2 V)
 ```
@@ -186,18 +186,38 @@ output power is set by the output stage's own current. Its collectors see
 about 370 ohm differential through the output balun, which is as high as the
 slow_cold headroom allows.
 
-Each CB base has its own port and its own divider leg, 0.72 of vcc. The strip
-that joins the two bases runs to a cb_bypass cell at each end, and all of its
-inductance sits in the top level (circuits/interconnect.spice, written by the
-layout script from the drawn lengths). Two things keep the CB pair stable.
-The 1.4 pF bypass resonates the drawn end strips near the band, because a
-capacitive CB base makes the collector resistance negative, and a 0.49 pF
-capacitor in series with 10 ohm across the two bases grounds them
-differentially without forming a tank with the strip between them. The
-output stage adds an RC snubber on each base and 8 kohm across its
-collectors, the driver 2 kohm, and both vcc center taps reach their
-capacitor through about 10 ohm, which damps a common-mode resonance near
+Each CB base has its own port and its own divider leg, 0.72 of vcc in the
+driver and 0.8 of vcc in the output stage. The strip that joins the two bases
+runs to a bypass cell at each end, and all of its inductance sits in the top
+level (circuits/interconnect.spice, written by the layout script from the
+drawn lengths). The drawn strip values are closed-form estimates that may be
+off by a factor of two, so the output stage's CB bases do not rely on a
+resonance with them. A 4 pF capacitor straight across the two bases holds
+them together differentially from about 30 GHz up, and its bypass cells
+(cb_bypass_damped) put about 3.3 ohm in series with each 1.4 pF, which damps
+the loops that the bypasses, the strips and the cross capacitor form. The
+core stays stable with the strips and emitter returns at half and at twice
+their drawn values (make strip-sweep). The driver keeps the plain 1.4 pF
+cb_bypass, which resonates its short end strips near the band, and a
+0.49 pF capacitor with 10 ohm across its bases. The output stage adds an RC
+snubber on each base and 8 kohm across its collectors, the driver 4 kohm.
+
+A radar runs its chirp saturated, so the output stage is sized to survive
+-10 dBm available at its input, the rated maximum, into 50 ohm and into a
+3:1 antenna mismatch. Deep in saturation the class-AB output stage draws a
+large second-harmonic current in common mode. The output balun's center tap
+therefore series-resonates the primary's common-mode inductance near
+120 GHz (about 70 fF with 2.5 ohm), which keeps that harmonic off the
+collectors, and the output CB bases sit at 0.8 of vcc, so the collector-base
+junctions stay under the minimum BVcbo of 3.8 V. The interstage center tap
+reaches its 0.6 pF through 5 ohm, which damps a common-mode resonance near
 100 GHz.
+
+The input balun is larger than a plain match needs. Its secondary's winding
+loss lowers the Q of the driver's input, whose reactance moves by about
+20 ohm over the corners and ranges, so S11 stays under -10 dB everywhere.
+That loss sits ahead of the driver, so the driver does not work harder at
+the chain's 1 dB point.
 
 The bias mirror holds two Nx = 1 reference units at the stage density and
 switches two more in for the short range. The reference is cascoded to the CE
@@ -228,7 +248,8 @@ of the joints only.
 |---|---|
 | circuits/driver_stage.spice | driver cascode, its CB divider, damper and base feed |
 | circuits/output_stage.spice | output cascode, its CB divider, damper, snubbers and base feed |
-| circuits/cb_bypass.spice | the MIM bypass at one end of a CB base strip |
+| circuits/cb_bypass.spice | the MIM bypass at one end of a driver CB base strip |
+| circuits/cb_bypass_damped.spice | the damped MIM bypass of the output stage's CB base strips |
 | circuits/bias_mirror.spice | reference, cascode, beta helper, loop compensation and range switches |
 | circuits/coupled_pair.spice | the transformer model (Q and k given for whole windings) |
 | circuits/top_level.spice | the driver, interstage, output and balun sections, and the top level, with the transformers and the strip inductors |
@@ -250,7 +271,10 @@ of the joints only.
 ## Use
 
 Every command installs the Python packages from requirements.txt first, and
-every command that simulates first builds the GDS with `make layout`.
+every command that simulates first builds the GDS with `make layout` and the
+model with `make model`. Start with `make typical` (the main job at the
+typical corner; `make typical BENCHES=sparam_high` runs one bench) and
+`make test` (the whole check).
 
 | Command | What it does |
 |---|---|
@@ -259,9 +283,9 @@ every command that simulates first builds the GDS with `make layout`.
 | `make interconnect` | copies the drawn inductances into circuits/interconnect.spice after a layout change |
 | `make plots` | redraws doc/driver_stage.png and doc/output_stage.png |
 | `make datasheet-plots` | redraws the datasheet's curves from the last `make signoff` and the band-sweep record |
-| `make typical` | runs every bench of the driver at the typical corner and prints its figures and rows |
+| `make typical` | runs the driver's benches (all, or those in BENCHES) at the typical corner and prints their figures and rows |
 | `make test` | runs the measurement tests, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/ |
-| `make strip-sweep` | every strip and emitter-return inductance at half and twice its value, mu and kick at fast_cold |
+| `make strip-sweep` | the strip and the emitter-return inductances at half and twice their values, alone and together, mu and kick at fast_cold |
 | `make mismatch-100` | the no-drive supply power over 100 mismatch samples at tt |
 | `make avalanche-hot` | long-range compression at 2.625 V and 85 C, with peak voltages and CB base shift |
 | `make crossed-corners` | the short benches at corners that cross the locked ones |
@@ -269,6 +293,8 @@ every command that simulates first builds the GDS with `make layout`.
 | `make mismatch-schematic` | the mismatch rows on the schematic netlist |
 | `make low-range-fit` | the model fitted in the short range and compared with its own transistor run, at every corner |
 | `make band-sweep` | the model's OP1dB from 57 to 64 GHz in both ranges at every corner, also as doc/records/band_sweep.csv |
+| `make saturation-phases` | -10 dBm into a 3:1 load at eight phases at fast_cold: peak Vcb, spurs and CB base settling |
+| `make band-edges` | the model against transistor chains at 57 and 64 GHz at slow_hot and fast_cold, long range |
 
 The recorded runs keep their output in doc/records. In short: every binding
 and project row holds at the four crossed corners; on the worst no-drive
@@ -282,7 +308,7 @@ benches at the typical, slow and fast corners of process, supply and
 temperature, with a short fixed-seed mismatch run, and holds each figure to
 the specification's limits (signoff/aubade_chirp.limits.toml, an exact copy
 of the locked limits). For each drawn cell it also runs DRC, LVS and the
-extraction (signoff/driver_stage.toml, output_stage.toml, cb_bypass.toml,
+extraction (signoff/driver_stage.toml, output_stage.toml, cb_bypass.toml, cb_bypass_damped.toml,
 driver_core.toml and output_core.toml, one DC or AC row each). Only a last
 line of SIGNOFF PASS is signed off. A failing row or part that stands in
 signoff/pending gives SIGNOFF OPEN. The list also keeps the design targets

@@ -323,6 +323,110 @@ output_tune ran the layout script at the same moment. The model fault does
 not change the layout, so it no longer builds anything, and only the layout
 fault runs the layout script.
 
+## The CB base rested on one resonance
+With the output stage's CB strips at half their drawn inductance the core
+was potentially unstable at fast_cold (mu 0.51 at 59.5 GHz, S22 of +4.8 dB,
+sparam_high, extracted stages). With the driver's strips alone at half, mu
+stayed 1.049, so the output stage's base network was at fault. At half, the
+1.4 pF bypass seen through a 2.4 pH end strip is capacitive and resonates
+with half the 11.7 pH strip between the bases in the differential mode. At
+twice the strips the base turns inductive and S22 reached -0.1 dB at
+63 GHz (mu 0.94), so no single bypass value could cover both ends. Attempts,
+each on sparam_high at fast_cold with the strips at half and twice:
+- A series resistor in the bypass (1 to 4 ohm, 1.4 to 5.4 pF): mu 0.90 to
+  1.05 at half, but 0.70 to 0.85 at twice, because resistance in the base
+  also makes the collector conductance negative.
+- A damped bypass (1.4 pF, and 4 pF with 2 ohm beside it) with another
+  4 kohm across the output collectors: every case held (least mu 1.010),
+  but the extra shunt takes about 9% of the output power.
+- A capacitor straight across the two bases. With 2 pF the twice case
+  still failed (0.935), with 3 and 4 pF every case gave 1.049, and any
+  resistor in series with it made the half case worse.
+
+The 4 pF cross capacitor (cap_cmim 52 x 52 um) replaces the 0.49 pF and
+10 ohm damper of the output stage. Alone it left two rings in the kick
+bench: 31 GHz with Q 22 at half the strips (the cross capacitor with the
+strip between the bases) and 71 GHz with Q 20 to 23 (the loop through both
+bypasses, their end strips and the cross capacitor). A resistor in series
+with each 1.4 pF bypass damps both (2 to 6.7 ohm all gave a kick Q under 9).
+With 6.7 ohm in the bypasses of both stages, though, the driver's
+collectors turned up to 48 degrees apart in phase over the ten mismatch
+samples at tt (imbalance, limit 30). The driver's own bypasses were not the
+cause alone: plain bypasses in both stages gave 26.5 degrees, 2 ohm in both
+27.3, plain in the driver and 6.7 ohm in the output stage 30.1, and a
+resistor in series with the cross capacitor instead gave 52 degrees and
+mu 0.72. The driver therefore keeps the plain cb_bypass, the output stage
+has its own cb_bypass_damped with about 3.3 ohm (rppd 60 x 0.5 um), and the
+interstage center tap is damped by 5 ohm instead of 10. The driver's phase
+imbalance is then 29.6 degrees at worst over the ten samples, a thin
+margin, and the six strip cases give mu 1.049 and a kick Q of at most 9.4
+in both ranges at fast_cold.
+
+The damping resistor first sat above and then beside the bypass plate,
+where it shorted to the stage's lower metals (the CB emitter arms and the
+base buses run under the bypass plates). It now sits below the plate, past
+the stage's lower edge. Its tie reaches the stage's ground only through the
+substrate, which LVS counts as open for a resistor, so output_core labels
+the bypass ties gnd and its configuration declares gnd joined in the chip's
+ground plane.
+
+## Output CB junctions over BVcbo at saturation
+Held at -10 dBm available at 60 GHz (saturation bench, second-cut core,
+extracted), the output CB Vcb peaked at 3.62 V at tt and 4.44 V at
+fast_cold into 50 ohm, and at 4.08 to 4.92 V into 3:1 at fast_cold, against
+the 3.8 V minimum BVcbo. The common-mode impedance at the output collectors
+was 42 ohm at 120 GHz (a small-signal run at fast_cold), so the class-AB
+second harmonic stood on top of the swing. Attempts:
+- A center-tap capacitor of about 70 fF (cap_cmim 7 x 7 um) in place of
+  0.6 pF and 10 ohm series-resonates the primary's common-mode inductance
+  near 120 GHz. Vcb fell to 3.28 V (50 ohm), but 8 x 8 um gave 3.91 V and
+  9 x 9 um 4.94 V, and a 155 GHz common-mode ring reached Q 16. With 2.5 ohm
+  in series (rppd 80 x 0.5 um) the ring fell to Q 10 and Vcb stayed near 3.1 V.
+- Capacitors of 100 to 400 fF from each collector to ground brought the
+  common-mode impedance to 2 to 6 ohm at 120 GHz, but detuned the output
+  balun (S21 down to 28 dB at tt with the primary at 100 pH). Not kept.
+- The CB base at 0.8 of vcc instead of 0.72, with the center tap above:
+  3.21 V into 50 ohm and at most 3.67 V into 3:1 at fast_cold. At 0.76 of
+  vcc the 90 degree case reached 3.97 V.
+
+The higher base costs voltage headroom at slow_hot. The long-range OP1dB
+there fell from 6.64 to 5.94 dBm (0.76 of vcc gave 6.27 dBm, the old
+center tap 5.99 dBm, compression_high, extracted), 0.94 dB over its limit
+and short of the second cut's 1 dB target, which stands in signoff/pending.
+
+## Input match and flatness
+S11 reached -6.9 dB (long) and -5.2 dB (short) at fast_cold, and half the
+S21 spread was 1.17 dB at tt. The driver's differential input impedance at
+60 GHz runs from 14.7 - j98.6 ohm (long, fast_cold) to 25.6 - j96.6 ohm
+(short, slow_hot), so its reactance moves by about 20 ohm against a
+resistance near 19 ohm, and a lossless match cannot hold -10 dB in every
+case. Attempts (sparam_high and sparam_low at the four corners):
+- The input balun alone (lpri 148 pH, lsec 382 pH): S11 -12.0 dB at worst,
+  but flatness 1.38 dB (long) at tt. Even a lossless match leaves 1.20 dB
+  with the old interstage.
+- Tuning capacitors across the driver bases (4 um cap_cmim, lpri 55 pH,
+  lsec 142 pH): S11 -7.1 dB at worst. They add susceptance without
+  narrowing its spread, and force a smaller secondary with a higher Q.
+- A smaller balun that keeps the gain (lpri 54 pH, lsec 246 pH): S11
+  -9.0 dB at worst.
+
+The balun is now lpri 175 pH and lsec 405 pH with a 2.5 um input capacitor.
+The large secondary's winding loss lowers the Q of the driver's input, at a
+cost of 0.4 to 1.3 dB of S21 at 60 GHz, and the interstage (lpri 200 pH,
+lsec 44 pH, tuned a little above 60 GHz) offsets the falling gain of the
+driver's input. The loss sits ahead of the driver, so the driver works no
+harder at the chain's OP1dB.
+
+## Driver compression at the short-range OP1dB
+With the new output stage the driver still compressed 0.23 dB at the
+short-range OP1dB at slow_hot (compression_low, extracted). The 2 kohm
+across its collectors had been chosen to make the bare driver stable, and
+its gain loss made the driver work harder. 3 kohm gave 0.193 dB and 4 kohm
+0.173 dB (OP1dB 0.39 to 0.66 dBm), with mu 1.049 and a kick Q under 8 at
+fast_cold with the strips as drawn and at half. The shunt is now 4 kohm.
+At fast_cold in the long range the driver compresses 0.71 dB at the
+chain's 1 dB point, which no row bounds.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages):
