@@ -44,21 +44,22 @@ MODEL_GAP = 0.5e-9
 MODEL_OFFSETS_DB = np.arange(-4.0, 4.01, 0.5)
 
 # Output block: differential drive current (A) of the driver's stand-in, a
-# small level and then seven steps of 1.23 dB. The stage compresses by 0.2 to
-# 1.5 dB from 1.5 mA or less up to 3.1 mA at tt, slow_hot and slow_cold, and
-# from 1.7 to 3.5 mA at fast_cold, so six levels fall in the fit window at
-# every corner. That window follows the drive current more closely than the
-# stage's AC gain, which spans 314 to 410 V/A from slow_hot to fast_cold, so
-# the levels are not scaled by the AC run.
-OUTPUT_LEVELS = [0.1e-3] + list(np.geomspace(1.5e-3, 3.5e-3, 7))
+# small level and then fourteen steps of 0.53 dB. On the second-cut core the
+# stage compressed by 0.2 to 1.5 dB from 1.5 mA or less up to 3.1 mA, but the
+# third cut's output stage at fast_cold stays under 0.15 dB up to 2.3 mA and
+# passes 1.5 dB near 3.2 mA, where seven steps left only two levels in the
+# fit window. That window follows the drive current more closely than the
+# stage's AC gain, so the levels are not scaled by the AC run.
+OUTPUT_LEVELS = [0.1e-3] + list(np.geomspace(1.5e-3, 3.5e-3, 15))
 
 # Driver block: available power around the chain's 1 dB point as the output
 # fit and the driver's AC gain place it. The driver's own 0.2 dB point lies
 # between 1.9 dB below that point (fast_cold) and 0.8 dB above it (slow_hot),
 # because the output stage loads it harder as it compresses, and its 1.5 dB
 # point between 2.2 dB (fast_cold) and more than 4 dB above it (slow_hot,
-# slow_cold). Four to six of these levels fall in the fit window.
-DRIVER_OFFSETS_DB = [-1.0, 0.0, 1.0, 2.0, 3.0, 4.0]
+# slow_cold). The third cut's driver compresses 0.5 dB at the chain's 1 dB
+# point at fast_cold, so the ladder starts 3 dB below it.
+DRIVER_OFFSETS_DB = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0]
 
 # Transistor chain: the model's 1 dB point and 2 dB either side. The
 # crossing then lies near a level, where the interpolation errs least.

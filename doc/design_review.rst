@@ -320,7 +320,9 @@ belong to parts that are not built yet and stand in signoff/pending.
        exponent of each stage learnt from block runs at 57 and 64 GHz. The
        band sweep learns it too.
      - make band-edges: the model against transistor chains at 57 and
-       64 GHz at slow_hot and fast_cold (doc/records/band_edges.md).
+       64 GHz at slow_hot and fast_cold (doc/records/band_edges.md). Its run
+       on this version failed before any comparison and stands in
+       signoff/pending.
    * - L5
      - minor
      - No bench prints PAE, and the band is a few pixels wide on the

@@ -27,7 +27,7 @@ Solid-State Circuits, 2022), Sections II, III and III-E.
 ## Results
 
 All figures come from ngspice 45 on the IHP SG13G2 kit's device models. The
-two cascode stages and the cb_bypass cells are drawn (layout/core.py), and
+two cascode stages and both kinds of bypass cell are drawn (layout/core.py), and
 every figure below simulates their extraction (capacitance only, from
 `signoff`), with the strip and emitter-return inductances between them
 computed from the drawn geometry. The bias mirror is not drawn and stays
@@ -47,50 +47,56 @@ their curves.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz, long range | at least 12 dB | 35.82 | 29.09 | 33.76 | 39.21 | sparam_high |
-| OP1dB at 60 GHz, long range | at least 5 dBm | 8.70 | 6.64 | 8.28 | 10.73 | compression_high |
-| OP1dB at 60 GHz, short range | at least -1 dBm | 3.84 | 0.38 | 2.62 | 8.44 | compression_low |
+| S21 at 60 GHz, long range | at least 12 dB | 34.58 | 28.22 | 32.71 | 37.62 | sparam_high |
+| OP1dB at 60 GHz, long range | at least 5 dBm | 7.73 | 5.90 | 7.60 | 9.43 | compression_high |
+| OP1dB at 60 GHz, short range | at least -1 dBm | 3.65 | 0.58 | 2.68 | 7.76 | compression_low |
 | Supply power up to OP1dB, long range | at most 70 mW (tt) | 61.1 |  |  |  | compression_high |
-| Supply power up to OP1dB, short range | at most 37 mW (tt) | 35.3 |  |  |  | compression_low |
-| Least mu, 1 to 200 GHz, long range | above 1 | 1.049 | 1.042 | 1.040 | 1.049 | sparam_high |
-| Least mu, 1 to 200 GHz, short range | above 1 | 1.049 | 1.043 | 1.041 | 1.049 | sparam_low |
+| Supply power up to OP1dB, short range | at most 37 mW (tt) | 35.5 |  |  |  | compression_low |
+| Least mu, 1 to 200 GHz, long range | above 1 | 1.049 | 1.043 | 1.042 | 1.049 | sparam_high |
+| Least mu, 1 to 200 GHz, short range | above 1 | 1.049 | 1.044 | 1.043 | 1.049 | sparam_low |
 | Least phase margin of the mirror loop, both ranges | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain |
-| Slowest stage settling after a range toggle | at most 100 ns | 6.2 | 9.2 | 5.7 | 10.2 | range_settle |
-| Transient gain at 60 GHz, long range | at least 12 dB | 35.81 | 28.95 | 33.62 | 39.37 | compression_high |
-| Model against transistors, OP1dB, long range | within 1 dB | 0.08 | 0.12 | 0.14 | 0.005 | model_agreement |
-| Centre of the output stage's fitted band-pass (project) | 55 to 66 GHz | 61.31 | 58.69 | 59.22 | 63.89 | output_band |
-| Largest kick Q, long range (project) | at most 20 | 8.6 | 8.9 | 9.0 | 8.3 | kick_high |
-| Largest kick Q, short range (project) | at most 20 | 8.5 | 8.9 | 9.1 | 8.3 | kick_low |
-| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -10.69 | -13.25 | -12.34 | -6.88 | sparam_high |
-| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -7.79 | -11.38 | -11.26 | -5.18 | sparam_low |
-| Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.25 long, 1.10 short | | | | sparam_high, sparam_low |
+| Slowest stage settling after a range toggle | at most 100 ns | 7.3 | 9.1 | 5.7 | 11.9 | range_settle |
+| Transient gain at 60 GHz, long range | at least 12 dB | 34.57 | 28.08 | 32.58 | 37.77 | compression_high |
+| Model against transistors, OP1dB, long range | within 1 dB | MA_TT | MA_SH | MA_SC | MA_FC | model_agreement |
+| PAE at OP1dB, long range (printed) | | 9.7% | 6.9% | 10.1% | 12.7% | compression_high |
+| PAE at OP1dB, short range (printed) | | 6.5% | 3.6% | 5.7% | 13.2% | compression_low |
+| Driver compression at OP1dB, long range (project) | at most 0.2 dB (slow_hot) | | 0.17 | | | compression_high |
+| Driver compression at OP1dB, short range (project) | at most 0.2 dB (slow_hot) | | 0.20 | | | compression_low |
+| Output CB Vcb at -10 dBm, 50 ohm (project) | under 3.8 V | 2.74 | 2.10 | 2.42 | 3.07 | saturation |
+| Output CB Vcb at -10 dBm into 3:1, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.20, 3.57, 2.82, 2.74 | saturation_vswr |
+| Centre of the output stage's fitted band-pass (project) | 55 to 66 GHz | 60.92 | 58.29 | 58.85 | 63.51 | output_band |
+| Largest kick Q, long range (project) | at most 20 | 9.0 | 9.1 | 9.4 | 9.4 | kick_high |
+| Largest kick Q, short range (project) | at most 20 | 9.5 | 8.9 | 9.0 | 8.6 | kick_low |
+| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.28 | sparam_high |
+| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -14.69 | -19.07 | -16.86 | -11.06 | sparam_low |
+| Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.14 long, 1.02 short | | | | sparam_high, sparam_low |
 
-The stretch rows gate nothing. S11 misses its stretch goal at fast_cold in
-both ranges and in the short range at tt, and the flatness misses at tt in
-both ranges.
+The stretch rows gate nothing. S11 now meets its stretch goal everywhere,
+and the flatness misses at tt by 0.14 dB (long) and 0.02 dB (short), both
+listed in signoff/pending. The driver-compression rows hold, the short range
+with 0.005 dB to spare.
 
-Mismatch runs 10 fixed samples at tt: S21 at 60 GHz spans 34.73 to 36.32 dB
-(sparam_high), and the no-drive supply power spans 55.6 to 63.8 mW in the long
-range (idle_high) and 30.3 to 34.3 mW in the short range (idle_low). Over 100
-samples (make mismatch-100) the spans are 54.4 to 64.3 mW and 30.2 to
-34.8 mW. The extraction merges the four CE units of each driver half into one
-device, so these runs draw one area error a driver half instead of four and
-overstate the driver's spread (see signoff/pending).
+Mismatch runs 10 fixed samples at tt: S21 at 60 GHz spans 33.72 to 35.14 dB
+(sparam_high), and the no-drive supply power spans 56.97 to 65.10 mW in the
+long range (idle_high) and 31.27 to 34.84 mW in the short range (idle_low).
+Over 100 samples (make mismatch-100) the spans are 55.1 to 66.7 mW and 29.9
+to 35.1 mW. The extraction merges the four CE units of each driver half
+into one device, so these runs draw one area error a driver half instead of
+four (see signoff/pending). Over the ten samples the driver's collectors
+come up to 29.6 degrees apart in phase against the 30 degree row.
 
-At the chain's OP1dB the driver itself is compressed by 0.13 dB (long range)
-and 0.24 dB (short range) at slow_hot, and by up to 0.53 dB at fast_cold in
-the long range (compression_high and compression_low print it). The short
-range draws 35.3 mW at tt, 1.7 mW under its limit. Both miss the design
-targets of the second cut (0.2 dB and 2 mW), and stand in signoff/pending
-with their attempts in doc/design_notes.md.
+The short range draws 35.5 mW at tt, 1.5 mW under its limit, and the
+long-range OP1dB at slow_hot is 0.90 dB over its limit. Both miss design
+targets of the second cut (2 mW and 1 dB) and stand in signoff/pending with
+their attempts in doc/design_notes.md.
 
 The project adds its own rows, met at every corner: each stage current lies
 within 5% of its target in both ranges (idle_high and idle_low), the short
 range runs each stage at 0.45 to 0.55 of its long-range current
 (range_settle), the kick Q is at most 20, the mirror loop has at least 10 dB
-of gain margin, and the imbalance between the halves at 60 GHz stays within
+of gain margin, the imbalance between the halves at 60 GHz stays within
 2 dB and 20 degrees at the output stage and 2 dB and 30 degrees at the driver,
-at every corner and over 10 mismatch samples.
+at every corner and over 10 mismatch samples, and the saturation rows above.
 
 ## Behavioural model
 
@@ -109,58 +115,68 @@ writes them into its run folder.
 
 The fit (measure/fit.py) takes each stage from its own block run at the
 corner being judged. The output stage is driven through the interstage
-transformer by a current with the driver's 2 kohm collector shunt and loads
+transformer by a current with the driver's 4 kohm collector shunt and loads
 into its balun and the 50 ohm feed, and the fit reads it from its bases to
 the feed. The driver is driven from 50 ohm and loaded by the output stage in
 its place, because the CB base network makes the output stage's input follow
 its collector load, and it is read from the source to the output stage's
 bases. Each limiter is fitted to the levels between 0.2 and 1.5 dB of its
-own compression. The model chain then predicts the long-range OP1dB at
-60 GHz, and a separate transistor run steps four levels around that
-prediction. The two agree within 0.14 dB at every corner. In the short
-range (make low-range-fit) the model lies within 0.29 dB of its own
-transistor runs. Across 57 to 64 GHz (make band-sweep) the model's OP1dB
-stays above 6.40 dBm in the long range and 0.06 dBm in the short range, both
-lowest at 64 GHz at slow_hot (model fitted to the extracted stages).
+own compression, and the block runs step only levels that land there. The
+model chain then predicts the long-range OP1dB at 60 GHz, and a separate
+transistor run steps three levels 2 dB apart around that prediction
+(model_agreement, the row in the Results table).
+
+The saturation of each stage may scale as a power of the drive frequency.
+Fitted at 60 GHz alone, the model missed the transistors by up to 1.6 dB at
+57 GHz at fast_cold, so `make band-edges` and `make band-sweep` fit each
+stage's exponent from block runs at 57 and 64 GHz. On the second cut that
+brought the misses to at most 0.43 dB. On this version the band-edge record
+failed before any comparison, because its block runs at the band edges put
+too few levels in the fit window (doc/records/band_edges.md,
+signoff/pending). The short-range fit (make low-range-fit) and the band
+sweep (make band-sweep) were not rerun on this version, so their records
+and the band-sweep curve still describe the second cut.
 
 The model follows the transistors in a planted fault too. output_tune makes
 the output balun's tuning capacitor 5.7 um square instead of 7.5 um, and the
 centre of the output stage's fitted band-pass (output_band) moves from
-63.9 to 69.0 GHz at fast_cold, past the project's 66 GHz bound. The fault
+63.5 to 68.3 GHz at fast_cold, past the project's 66 GHz bound (runs of
+output_band on the third cut before and after the patch). The fault
 check of `signoff run` applies it to a copy and reruns that row at every
 corner. No other row was run on the fault.
 
 ## Breakdown
 
-The table gives the highest voltage across each group of HBTs at the first
-drive level past the long-range OP1dB (compression_high). The kit gives
-BVceo of 1.4 V minimum and 1.6 V typical and BVcbo of 3.8 V minimum and
-4.8 V typical ("SG13G2 Process Specification", Rev. 1.2, Section 3.1). The
-CB devices swing above BVceo, which is safe only because their bases are held
-by the divider and the bypass cells, so their Vcb is the figure to hold under
-BVcbo.
+The table gives the highest voltage across each group of HBTs over the
+whole hold at the rated maximum input, -10 dBm available at 60 GHz in the
+long range into 50 ohm (saturation). The kit gives BVceo of 1.4 V minimum
+and 1.6 V typical and BVcbo of 3.8 V minimum and 4.8 V typical ("SG13G2
+Process Specification", Rev. 1.2, Section 3.1). The CB devices swing above
+BVceo, which is safe only because their bases are held by the divider and
+the bypass cells, so their Vcb is the figure to hold under BVcbo.
 
 | Devices | Peak (V) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| output CB | Vce | 2.86 | 2.57 | 2.77 | 3.72 |
-| output CB | Vcb | 2.07 | 1.83 | 1.94 | 2.95 |
-| output CE | Vce | 1.04 | 0.95 | 0.88 | 1.12 |
-| output CE | Vcb | 0.24 | 0.19 | 0.03 | 0.30 |
-| driver CB | Vce | 1.66 | 1.61 | 1.67 | 1.81 |
-| driver CB | Vcb | 0.83 | 0.83 | 0.80 | 0.96 |
-| driver CE | Vce | 0.96 | 0.90 | 0.82 | 1.03 |
-| mirror beta helper | Vce | 1.21 | 0.73 | 0.96 | 1.44 |
-| mirror cascode | Vce | 0.76 | 0.87 | 1.02 | 0.71 |
+| output CB | Vce | 3.31 | 2.72 | 3.07 | 3.56 |
+| output CB | Vcb | 2.74 | 2.10 | 2.42 | 3.07 |
+| output CE | Vce | 1.34 | 1.20 | 1.17 | 1.49 |
+| output CE | Vcb | 0.73 | 0.54 | 0.49 | 0.89 |
+| driver CB | Vce | 2.17 | 1.83 | 2.09 | 2.49 |
+| driver CB | Vcb | 1.44 | 1.13 | 1.32 | 1.70 |
+| driver CE | Vce | 1.04 | 0.97 | 0.91 | 1.09 |
+| mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
+| mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
 
-At fast_cold the output CB collectors peak at 3.72 V Vce with 2.95 V across
-the collector-base junction, 0.85 V under the minimum BVcbo. At that drive
-the output CB bases move 4 mV, and at slow_hot, where their base current
-falls most, 44 mV. The first plan sized the divider for 20 mV, so this
-stands in signoff/pending. At 2.625 V and 85 C (make avalanche-hot) the CB
-peaks are 2.77 V Vce and 2.04 V Vcb, the bases return 22 uA and move
-57 mV. The beta helper of the mirror sits at 1.44 V Vce at fast_cold, inside
-its 5 kohm collector resistor and above the minimum BVceo, with its base on
-the low-impedance ibias node.
+Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.57 V (90 degrees,
+saturation_vswr), 0.23 V under the minimum BVcbo. In saturation the output
+CB bases draw up to 190 uA and fall by up to 186 mV (tt), and every base
+settles within 4 mV over the last 5 ns of the hold, so nothing runs away.
+At the first level past the long-range OP1dB (compression_high) the output
+CB bases move at most 15.5 mV (slow_hot), and at 2.625 V and 85 C (make
+avalanche-hot) 21.8 mV, over the 20 mV that the first plan sized the divider
+for (signoff/pending). The beta helper of the mirror sits at 1.45 V Vce at
+fast_cold, inside its 5 kohm collector resistor and above the minimum BVceo,
+with its base on the low-impedance ibias node.
 
 ## Ports
 
@@ -296,12 +312,15 @@ typical corner; `make typical BENCHES=sparam_high` runs one bench) and
 | `make saturation-phases` | -10 dBm into a 3:1 load at eight phases at fast_cold: peak Vcb, spurs and CB base settling |
 | `make band-edges` | the model against transistor chains at 57 and 64 GHz at slow_hot and fast_cold, long range |
 
-The recorded runs keep their output in doc/records. In short: every binding
-and project row holds at the four crossed corners; on the worst no-drive
-mismatch samples the OP1dB at slow_hot falls to 6.26 dBm (long) and
--0.41 dBm (short), still over both limits; and the core stays stable from
-0.75 to 2 times the drawn strip inductance but not at half. The last two
-stand in signoff/pending.
+The recorded runs keep their output in doc/records, failures too. In short:
+the core stays stable with the strips and the emitter returns at half and
+twice their drawn values, alone and together; every binding and project row
+holds at the four crossed corners; the no-drive supply power stays under
+both limits over 100 samples; and on the schematic netlist, with four area
+draws a driver half, the driver's amplitude imbalance over mismatch reaches
+3.13 dB against 2 dB (signoff/pending). low-range-fit, band-sweep and
+worst-seed were not run again on this version, so their records describe
+the second cut.
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and
@@ -313,15 +332,21 @@ driver_core.toml and output_core.toml, one DC or AC row each). Only a last
 line of SIGNOFF PASS is signed off. A failing row or part that stands in
 signoff/pending gives SIGNOFF OPEN. The list also keeps the design targets
 that this version misses and the recorded runs that fail, which no row of
-the sign-off judges, so each configuration now ends in SIGNOFF PASS.
+the sign-off judges, so each configuration should end in SIGNOFF PASS. The
+last whole run ended in SIGNOFF FAIL on the model agreement, for the reason
+given below.
 
 The ngspice simulator (version 45), OpenVAF, KLayout's Python module and the
 IHP SG13G2 kit under $PDK_ROOT must be on the machine. The measurements read
 ngspice's raw files through spicelib, which is licensed under the GPL 3.0.
 CI runs `.ci/run`, which installs make (and KLayout's Python module where
-$PYTHON_EXE lacks it) and calls `make test`. On this version a clean clone
-took 20.8 minutes of wall time and 98 CPU minutes on 8 cores, against a
-budget of 30 minutes and 240 CPU minutes. The eight compression runs take
-about 4 to 8 CPU minutes each and the four model agreement runs 9 to 13
-each. signoff starts the model runs once the compression runs have freed
-their cores, so the slowest model run (fast_cold) sets the wall time.
+$PYTHON_EXE lacks it), runs `make typical BENCHES=sparam_high` as a new user
+would, and calls `make test`. The last whole clean-clone run (commit 0bd3168,
+on this project's 8-core machine, `nproc` 8, with one recorded run of make
+band-edges sharing the machine) took 30.1 minutes of wall time and 144.8 CPU
+minutes (user plus system), against targets of 30 minutes and 150 CPU
+minutes, and failed: at fast_cold the model agreement's output block had only
+two levels in its fit window. The block runs now step fourteen levels of the
+output stage and eight of the driver. After that change only model_agreement
+at fast_cold and slow_hot was run again, not the whole of CI, so the time
+and the other figures above are those of commit 0bd3168.

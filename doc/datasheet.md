@@ -18,9 +18,11 @@ rfin ----> )||( ----------> CE/CB pair --------> )||( ------------> CE/CB pair -
                  bias1, bias2 <---- bias_mirror <---- ibias (1.2 mA), range (1.2 V)
 ```
 
-Each CB base strip has a cb_bypass cell at both ends. The two stages and the
-bypass cells are drawn, and the transformers are lumped coupled-inductor
-models (k = 0.7, Q = 12) placed outside the drawn core.
+Each CB base strip has a bypass cell at both ends, plain in the driver and
+damped in the output stage, whose CB bases also carry a 4 pF cross
+capacitor. The two stages and the bypass cells are drawn, and the
+transformers are lumped coupled-inductor models (k = 0.7, Q = 12) placed
+outside the drawn core.
 
 ## Ports
 
@@ -42,39 +44,52 @@ models (k = 0.7, Q = 12) placed outside the drawn core.
 | Range pin high level | 1.08 | 1.2 | 1.32 | V |
 | Reference current into ibias | | 1.2 | | mA |
 | Frequency | 57 | | 64 | GHz |
+| Available input power at 60 GHz, rated maximum | | | -10 | dBm |
+
+At the rated maximum input in the long range, into 50 ohm at every corner
+and into a 3:1 antenna mismatch at fast_cold at the seven phases that
+completed of eight (saturation, saturation_vswr and make
+saturation-phases), the output CB collector-base junctions stay under the
+minimum BVcbo of 3.8 V of the process ("SG13G2 Process Specification",
+Rev. 1.2, Section 3.1). At two phases the output CB bases were still moving
+at the end of the 15 ns hold. The short range was not run at saturation.
 
 ## Electrical characteristics
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Small-signal gain S21 | 60 GHz, long range | 29.09 | 35.82 | 39.21 | dB | sparam_high, extracted |
-| Small-signal gain S21 | 60 GHz, short range | 22.37 | 29.33 | 33.09 | dB | sparam_low, extracted |
-| Half the S21 spread | 57 to 64 GHz, long range | 1.25 | 1.25 | 2.60 | dB | sparam_high, extracted |
-| Largest S11 | 57 to 64 GHz, long range | -13.25 | -10.69 | -6.88 | dB | sparam_high, extracted |
-| Largest S11 | 57 to 64 GHz, short range | -11.38 | -7.79 | -5.18 | dB | sparam_low, extracted |
-| Least mu | 1 to 200 GHz, both ranges | 1.040 | 1.049 | 1.049 | | sparam_high, sparam_low, extracted |
-| Output power at 1 dB compression | 60 GHz, long range | 6.64 | 8.70 | 10.73 | dBm | compression_high, extracted |
-| Output power at 1 dB compression | 60 GHz, short range | 0.38 | 3.84 | 8.44 | dBm | compression_low, extracted |
-| Least output power at 1 dB compression | 57 to 64 GHz, long range | 6.40 | 8.16 | 9.89 | dBm | band_sweep_long, model |
-| Least output power at 1 dB compression | 57 to 64 GHz, short range | 0.06 | 3.90 | 7.87 | dBm | band_sweep_short, model |
-| Transient small-signal gain | 60 GHz, long range | 28.95 | 35.81 | 39.37 | dB | compression_high, extracted |
-| Driver compression at the chain's OP1dB | 60 GHz, long range | 0.13 | 0.30 | 0.53 | dB | compression_high, extracted |
-| Supply power, no drive | long range | 56.0 | 59.3 | 62.9 | mW | idle_high, extracted |
-| Supply power, no drive | short range | 30.5 | 32.4 | 34.5 | mW | idle_low, extracted |
-| Largest supply power up to OP1dB | long range | 56.3 | 61.1 | 69.8 | mW | compression_high, extracted |
-| Largest supply power up to OP1dB | short range | 31.5 | 35.3 | 46.5 | mW | compression_low, extracted |
+| Small-signal gain S21 | 60 GHz, long range | 28.22 | 34.58 | 37.62 | dB | sparam_high, extracted |
+| Small-signal gain S21 | 60 GHz, short range | 21.82 | 28.55 | 32.12 | dB | sparam_low, extracted |
+| Half the S21 spread | 57 to 64 GHz, long range | 1.14 | 1.14 | 2.35 | dB | sparam_high, extracted |
+| Half the S21 spread | 57 to 64 GHz, short range | 1.02 | 1.02 | 2.69 | dB | sparam_low, extracted |
+| Largest S11 | 57 to 64 GHz, long range | -13.61 | -12.94 | -12.28 | dB | sparam_high, extracted |
+| Largest S11 | 57 to 64 GHz, short range | -19.07 | -14.69 | -11.06 | dB | sparam_low, extracted |
+| Least mu | 1 to 200 GHz, both ranges | 1.042 | 1.049 | 1.049 | | sparam_high, sparam_low, extracted |
+| Output power at 1 dB compression | 60 GHz, long range | 5.90 | 7.73 | 9.43 | dBm | compression_high, extracted |
+| Output power at 1 dB compression | 60 GHz, short range | 0.58 | 3.65 | 7.76 | dBm | compression_low, extracted |
+| Power-added efficiency at OP1dB | 60 GHz, long range | 6.9 | 9.7 | 12.7 | % | compression_high, extracted |
+| Power-added efficiency at OP1dB | 60 GHz, short range | 3.6 | 6.5 | 13.2 | % | compression_low, extracted |
+| Output power at the rated maximum input | -10 dBm available, 60 GHz, long range | 9.75 | 11.41 | 11.85 | dBm | saturation, extracted |
+| Transient small-signal gain | 60 GHz, long range | 28.08 | 34.57 | 37.77 | dB | compression_high, extracted |
+| Driver compression at the chain's OP1dB | 60 GHz, long range | 0.17 | 0.38 | 0.52 | dB | compression_high, extracted |
+| Driver compression at the chain's OP1dB | 60 GHz, short range | 0.12 | 0.17 | 0.28 | dB | compression_low, extracted |
+| Supply power, no drive | long range | 56.3 | 59.8 | 64.2 | mW | idle_high, extracted |
+| Supply power, no drive | short range | 30.8 | 32.8 | 35.3 | mW | idle_low, extracted |
+| Largest supply power up to OP1dB | long range | 56.4 | 61.1 | 69.2 | mW | compression_high, extracted |
+| Largest supply power up to OP1dB | short range | 31.7 | 35.5 | 45.3 | mW | compression_low, extracted |
 | Driver collector current | long range, no drive | 4.79 | 4.82 | 4.87 | mA | idle_high, extracted |
-| Output-stage collector current | long range, no drive | 16.74 | 16.76 | 16.84 | mA | idle_high, extracted |
-| Short-range current over long-range current | each stage | 0.501 | 0.503 | 0.504 | | range_settle, idle_low, extracted |
-| Settling within 2% after a range toggle | slowest stage, both directions | 5.7 | 6.2 | 10.2 | ns | range_settle, extracted |
+| Output-stage collector current | long range, no drive | 16.77 | 16.92 | 17.28 | mA | idle_high, extracted |
+| Short-range current over long-range current | each stage | 0.501 | 0.503 | 0.505 | | range_settle, extracted |
+| Settling within 2% after a range toggle | slowest stage, both directions | 5.7 | 7.3 | 11.9 | ns | range_settle, extracted |
 | Mirror loop phase margin | least of both ranges | 60.0 | 71.3 | 86.0 | degrees | loop_gain, mirror schematic |
 | Mirror loop gain margin | least of both ranges | 27.8 | 29.2 | 31.6 | dB | loop_gain, mirror schematic |
-| Largest Q of a ring after a kick | both ranges | 8.3 | 8.6 | 9.1 | | kick_high, kick_low, extracted |
-| Output-stage amplitude imbalance | 60 GHz, long range | 0.02 | 0.03 | 0.04 | dB | imbalance, extracted |
-| Output-stage phase imbalance | 60 GHz, long range | 0.12 | 0.28 | 0.48 | degrees | imbalance, extracted |
-| Peak output CB collector-base voltage | first level past OP1dB, long range | 1.83 | 2.07 | 2.95 | V | compression_high, extracted |
-| Model against transistors, OP1dB | 60 GHz, long range | 0.005 | 0.08 | 0.14 | dB | model_agreement, model and extracted |
-| Model against transistors, OP1dB | 60 GHz, short range | 0.04 | 0.19 | 0.29 | dB | make low-range-fit, model and extracted |
+| Largest Q of a ring after a kick | both ranges | 9.0 | 9.5 | 9.5 | | kick_high, kick_low, extracted |
+| Output-stage amplitude imbalance | 60 GHz, long range | 0.01 | 0.03 | 0.06 | dB | imbalance, extracted |
+| Output-stage phase imbalance | 60 GHz, long range | 0.23 | 0.48 | 0.89 | degrees | imbalance, extracted |
+| Peak output CB collector-base voltage | first level past OP1dB, long range | 1.53 | 1.84 | 2.20 | V | compression_high, extracted |
+| Peak output CB collector-base voltage | -10 dBm available, long range, 50 ohm | 2.10 | 2.74 | 3.07 | V | saturation, extracted |
+| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases, fast_cold | 2.74 | | 3.57 | V | saturation_vswr, extracted |
+| Model against transistors, OP1dB | 60 GHz, long range | MA_MIN | MA_TT | MA_MAX | dB | model_agreement, model and extracted |
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
 27 C, slow_hot at 2.375 V and 85 C, slow_cold at 2.375 V and -20 C,
@@ -90,16 +105,18 @@ behavioural model fitted to block runs of the extracted stages at the same
 corner.
 
 The mirror loop's margins are the least of the two ranges at each corner,
-and its range is over the corners of those least values. The short-range
-model agreement comes from the recorded make target, not from CI.
+and its range is over the corners of those least values. The flatness rows
+are specified at tt only. Two stretch figures miss (half the S21 spread at
+tt, 1.14 dB long and 1.02 dB short).
 
 ## Curves
 
 The curves are drawn by doc/plots.py (make datasheet-plots) from the
 clean-clone CI run of this version and the band-sweep record.
 
-S21, S11 and mu of both ranges at the four corners (sparam_high and
-sparam_low, extracted stages):
+S21 and S11 from 50 to 70 GHz on a linear axis (left), and S21, S11 and mu
+from 1 to 200 GHz (right), of both ranges at the four corners (sparam_high
+and sparam_low, extracted stages):
 
 ![S-parameters](s_parameters.png)
 
@@ -109,7 +126,8 @@ Output power and gain against available input power at 60 GHz
 ![Compression](compression.png)
 
 OP1dB across the band from the behavioural model, fitted at each corner
-(make band-sweep):
+(make band-sweep). This curve was drawn from the second cut's record and was
+not made again on this version:
 
 ![Band sweep](band_sweep.png)
 

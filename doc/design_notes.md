@@ -427,40 +427,74 @@ fast_cold with the strips as drawn and at half. The shunt is now 4 kohm.
 At fast_cold in the long range the driver compresses 0.71 dB at the
 chain's 1 dB point, which no row bounds.
 
+## The model's saturation at the band edges
+The model's band sweep used limiters fitted at 60 GHz. Against transistor
+chains at the band edges (band_edges_long, second-cut core, extracted) it
+missed by 0.35 dB at 57 GHz and 0.91 dB at 64 GHz at slow_hot, and by
+1.60 dB at 57 GHz and 1.38 dB at 64 GHz at fast_cold. The saturation of
+each stage may now scale as a power of the drive frequency, with the
+exponent fitted from block runs at 57 and 64 GHz. That took the misses to
+0.05 and 0.28 dB at slow_hot and 0.43 and 0.02 dB at fast_cold. The output
+stage follows roughly f^-2, and the driver's exponent changes sign between
+corners and fits a power law poorly (misfit 0.7 to 1.2 dB). The band sweep
+now learns the exponents too.
+
+## The transistor chain read OP1dB low
+With levels at -3, -1, +1 and +3 dB around the model's 1 dB point the
+transistor chain's 1 dB crossing fell mid-span, and linear interpolation
+read OP1dB 0.13 to 0.16 dB low at tt and fast_cold (model_agreement,
+second-cut core). The chain now steps -2, 0 and +2 dB, which also saves a
+level, and agrees with compression_high within 0.01 dB.
+
+## CI time of the third cut
+The compression ladders now end 2 to 3 dB past the deepest 1 dB point of
+each range (8 and 7 levels, the -50 dBm level held 8 ns), because the
+saturation bench holds the deep drive. At fast_cold the short range's first
+ladder level, a step of 22 dB, still moved 0.011 dB at 15 ns, so it is held
+20 ns. Every figure stayed within 0.0002 dB of the 11-level ladder. The
+model agreement's block runs keep only levels that land in the fit window,
+and every run starts from its operating point with no idle hold, which cut
+its simulated time by 35%.
+
+## The block ladders missed the third cut's output stage
+The first clean-clone CI of the third cut failed the model agreement at
+fast_cold: the output block's seven geometric steps from 1.5 to 3.5 mA left
+only two levels between 0.2 and 1.5 dB of compression. The third cut's
+output stage stays under 0.15 dB up to 2.3 mA there and passes 1.5 dB near
+3.2 mA, so its compression is sharper than the second cut's. The output
+block now steps fourteen levels over the same span and the driver block
+eight, from 3 dB below the chain's predicted 1 dB point. make band-edges had
+failed the same way (no level in the window at slow_hot) before this change.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
-(every one on the extracted stages):
-- strip-sweep: at twice the drawn strip and emitter-return inductance the
-  core keeps mu of 1.008 and a kick Q under 20 at fast_cold, but at half
-  it goes unstable (mu 0.30, kick Q 33). Separate runs outside the target
-  gave mu of 1.023 at 0.75 times and 0.84 at 0.625 times (sparam_high,
-  fast_cold). A larger bypass moves the window down but does not widen it
-  (2 pF: stable at half, mu 0.94 at twice), so the bypass stays at 1.4 pF,
-  centred on the drawn value, and the half case stands in signoff/pending.
-- mismatch-100: no-drive supply power of 54.4 to 64.3 mW (long) and 30.2
-  to 34.8 mW (short) over 100 samples at tt.
-- worst-seed: of the ten no-drive samples at tt on the extracted stages,
-  sample 4 drew the lowest currents in the long range (driver 0.90 and
-  output stage 0.94 of target) and sample 8 in the short range (0.92 and
-  0.93). At slow_hot they give 6.26 dBm (long) and -0.41 dBm (short)
-  against 6.64 and 0.38 dBm with no mismatch. The short range then keeps
-  only 0.59 dB over its limit. The two reference instances were kept,
-  because the extracted driver draws one area error a half where the
-  drawn one has four (signoff/pending), so these samples overstate the
-  driver's share, and the margin on a sample stands in signoff/pending.
+(every one on the extracted stages unless it says otherwise). Those of this
+version:
+- strip-sweep: with the CB strips, the emitter returns, or both at half and
+  at twice their drawn inductance, mu stays 1.049 and the kick Q at most
+  9.3 in both ranges at fast_cold (six records, strip_sweep_*.md).
+- saturation-phases: -10 dBm available into a 3:1 load at eight phases at
+  fast_cold (saturation_phases.md). The output CB Vcb peaks at 3.58 V at
+  most (135 degrees) and no spur comes within 53 dB of the drive, but at 90
+  and 135 degrees the output CB bases still fell 10.8 and 23.3 mV over the
+  last 5 ns of the hold, past the record's 10 mV bound, and the 180 degree
+  case timed out while other records loaded the machine (signoff/pending).
+- band-edges: failed on this version before any comparison. Its block
+  runs at the band edges left no level in the fit window at slow_hot and
+  two at fast_cold (band_edges.md), with the block ladders that the
+  model_agreement fix later widened. It was not run again.
+- mismatch-100: no-drive supply power of 55.1 to 66.7 mW (long) and 29.9
+  to 35.1 mW (short) over 100 samples at tt.
+- avalanche-hot: at 2.625 V and 85 C the long-range OP1dB is 7.06 dBm, the
+  output CB Vcb peaks at 1.67 V at the first level past it, and the output
+  CB bases move 21.8 mV.
 - crossed-corners: every binding and project row holds at slow process
   with 2.625 V at -20 C, fast process with 2.375 V at 85 C, and passives of
-  one extreme against transistors of the other. Only the stretch rows
-  (S11 and flatness) miss there.
-- low-range-fit: the model fitted in the short range lies within 0.04 to
-  0.29 dB of its own transistor runs (model_agreement_short, extracted).
-  The first run stopped at fast_cold, where a transistor chain level near
-  the 1 dB point moved 0.023 dB between 7 and 12 ns and failed the settling
-  rule. The chain run now holds its levels 15 ns, as the compression
-  benches do.
-- band-sweep: the model's OP1dB from 57 to 64 GHz is lowest at 64 GHz at
-  slow_hot, 6.40 dBm in the long range and 0.06 dBm in the short range
-  (model fitted to the extracted stages at each corner). Its limiter is
-  fitted at 60 GHz only, so across the band the sweep follows the stages'
-  small-signal responses ahead of a saturation that does not change with
-  frequency.
+  one extreme against transistors of the other. Only the flatness stretch
+  rows miss there.
+- mismatch-schematic: on the schematic netlist the driver's amplitude
+  imbalance reaches 3.13 dB over ten samples (signoff/pending). The
+  schematic's S11 and flatness miss because it has lost its wire estimates.
+
+low-range-fit, band-sweep and worst-seed were not run again on this version,
+so their records describe the second cut (signoff/pending).
