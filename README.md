@@ -57,7 +57,7 @@ their curves.
 | Least phase margin of the mirror loop, both ranges | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain |
 | Slowest stage settling after a range toggle | at most 100 ns | 7.3 | 9.1 | 5.7 | 11.9 | range_settle |
 | Transient gain at 60 GHz, long range | at least 12 dB | 34.57 | 28.08 | 32.58 | 37.77 | compression_high |
-| Model against transistors, OP1dB, long range | within 1 dB | MA_TT | MA_SH | MA_SC | MA_FC | model_agreement |
+| Model against transistors, OP1dB, long range | within 1 dB | 0.09 | 0.04 | 0.11 | no value | model_agreement |
 | PAE at OP1dB, long range (printed) | | 9.7% | 6.9% | 10.1% | 12.7% | compression_high |
 | PAE at OP1dB, short range (printed) | | 6.5% | 3.6% | 5.7% | 13.2% | compression_low |
 | Driver compression at OP1dB, long range (project) | at most 0.2 dB (slow_hot) | | 0.17 | | | compression_high |
@@ -70,6 +70,10 @@ their curves.
 | S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.28 | sparam_high |
 | S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -14.69 | -19.07 | -16.86 | -11.06 | sparam_low |
 | Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.14 long, 1.02 short | | | | sparam_high, sparam_low |
+
+The model row at fast_cold gave no value in that run, because the output
+block put too few levels in its fit window, which failed the run (see the
+end of this README). The block ladders have been widened since.
 
 The stretch rows gate nothing. S11 now meets its stretch goal everywhere,
 and the flatness misses at tt by 0.14 dB (long) and 0.02 dB (short), both

@@ -89,7 +89,7 @@ at the end of the 15 ns hold. The short range was not run at saturation.
 | Peak output CB collector-base voltage | first level past OP1dB, long range | 1.53 | 1.84 | 2.20 | V | compression_high, extracted |
 | Peak output CB collector-base voltage | -10 dBm available, long range, 50 ohm | 2.10 | 2.74 | 3.07 | V | saturation, extracted |
 | Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases, fast_cold | 2.74 | | 3.57 | V | saturation_vswr, extracted |
-| Model against transistors, OP1dB | 60 GHz, long range | MA_MIN | MA_TT | MA_MAX | dB | model_agreement, model and extracted |
+| Model against transistors, OP1dB | 60 GHz, long range, tt, slow_hot and slow_cold | 0.04 | 0.09 | 0.11 | dB | model_agreement, model and extracted |
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
 27 C, slow_hot at 2.375 V and 85 C, slow_cold at 2.375 V and -20 C,
@@ -105,7 +105,9 @@ behavioural model fitted to block runs of the extracted stages at the same
 corner.
 
 The mirror loop's margins are the least of the two ranges at each corner,
-and its range is over the corners of those least values. The flatness rows
+and its range is over the corners of those least values. The figures come
+from the clean-clone CI run of commit 0bd3168, in which the model agreement
+at fast_cold gave no value (README). The flatness rows
 are specified at tt only. Two stretch figures miss (half the S21 spread at
 tt, 1.14 dB long and 1.02 dB short).
 
