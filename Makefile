@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CORNERS := tt,slow_hot,slow_cold,fast_cold
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
-.PHONY: setup model layout interconnect plots datasheet-plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges
+.PHONY: setup model layout interconnect plots datasheet-plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges imbalance-100
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -67,6 +67,15 @@ crossed-corners: setup layout model
 worst-seed: setup layout model
 	python3 sweeps/record.py doc/records/worst_seed.md "Compression at slow_hot on the worst no-drive mismatch sample" \
 	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --out build/worst_seed
+
+# the imbalance bench over 100 mismatch samples at tt, on a seed that neither CI nor
+# the design work used (7 and 11 were used while choosing the CB devices)
+imbalance-100: setup layout model
+	python3 sweeps/record.py doc/records/imbalance_100.md "Imbalance between the halves over 100 mismatch samples at tt" \
+	    -- signoff sim $(CONFIG) imbalance --corner tt --samples 100 --seed 23 --out build/imbalance_100; \
+	status=$$?; \
+	python3 -m measure.spread build/imbalance_100/spec/values.csv --count 100 --record doc/records/imbalance_100.md || exit 1; \
+	exit $$status
 
 # the mismatch rows on the schematic, where every CE instance keeps its own draw
 mismatch-schematic: setup model
