@@ -12,9 +12,69 @@ from measure import chain, compression, rawfile
 
 REFERENCE = 50.0
 
+# constants that the bench writes as full-length vectors
+FREQUENCY = "drive_frequency"
+PROBE = "out_cb_probe_a"
+
+# A failed operating point can come back from ngspice without an error, so the
+# one with the probes off must land where the transient idles.
+OP_AGREEMENT = 2e-3
+
 
 class SaturationError(ValueError):
     pass
+
+
+def constant(data, name):
+    values = rawfile.vector(data, name)
+    if np.ptp(values) > 1e-9 * abs(values[0]):
+        raise SaturationError(f"vector {name} should hold one value, it runs from {values.min():.6g} to {values.max():.6g}")
+    return float(values[0])
+
+
+def drive_frequency(data):
+    frequency = constant(data, FREQUENCY)
+    if frequency <= 0:
+        raise SaturationError(f"drive frequency {frequency:.6g} Hz is not positive")
+    return frequency
+
+
+def base_network(data, side):
+    """DC model of one output CB base network at idle, from the bench's three operating points.
+
+    The network is taken as a source that follows vcc behind a resistance,
+    so its base sits at V0 + pull * (vcc - vcc0) - resistance * (I - I0) when
+    it delivers I. The points are the idle one, one with the probe current
+    drawn from the base, and one with the supply raised. Returns the
+    resistance, the pull and the idle base voltage.
+    """
+    probe = constant(data, PROBE)
+    if probe <= 0:
+        raise SaturationError(f"probe current {probe:.6g} A is not positive")
+    points = {point: [constant(data, f"out_cb{side}_{point}_op_v"), constant(data, f"out_cb{side}_{point}_op_a"),
+                      constant(data, f"vcc_{point}_op_v")] for point in ("idle", "drawn", "raised")}
+    points["drawn"][1] += probe
+    base, device, supply = points["idle"]
+    rows = [[points[point][1] - device, supply - points[point][2]] for point in ("drawn", "raised")]
+    drops = [base - points[point][0] for point in ("drawn", "raised")]
+    try:
+        resistance, pull = np.linalg.solve(rows, drops)
+    except np.linalg.LinAlgError:
+        raise SaturationError(f"the operating points of out_cb{side} do not fix its network") from None
+    if not resistance > 0:
+        raise SaturationError(f"out_cb{side} did not fall when {probe * 1e6:.4g} uA was drawn from it "
+                              f"({base:.6f} V to {points['drawn'][0]:.6f} V)")
+    return float(resistance), float(pull), base
+
+
+def delivered_current(idle_current, fall, supply_shift, resistance, pull):
+    """DC current a base network delivers once its base has fallen by fall and vcc has moved by supply_shift (V)."""
+    return idle_current + (fall + pull * supply_shift) / resistance
+
+
+def larger_fall(shifts):
+    """The larger fall of several bases from their shifts (any unit); a rise counts as no fall."""
+    return max(0.0, -min(shifts))
 
 
 def spans(time, drive, window):
@@ -104,13 +164,14 @@ def largest_spur(frequencies, lines, frequency, harmonics, band):
     return 20.0 * math.log10(ratio), float(frequencies[index])
 
 
-def analyse(data, frequency=60e9, window=1e-9, gap=5e-9, span=4e-9, harmonics=5, band=3e9):
+def analyse(data, window=1e-9, gap=5e-9, span=4e-9, harmonics=5, band=3e9):
     time = rawfile.vector(data, "time")
+    frequency = drive_frequency(data)
     idle, hold = spans(time, rawfile.vector(data, "v(drive_amplitude)"), window)
     if hold[1] - hold[0] < max(gap + window, span):
         raise SaturationError(f"the drive hold of {(hold[1] - hold[0]) * 1e9:.2f} ns is too short")
     end = hold[1]
-    figures = {"drive_dbm": compression.dbm(hold[2] / 2.0, REFERENCE)}
+    figures = {"drive_dbm": compression.dbm(hold[2] / 2.0, REFERENCE), "drive_ghz": frequency / 1e9}
 
     # output power delivered into the load
     def tone(name, stop=end):
@@ -144,8 +205,33 @@ def analyse(data, frequency=60e9, window=1e-9, gap=5e-9, span=4e-9, harmonics=5,
         stem = name.removesuffix("_shift_mv")
         figures[name] = late - period_mean(time, signal, frequency, idle[1], window)
         figures[f"{stem}_settle_mv"] = late - period_mean(time, signal, frequency, end - gap, window)
+    figures["out_cb_sag_mv"] = larger_fall([figures["out_cbp_shift_mv"], figures["out_cbn_shift_mv"]])
+
+    # The kit's [ib] is the device's own base current. A saturated CB device
+    # also feeds its substrate pnp, so the current its base network delivers
+    # is read from the base's fall instead, less the part that follows vcc,
+    # over the network's resistance.
     for name, signal in currents.items():
-        figures[name] = period_mean(time, signal, frequency, end, window)
+        figures[name.replace("_cb_base_ua", "_cb_device_ib_ua")] = period_mean(time, signal, frequency, end, window)
+    inner, _, instance = chain.STAGES["out"]
+    supply = rawfile.vector(data, "v(vcc)")
+    supply_shift = (period_mean(time, supply, frequency, end, window)
+                    - period_mean(time, supply, frequency, idle[1], window))
+    total = 0.0
+    for side in ("p", "n"):
+        resistance, pull, operating_point = base_network(data, side)
+        base = rawfile.vector(data, f"v({inner}.out_cb{side})")
+        idle_base = period_mean(time, base, frequency, idle[1], window)
+        if abs(idle_base - operating_point) > OP_AGREEMENT:
+            raise SaturationError(f"out_cb{side} idles at {idle_base:.6f} V in the transient but at "
+                                  f"{operating_point:.6f} V in the operating point")
+        device = rawfile.vector(data, f"i(@q.{inner}.{instance}.xcb_{side}.qnpn13g2[ib])")
+        idle_current = period_mean(time, device, frequency, idle[1], window)
+        fall = idle_base - period_mean(time, base, frequency, end, window)
+        figures[f"out_cb{side}_network_ohm"] = resistance
+        figures[f"out_cb{side}_delivered_ua"] = 1e6 * delivered_current(idle_current, fall, supply_shift, resistance, pull)
+        total += figures[f"out_cb{side}_delivered_ua"]
+    figures["out_cb_delivered_ua"] = total
 
     # spectrum of rfout. The flat-top lobe of a line is 1.25 GHz wide each side
     # over 4 ns, and the default 3 GHz band also keeps out the sidebands of a
