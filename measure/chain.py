@@ -4,7 +4,8 @@ Besides OP1dB and supply power this reads, at the first level past the 1 dB
 point, the peak Vce and Vcb of every HBT (the units of one stage half share
 their nodes, so each figure is the worse of the two halves, and the mirror's
 emitters sit on ground or bias2), the shift of each CB base from its idle
-value, and the CB pair's mean base current.
+value, and the CB pair's own mean base current (the VBIC device figure,
+which leaves out what a saturated device sends into its substrate).
 """
 
 import argparse
@@ -52,7 +53,7 @@ def probes(data):
             peaks[f"{stage}_{quantity}_peak_v"] = _worse(pick(half["p"]), pick(half["n"]))
         for side in ("p", "n"):
             shifts[f"{stage}_cb{side}_shift_mv"] = half[side]["cb_base"] * 1e3
-        means[f"{stage}_cb_base_ua"] = 1e6 * sum(
+        means[f"{stage}_cb_device_ib_ua"] = 1e6 * sum(
             rawfile.vector(data, f"i(@q.{inner}.{instance}.xcb_{side}.qnpn13g2[ib])") for side in ("p", "n"))
     mirror = {"ibias": rawfile.vector(data, "v(ibias)"), "bias": _v(data, "xdut.xopen.bias2")}
     for node in ("helper_c", "cascode_b", "ref_c"):

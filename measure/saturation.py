@@ -212,7 +212,7 @@ def analyse(data, window=1e-9, gap=5e-9, span=4e-9, harmonics=5, band=3e9):
     # is read from the base's fall instead, less the part that follows vcc,
     # over the network's resistance.
     for name, signal in currents.items():
-        figures[name.replace("_cb_base_ua", "_cb_device_ib_ua")] = period_mean(time, signal, frequency, end, window)
+        figures[name] = period_mean(time, signal, frequency, end, window)
     inner, _, instance = chain.STAGES["out"]
     supply = rawfile.vector(data, "v(vcc)")
     supply_shift = (period_mean(time, supply, frequency, end, window)

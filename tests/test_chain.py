@@ -61,7 +61,7 @@ def test_chain_reads_every_figure(tmp_path, monkeypatch, capsys):
     assert figures["out_ce_vce_peak_v"] == pytest.approx(0.95, abs=0.01)
     assert figures["out_cbp_shift_mv"] == pytest.approx(-4.0, abs=0.01)
     assert figures["out_cbn_shift_mv"] == pytest.approx(-6.0, abs=0.01)
-    assert figures["out_cb_base_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["out_cb_device_ib_ua"] == pytest.approx(10.0, rel=1e-6)
     assert figures["mirror_helper_vce_peak_v"] == pytest.approx(1.3, abs=1e-6)
     assert figures["mirror_cascode_vce_peak_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["mirror_cascode_vcb_peak_v"] == pytest.approx(-0.6, abs=1e-6)
