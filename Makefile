@@ -94,11 +94,12 @@ band-sweep: setup layout model
 	    -- signoff sim sweeps/model.toml band_sweep_long band_sweep_short --corner $(CORNERS) --samples 0 --out build/band_sweep
 	python3 sweeps/band_csv.py build/band_sweep/spec doc/records/band_sweep.csv
 
-# saturated drive into 3:1 at eight phases: collector-base peaks, spurs, base settling
+# saturated drive into 3:1 at eight phases at 57, 60 and 64 GHz: collector-base
+# peaks, base sag, spurs, base settling
 saturation-phases: setup layout model
-	python3 sweeps/record.py doc/records/saturation_phases.md "Saturated drive into a 3:1 load at eight phases, fast_cold" \
+	python3 sweeps/record.py doc/records/saturation_phases.md "Saturated drive into a 3:1 load at eight phases and three frequencies, fast_cold" \
 	    -- signoff sim sweeps/saturation.toml saturation_vswr --corner fast_cold \
-	    --at phase=0,45,90,135,180,225,270,315 --samples 0 --out build/saturation_phases
+	    --at phase=0,45,90,135,180,225,270,315 --at freq=57e9,60e9,64e9 --samples 0 -j 4 --out build/saturation_phases
 
 # the model against transistor chains at 57 and 64 GHz, long range
 band-edges: setup layout model
