@@ -466,6 +466,25 @@ block now steps fourteen levels over the same span and the driver block
 eight, from 3 dB below the chain's predicted 1 dB point. make band-edges had
 failed the same way (no level in the window at slow_hot) before this change.
 
+## The printed CB base current left out the substrate
+The saturation bench printed out_cb_base_ua from the kit's [ib], which is
+the VBIC device's own base current. A saturated npn13G2 also feeds its
+substrate pnp from the base, so the base network delivers more: on the
+extracted core at fast_cold into 3:1 at 90 degrees the network delivers
+431 uA for the pair against 126 uA of device current. The device figure is
+now out_cb_device_ib_ua, and the bench prints the current that each base
+network delivers (out_cbp_delivered_ua, out_cbn_delivered_ua). Before the
+transient the bench takes three operating points, as it stands, with 50 uA
+drawn from each CB base, and with the supply 50 mV higher, and solves each
+base network as a source that follows vcc behind a resistance. The first
+version used the 50 uA point alone and read 385.9 uA where the schematic's
+divider resistors carried 380.7 uA, because the device's own base current
+drops 0.33 uA when its base is pulled down and vcc sags in the hold. With
+the third point and the device current at each point the two agree within
+0.01 uA (schematic, fast_cold, 3:1 at 90 degrees). ngspice's `write` pads a
+one-value vector with zeros, so these constants go into the raw file as
+full-length vectors.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages unless it says otherwise). Those of this
