@@ -26,8 +26,10 @@ Xce_n6 cn bn en gnd npn13G2 Nx=2
 Xce_n7 cn bn en gnd npn13G2 Nx=2
 
 * CB devices
-* One Nx=10 per half puts a single substrate network (about 1.4 kohm at 60 GHz) on each output
-* instead of five. The CB area error does not set the current, so no averaging is needed here.
+* One Nx=10 per half keeps the collector capacitance low (five Nx=2 units added about 7 fF
+* on each collector and tuned the output 4 GHz low). Its area draw moves the B-C capacitance
+* on the tank, so the halves stay balanced only as far as the output balun's center tap
+* holds the common mode at 60 GHz.
 Xcb_p op cbp cp gnd npn13G2 Nx=10
 Xcb_n on cbn cn gnd npn13G2 Nx=10
 
@@ -40,7 +42,9 @@ Xrsh op on gnd rppd w=1u l=30.8u b=0
 * 4 pF straight across the bases holds them together differentially from 30 GHz up,
 * so the strips and bypasses no longer set the base impedance in band. Any series
 * resistance here made the core less stable with the strips at half or twice.
-Xdamp_c cbp cbn cap_cmim w=52u l=52u
+* It is drawn as two 2 pF halves in anti-parallel, so each base carries one bottom plate.
+Xdamp_c1 cbp cbn cap_cmim w=36.75u l=36.75u
+Xdamp_c2 cbn cbp cap_cmim w=36.75u l=36.75u
 
 * CB base divider
 * One leg a base, 1.8k over 7.2k each: 0.8 of vcc, 0.56 mA, 0.72 kohm Thevenin together.

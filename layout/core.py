@@ -28,7 +28,7 @@ OUTPUT = {
     "ce_units": 7, "ce_nx": 2, "cb_nx": 10,
     "feed": (1.0, 6.47),
     "divider_top": (1.0, 6.65), "divider_bottom": (1.0, 27.5),
-    "damper_cap": 52.0, "damper_res": None,
+    "damper_cap": 36.75, "damper_res": None,
     "shunt": (1.0, 30.8), "collector_cap": None,
     "snubber": ((5.0, 0.5), 12.7),
 }
@@ -389,7 +389,7 @@ def stage_cell(spec, bypass):
         top = max(top, bypass_plate[3] + 1.2)
 
     # damper: capacitor left of the axis, resistor on the axis with its current across,
-    # or a Metal5 bar to the n riser where the stage has no damper resistor
+    # or two halves in anti-parallel, one a side, where the stage has no damper resistor
     if spec["damper_res"]:
         width = spec["damper_res"][0]
         damp = (-2.6, top + 0.6, -0.38, top + 0.6 + width)
@@ -399,23 +399,41 @@ def stage_cell(spec, bypass):
         stack(cell, (damp[0], damp[1], -0.9, damp[3]), "M1", "M5")
         rect(cell, "M1", (high[0], high[1], 3.6, high[3]))
         stack(cell, (0.9, high[1], 3.6, high[3]), "M1", "TM2")
+        halves = {"p": damper}
     else:
-        damper = capacitor(cell, side, -3.2 - side / 2, top + 1.2 + side / 2)
-        plate = damper["M5"]
-        high = (0.9, plate[1], 3.6, plate[1] + 4.0)
-        rect(cell, "M5", (plate[2] - 2.0, high[1], high[2], high[3]))
-        stack(cell, high, "M5", "TM2")
+        # Each bottom plate reaches the other half's top plate across the axis, in two bands
+        # placed point-symmetric about the pair's centre so that both nets see the same plate
+        # and link parasitics.
+        centre = top + 1.2 + side / 2
+        halves = {"p": capacitor(cell, side, -3.2 - side / 2, centre), "n": capacitor(cell, side, 3.2 + side / 2, centre)}
+        for half, sign in (("p", -1), ("n", 1)):
+            bottom, other = halves[half]["M5"], halves["n" if half == "p" else "p"]["TM1"]
+            band = (centre - sign * 2.0, centre - sign * 10.0)
+            band = (min(band), max(band))
+            tab = (bottom[2] - 1.0, band[0], 2.0, band[1]) if half == "p" else (-2.0, band[0], bottom[0] + 1.0, band[1])
+            rect(cell, "M5", tab)
+            reach = (-0.3, band[0], other[0] + 1.0, band[1]) if half == "p" else (other[2] - 1.0, band[0], 0.3, band[1])
+            rect(cell, "TM1", reach)
+            via = (-0.3, band[0], 2.0, band[1]) if half == "p" else (-2.0, band[0], 0.3, band[1])
+            cut_array(cell, METALS.index("M5"), via)
+        damper = halves["p"]
 
     # CB bases up to the damper on wide TopMetal2
-    plate = damper["TM1"]
     pad_p, pad_n = cb["p"]["pad"], cb["n"]["pad"]
+    plate = halves["p"]["TM1"]
     riser_p = (max(pad_p[0], plate[0] + 0.6), pad_bottom, min(pad_p[2], plate[2] - 0.6), plate[3] - 0.6)
     rect(cell, "TM2", riser_p)
     cut_array(cell, METALS.index("TM1"), (riser_p[0], plate[1] + 0.6, riser_p[2], riser_p[3]))
-    riser_n = (0.9, pad_bottom, max(pad_n[2], 3.6), high[3])
+    if "n" in halves:
+        plate = halves["n"]["TM1"]
+        riser_n = (max(pad_n[0], plate[0] + 0.6), pad_bottom, min(pad_n[2], plate[2] - 0.6), plate[3] - 0.6)
+        cut_array(cell, METALS.index("TM1"), (riser_n[0], plate[1] + 0.6, riser_n[2], riser_n[3]))
+        damper_top = max(half["M5"][3] for half in halves.values())
+    else:
+        riser_n = (0.9, pad_bottom, max(pad_n[2], 3.6), high[3])
+        damper_top = max(damper["M5"][3], high[3])
     rect(cell, "TM2", riser_n)
     risers = {"p": riser_p, "n": riser_n}
-    damper_top = max(damper["M5"][3], high[3])
 
     # divider legs and snubbers outside the damper, one group a side
     outer = max(cb_width + 2.5 + 2.0, -damper["M5"][0] + 1.0)
