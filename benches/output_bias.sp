@@ -18,7 +18,8 @@ Rsec_n bn ct 2
 Rpri_p vcc op 2
 Rpri_n vcc on 2
 
-Xdut bp bn op on cbp cbn ct bias 0 0 vcc 0 output_stage
+* long range, base leg switched in
+Xdut bp bn op on cbp cbn ct bias 0 0 vcc 0 0 vcc output_stage
 
 .control
 set num_threads=1

@@ -18,7 +18,8 @@ Rsec_n bn ct 2
 Rpri_p vcc op 2
 Rpri_n vcc on 2
 
-Xdut bp bn op on ct bias 0 0 vcc 0 output_core
+* long range, base leg switched in
+Xdut bp bn op on ct bias 0 0 vcc 0 0 vcc output_core
 
 .control
 set num_threads=1

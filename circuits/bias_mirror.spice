@@ -1,5 +1,5 @@
 * bias_mirror: HBT bias mirror with 1.2 V range switch
-.subckt bias_mirror ibias cascode range bias1 bias2 vcc gnd
+.subckt bias_mirror ibias cascode range bias1 bias2 vcc gnd leg_pg leg_ng
 
 * reference, long range
 Xref_long1 ref_c ref_b1 gnd gnd npn13G2 Nx=1      ; 0.6 mA, the stage emitter density
@@ -47,6 +47,20 @@ XRselect_pu bias2 select_n gnd rppd w=0.5u l=97u  ; 50 kohm, 2.5 ns edge into th
 XMselect select_n range gnd gnd sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMseries switched select_n bias2 bias2 sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=4.6p pd=21.36u ps=31.84u   ; 0.3 mV drop at tt
 XMpulldown switched select_n gnd gnd sg13_lv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; weak, limits crowbar on the way out
+
+* output CB base leg drive
+* The leg switches sit on vcc, so this shifter uses sg13_hv devices only and
+* swings rail to rail. The pull-up draws current only in the short range.
+XRleg_pu vcc leg_select gnd rppd w=0.5u l=194.4u  ; 100 kohm, 25 uA at tt
+XMleg_in leg_select range gnd gnd sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* leg gate drivers
+* Both gate nets are driven hard, one inverter apart. A leg that conducts at one
+* end only pulls its CB base by up to 0.5 V, so that window must stay short.
+XMleg_pg_n leg_pg leg_select gnd gnd sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMleg_pg_p leg_pg leg_select vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMleg_ng_n leg_ng leg_pg gnd gnd sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMleg_ng_p leg_ng leg_pg vcc vcc sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * wiring
 Xwire_bias1 bias1 gnd cparasitic c=30f

@@ -3,8 +3,8 @@
 .include output_stage.spice
 .include cb_bypass_damped.spice
 
-.subckt output_core bp bn op on ct bias ep en vcc gnd
-Xstage bp bn op on cb cb ct bias ep en vcc gnd output_stage
+.subckt output_core bp bn op on ct bias ep en vcc gnd leg_pg leg_ng
+Xstage bp bn op on cb cb ct bias ep en vcc gnd leg_pg leg_ng output_stage
 Xbypass1 cb gnd cb_bypass_damped
 Xbypass2 cb gnd cb_bypass_damped
 .ends output_core

@@ -33,8 +33,8 @@ Xint_damp int_damp gnd gnd rppd w=40u l=0.5u
 .ends interstage
 
 * output stage, with its strips, bypasses and emitter returns
-.subckt output_section out_bp out_ct out_bn out_op out_on vcc gnd bias2
-Xoutput out_bp out_bn out_op out_on out_cbp out_cbn out_ct bias2 out_ep out_en vcc gnd output_stage
+.subckt output_section out_bp out_ct out_bn out_op out_on vcc gnd bias2 leg_pg leg_ng
+Xoutput out_bp out_bn out_op out_on out_cbp out_cbn out_ct bias2 out_ep out_en vcc gnd leg_pg leg_ng output_stage
 Lout_ep out_ep gnd {out_return}
 Lout_en out_en gnd {out_return}
 Lout_strip1 out_cbx1 out_cbp {out_strip_end1}
@@ -67,7 +67,7 @@ Xopen rfin rfout vcc gnd range ibias ibias aubade_chirp_open
 .subckt aubade_chirp_open rfin rfout vcc gnd range ibias cascode
 Xdrv rfin drv_op drv_on vcc gnd bias1 driver_section
 Xint drv_op drv_on out_bp out_ct out_bn vcc gnd interstage
-Xout out_bp out_ct out_bn out_op out_on vcc gnd bias2 output_section
+Xout out_bp out_ct out_bn out_op out_on vcc gnd bias2 leg_pg leg_ng output_section
 Xbalun out_op out_on rfout vcc gnd output_balun
-Xbias ibias cascode range bias1 bias2 vcc gnd bias_mirror
+Xbias ibias cascode range bias1 bias2 vcc gnd leg_pg leg_ng bias_mirror
 .ends aubade_chirp_open

@@ -10,7 +10,7 @@ Lpkg vdd_mid vcc 0.5n
 Ibias vcc ibias 1.2m
 Vrange range_src 0 ${range_level}
 Rrange range_src range 1k
-Xbias ibias ibias range bias1 bias2 vcc 0 bias_mirror
+Xbias ibias ibias range bias1 bias2 vcc 0 leg_pg leg_ng bias_mirror
 
 * The source stands in for the driver's cascode collectors: a differential
 * current with the driver's 4 kohm collector shunt, stepped by the script,
@@ -20,7 +20,7 @@ Bdrive drv_on drv_op i=v(drive_amplitude)*sin(2*3.141592653589793*${frequency}*t
 Iac drv_on drv_op dc 0 ac 1m
 Rsource drv_op drv_on 4k
 Xint drv_op drv_on out_bp out_ct out_bn vcc 0 interstage
-Xout out_bp out_ct out_bn out_op out_on vcc 0 bias2 output_section
+Xout out_bp out_ct out_bn out_op out_on vcc 0 bias2 leg_pg leg_ng output_section
 Xbalun out_op out_on rfout vcc 0 output_balun
 Rload rfout 0 50
 
