@@ -21,7 +21,7 @@ DRIVER = {
     "divider_top": (1.0, 17.67), "divider_bottom": (1.0, 45.83),
     "damper_cap": 18.0, "damper_res": (20.0, 0.5),
     "shunt": (1.0, 15.1), "collector_cap": 2.8,
-    "snubber": None,
+    "snubber": None, "leg": None,
 }
 OUTPUT = {
     "name": "output_stage", "prefix": "out",
@@ -31,6 +31,8 @@ OUTPUT = {
     "damper_cap": 36.75, "damper_res": None,
     "shunt": (1.0, 30.8), "collector_cap": None,
     "snubber": ((5.0, 0.5), 12.7),
+    "leg": {"top": (3.0, 5.44), "bottom": (3.0, 25.43),
+            "pmos": {"w": "80u", "l": "0.45u", "ng": 8}, "nmos": {"w": "20u", "l": "0.45u", "ng": 2}},
 }
 BYPASS_SIDE = 30.0
 BYPASS_DAMPER = (60.0, 0.5)   # rppd w, l in um, about 3.3 ohm, output stage only
@@ -46,7 +48,7 @@ STRAP_GAP = 0.3          # emitter straps to the other half's emitter islands
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 LAYER = {"M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
          "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0),
-         "TM2": (134, 0), "MIM": (36, 0)}
+         "TM2": (134, 0), "MIM": (36, 0), "Poly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "TGO": (44, 0)}
 # cut between METALS[i] and METALS[i + 1]: name, size, space, margin
 CUTS = [("V1", 0.19, 0.29, 0.05), ("V2", 0.19, 0.29, 0.05), ("V3", 0.19, 0.29, 0.05),
         ("V4", 0.19, 0.29, 0.05), ("TV1", 0.42, 0.54, 0.42), ("TV2", 0.90, 1.06, 0.50)]
@@ -79,6 +81,10 @@ def label(cell, name, text, x, y):
 
 def cut_array(cell, index, box):
     name, size, space, margin = CUTS[index]
+    cuts(cell, name, size, space, margin, box)
+
+
+def cuts(cell, name, size, space, margin, box):
     x0, y0, x1, y1 = box
     pitch = size + space
     columns = int((x1 - x0 - 2 * margin + space) // pitch)
@@ -183,6 +189,63 @@ def substrate_tie(cell, box, high="M1"):
     place(cell, child, db.DCplxTrans(1.0, 0.0, False, x0, y0))
     if high != "M1":
         stack(cell, box, "M1", high)
+
+
+def switch(cell, kind, params, u, y, sign, bar_bottom):
+    """hv MOS, upright fingers, active area from u off the axis and y up, mirrored for sign < 0;
+    returns its drain (Metal2), gate (Metal1) and source (Metal1, down to bar_bottom) boxes."""
+    child = device(kind, **params)
+    if sign > 0:
+        trans = db.DCplxTrans(1.0, 0.0, False, u, y)
+    else:
+        trans = db.DCplxTrans(1.0, 180.0, True, -u, y)
+    place(cell, child, trans)
+
+    def draw(name, box):
+        result = moved(box, trans)
+        rect(cell, name, result)
+        return result
+
+    stripes, gates = [], []
+    for name, boxes in (("M1", stripes), ("Poly", gates)):
+        shapes = child.begin_shapes_rec(layer(name))
+        while not shapes.at_end():
+            boxes.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+            shapes.next()
+        boxes.sort(key=lambda box: box.left)
+    top = stripes[0].top
+
+    # gate strap, with the thick-oxide marker grown over it
+    strap = (gates[0].left, gates[0].top, gates[-1].right, gates[0].top + 0.5)
+    draw("Poly", strap)
+    cuts(cell, "Cont", 0.16, 0.18, 0.07, moved(strap, trans))
+    gate = draw("M1", (strap[0], top + 0.3, strap[2], top + 1.4))
+    cut_array(cell, 0, moved((strap[0], top + 0.75, strap[2], top + 1.4), trans))
+    oxide = extent(child, "TGO")
+    draw("TGO", (oxide[0], oxide[1], oxide[2], strap[3] + 0.4))
+
+    # drains on Metal2
+    for stripe in stripes[1::2]:
+        middle = stripe.center().x
+        cut_array(cell, 0, draw("M1", (middle - 0.15, 1.0, middle + 0.15, 3.0)))
+    drain = draw("M2", (stripes[1].left - 0.3, 1.0, stripes[-2].right + 0.3, 3.0))
+
+    # sources and bulk tap on one Metal1 bar below the fingers
+    if kind == "pmosHV":
+        tap_left = -2.4
+        tap = device("ntap1", w="1u", l="%gu" % (top - stripes[0].bottom))
+        well = extent(child, "NWell")
+        draw("NWell", (tap_left - 0.24, well[1], well[2], well[3]))
+    else:
+        tap_left = oxide[2] + 0.8
+        tap = device("ptap1", w="1u", l="%gu" % (top - stripes[0].bottom))
+    place(cell, tap, trans * db.DCplxTrans(1.0, 0.0, False, tap_left, 0.0))
+    low = bar_bottom - y
+    draw("M1", (tap_left + 0.08, low, tap_left + 0.92, 1.0))
+    for stripe in stripes[0::2]:
+        draw("M1", (stripe.left, -0.2, stripe.right, 0.0))
+    source = draw("M1", (min(stripes[0].left, tap_left + 0.08), low, max(stripes[-1].right, tap_left + 0.92), -0.2))
+    return {"drain": drain, "gate": gate, "source": source}
 
 
 # bypass cell, MIM from (0, 0), tie above its top left corner
@@ -441,6 +504,7 @@ def stage_cell(spec, bypass):
     gnd_y = max(damper_top, leg_bottom + spec["divider_bottom"][1] + 1.2) + 1.6
     vcc_y = gnd_y + 2.6
     vcc_ends = []
+    switches = {}
     for half, sign in (("p", -1), ("n", 1)):
         x = sign * (outer + 1.0)
         if spec["snubber"]:
@@ -469,6 +533,48 @@ def stage_cell(spec, bypass):
         rect(cell, "M1", (bottom_leg[1][0], bottom_leg[1][1], bottom_leg[1][2], gnd_y + 1.0))
         vcc_ends.append(top_leg[1])
 
+        # long-range leg outside the divider, its switches above the supply
+        # The leg meets the CB base only at its resistor ends, on a Metal1 bar no taller than
+        # those ends, so that its wiring adds little to the base.
+        if spec["leg"]:
+            leg = spec["leg"]
+            u = abs(x) + 2.0 + spec["divider_bottom"][0] / 2 + 1.0
+            u_top = u + leg["top"][0] / 2
+            u_bottom = u + leg["top"][0] + 1.0 + leg["bottom"][0] / 2
+            high_leg = resistor(cell, leg["top"], sign * u_top, leg_bottom + 0.43 + leg["top"][1] / 2)
+            low_leg = resistor(cell, leg["bottom"], sign * u_bottom, leg_bottom + 0.43 + leg["bottom"][1] / 2)
+            edge = joint[0] if sign < 0 else joint[2]
+            far = low_leg[0][0] if sign < 0 else low_leg[0][2]
+            rect(cell, "M1", (edge, low_leg[0][1], far, low_leg[0][3]))
+
+            y = vcc_y + 1.9
+            nmos = device("nmosHV", **leg["nmos"])
+            u_nmos = u_bottom - nmos.dbbox_per_layer(layer("M1")).center().x
+            pmos = device("pmosHV", **leg["pmos"])
+            u_pmos = u_nmos + nmos.dbbox_per_layer(layer("TGO")).left - 1.5 - pmos.dbbox_per_layer(layer("NWell")).right
+            switches[half] = {
+                "nmos": switch(cell, "nmosHV", leg["nmos"], u_nmos, y, sign, gnd_y - 1.0),
+                "pmos": switch(cell, "pmosHV", leg["pmos"], u_pmos, y, sign, vcc_y - 0.6)}
+            for end, drain in ((high_leg[1], switches[half]["pmos"]["drain"]), (low_leg[1], switches[half]["nmos"]["drain"])):
+                foot = (end[0], end[1], end[2], end[3] + 1.0)
+                rect(cell, "M1", foot)
+                cut_array(cell, 0, foot)
+                rect(cell, "M2", foot)
+                reach = (max(foot[0], drain[0]), min(foot[2], drain[2]))
+                if reach[1] - reach[0] < 0.5:
+                    raise ValueError("leg resistor end misses its switch's drain bar")
+                middle = (reach[0] + reach[1]) / 2
+                runner = (middle - 0.25, end[1], middle + 0.25, drain[3])
+                rect(cell, "M2", runner)
+
+            # PMOS sources up from the supply bus, NMOS sources from the ground bus run out to them
+            source = switches[half]["pmos"]["source"]
+            inner = source[0] if sign > 0 else source[2]
+            left, right = sorted((inner, inner + sign * 2.6))
+            stack(cell, (left, source[1], right, source[1] + 1.2), "M1", "M3")
+            source = switches[half]["nmos"]["source"]
+            rect(cell, "M1", (x, gnd_y - 1.0, source[2] if sign > 0 else source[0], gnd_y + 1.0))
+
     # supply above the ground bus, reached on Metal2 across it
     for end in vcc_ends:
         foot = (end[0], end[1], end[2], end[3] + 1.0)
@@ -481,6 +587,18 @@ def stage_cell(spec, bypass):
     rect(cell, "M1", (vcc_ends[0][0] - 4.0, gnd_y - 1.0, vcc_ends[1][2] + 4.0, gnd_y + 1.0))
     substrate_tie(cell, (-1.0, gnd_y - 0.9, 1.0, gnd_y + 0.9))
     ports["gnd"] = ("M1", 0.0, gnd_y)
+
+    # switch gates across the axis, leg_pg on Metal2 and leg_ng on Metal3, labelled apart
+    if switches:
+        gate_p, gate_n = switches["p"]["pmos"]["gate"], switches["n"]["pmos"]["gate"]
+        rect(cell, "M2", (gate_p[0], gate_p[1], gate_n[2], gate_p[3]))
+        ports["leg_pg"] = ("M2", -20.0, (gate_p[1] + gate_p[3]) / 2)
+        gate_p, gate_n = switches["p"]["nmos"]["gate"], switches["n"]["nmos"]["gate"]
+        for gate in (gate_p, gate_n):
+            rect(cell, "M2", gate)
+            cut_array(cell, 1, (gate[0], gate[3] - 0.65, gate[2], gate[3]))
+        rect(cell, "M3", (gate_p[0], gate_p[1], gate_n[2], gate_p[3]))
+        ports["leg_ng"] = ("M3", 20.0, (gate_p[1] + gate_p[3]) / 2)
 
     # CE base feed, below the base buses
     y = outermost["b"] - 1.5
