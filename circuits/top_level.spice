@@ -47,12 +47,19 @@ Xout_bypass2 out_cbx2 gnd cb_bypass_damped
 * output balun into the 50 ohm feed
 .subckt output_balun out_op out_on rfout vcc gnd
 Xbalun_out out_op bout_pct out_on rfout bout_sct gnd coupled_pair lpri=280p lsec=38p
-Lbout_feed vcc bout_feed 20p
-XRbout_feed bout_feed bout_pct Rparasitic r=0.1
-* About 70 fF and 2.5 ohm series-resonate the primary's common-mode inductance
+* The center tap is fed through a 300 pH line, so the output stage's common mode
+* stays off vcc. Through a short feed it reached the interstage center tap, and a
+* 10% area error in one output CB device took the driver's collectors up to 74
+* degrees apart. About 100 ohm behind 1 pF damps the line's 27 GHz resonance
+* with the center tap, which otherwise pumped a parametric oscillation at saturation.
+Lbout_feed vcc bout_feed 300p
+XRbout_feed bout_feed bout_pct Rparasitic r=0.5
+Xbout_feed_block vcc bout_feed_damp cap_cmim w=26u l=26u
+Xbout_feed_damp bout_feed_damp bout_feed gnd rppd w=2u l=0.5u b=0
+* About 50 fF and 2.5 ohm series-resonate the primary's common-mode inductance
 * near 120 GHz. With a 0.6 pF short here the class-AB second harmonic stood
 * 0.93 V on the collectors at saturation and took the CB Vcb past BVcbo.
-Xbout_ct bout_pct bout_damp cap_cmim w=7u l=7u
+Xbout_ct bout_pct bout_damp cap_cmim w=6u l=6u
 Xbout_damp bout_damp gnd gnd rppd w=80u l=0.5u
 Xout_tune rfout gnd cap_cmim w=7.5u l=7.5u
 .ends output_balun
