@@ -47,26 +47,26 @@ Xdamp_c1 cbp cbn cap_cmim w=36.75u l=36.75u
 Xdamp_c2 cbn cbp cap_cmim w=36.75u l=36.75u
 
 * CB base divider
-* 0.8 of vcc, 0.28 mA a base. It alone holds the bases in the short range.
-Xdiv_top_p vcc cbp gnd rppd w=1u l=6.65u b=0
-Xdiv_bot_p cbp gnd gnd rppd w=1u l=27.5u b=0
-Xdiv_top_n vcc cbn gnd rppd w=1u l=6.65u b=0
-Xdiv_bot_n cbn gnd gnd rppd w=1u l=27.5u b=0
+* 0.78 of vcc, 0.31 mA a base, 1.44 kohm. It alone holds the bases in the short range.
+Xdiv_top_p vcc cbp gnd rppd w=1u l=6.83u b=0
+Xdiv_bot_p cbp gnd gnd rppd w=1u l=24.97u b=0
+Xdiv_top_n vcc cbn gnd rppd w=1u l=6.83u b=0
+Xdiv_bot_n cbn gnd gnd rppd w=1u l=24.97u b=0
 
 * CB base leg, long range
-* A second 0.8 divider on each base takes the long-range Thevenin from 1.44 to
+* A second 0.78 divider on each base takes the long-range Thevenin from 1.44 to
 * 0.35 kohm a base. The saturated CB devices draw several hundred uA from their
-* bases at the rated drive, which at 1.44 kohm let the bases fall 0.5 V and added
-* that to the collector-base peak. The leg is switched at both ends because a
-* leg open at one end still pulls its base. The resistors include about 85 ohm
+* bases at the rated drive, which at 1.44 kohm let the bases fall up to 0.35 V and
+* added that to the collector-base peak. The leg is switched at both ends because
+* a leg open at one end still pulls its base. The leg ratio counts about 85 ohm
 * of switch on resistance at each end.
-Xleg_pmos_p leg_high_p leg_pg vcc vcc sg13_hv_pmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-Xleg_top_p leg_high_p cbp gnd rppd w=3u l=5.44u b=0
-Xleg_bottom_p cbp leg_low_p gnd rppd w=3u l=25.43u b=0
+Xleg_pmos_p leg_high_p leg_pg vcc vcc sg13_hv_pmos w=80u l=0.45u ng=4 ad=7.6p as=17.4p pd=40.76u ps=101.74u
+Xleg_top_p leg_high_p cbp gnd rppd w=3u l=5.6u b=0
+Xleg_bottom_p cbp leg_low_p gnd rppd w=3u l=22.99u b=0
 Xleg_nmos_p leg_low_p leg_ng gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-Xleg_pmos_n leg_high_n leg_pg vcc vcc sg13_hv_pmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-Xleg_top_n leg_high_n cbn gnd rppd w=3u l=5.44u b=0
-Xleg_bottom_n cbn leg_low_n gnd rppd w=3u l=25.43u b=0
+Xleg_pmos_n leg_high_n leg_pg vcc vcc sg13_hv_pmos w=80u l=0.45u ng=4 ad=7.6p as=17.4p pd=40.76u ps=101.74u
+Xleg_top_n leg_high_n cbn gnd rppd w=3u l=5.6u b=0
+Xleg_bottom_n cbn leg_low_n gnd rppd w=3u l=22.99u b=0
 Xleg_nmos_n leg_low_n leg_ng gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
 * CB base snubber

@@ -366,3 +366,109 @@ belong to parts that are not built yet and stand in signoff/pending.
        loss of the new input match sits ahead of the driver.
      - Rows driver_compression_high and driver_compression_low (at most
        0.2 dB at slow_hot).
+
+Review of the third cut
+-----------------------
+
+The landed third cut was reviewed by reading its netlists and the clean-clone
+CI run, by reading the saturated collector and CB base waveforms at
+fast_cold, and by runs that CI does not make: the rated drive into 3:1 at the
+band edges and at 85 C, a range toggle and a supply ramp under the rated
+drive, the inductances scaled with compression at slow_hot, and other
+mismatch draws. Cases M3 to M10 come from that review, and M1 and M2 from a
+reading of the revised plan by hand arithmetic. M6 (the wake-up under rated
+drive) and M9 (the main command) belong to the power-down mode and to the
+next round of records, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - critical
+     - An npn follower on the output CB bases cannot reach 0.8 of vcc (its
+       emitter stays a Vbe under vcc, 1.48 V at slow_cold), and tracks
+       k(vcc - Vbe).
+     - The rppd divider stays. A second 0.8 divider leg on each output CB
+       base, switched in for the long range by sg13_hv devices from a range
+       level shifter, takes the base from 1.44 to 0.35 kohm.
+     - Rows output_cb_sag and output_cb_sag_vswr (at most 100 mV at the
+       rated drive), out_cb_base_ratio and out_ce_vcb_v printed by idle_high
+       and idle_low, the output_bias row of the drawn stage.
+   * - M2
+     - major
+     - The switched leg is a new path from vcc that power-down must open.
+     - Listed with every other path in the plan of the power-down mode
+       (design notes). Its switches are sg13_hv devices.
+     - The off-current rows of the power-down mode (signoff/pending until
+       that mode is built).
+   * - M3
+     - major
+     - Over 100 mismatch samples the driver's collectors came up to 74
+       degrees from antiphase (33 over the 30 degree row) and the output
+       stage's up to 21.9 degrees.
+     - The cause is the output CB devices' base-collector capacitance, whose
+       area draw detunes one half's collector tank. Its common mode reached
+       the driver through the output balun's center-tap feed, vcc and the
+       interstage center tap. The output center tap is now fed through a
+       damped 300 pH line, which keeps that common mode off vcc and leaves
+       no common-mode resonance in the band.
+     - The imbalance rows at every corner and over CI's ten samples, and
+       make imbalance-100 (100 samples on a seed that neither CI nor the
+       design work used, with its distribution; doc/records).
+   * - M4
+     - major
+     - At 57 GHz into 3:1 at 90 degrees at fast_cold the output CB Vcb
+       reached 3.86 V.
+     - The stiff CB base of M1 and the center-tap feed of M3.
+     - Rows output_cb_vcb_vswr_57ghz and output_cb_vcb_vswr_64ghz beside the
+       60 GHz row, and make saturation-phases at eight phases and 57, 60
+       and 64 GHz.
+   * - M5
+     - major
+     - out_cb_base_ua read the device's own base current and left out what
+       a saturated device sends into its substrate.
+     - The device figure is now out_cb_device_ib_ua. The saturation benches
+       print the DC current that each base network delivers, from three
+       operating points (as it stands, 50 uA drawn from each base, supply
+       50 mV higher) and the base's fall in the hold.
+     - tests/test_saturation.py (known resistance and current, a factor of 2,
+       a swapped sign, missing vectors), and a schematic run against the
+       divider resistors' own currents (within 0.01 uA).
+   * - M6
+     - major
+     - A supply ramp under the rated drive peaks the output CB Vcb at
+       3.80 V, because the CB bases come up behind the collector swing.
+     - Due with the power-down mode's wake sequence.
+     - The wake-up bench under rated drive (signoff/pending).
+   * - M7
+     - minor
+     - README and datasheet quoted a failed CI run and records of the second
+       cut.
+     - Due with the round of records on the version that lands.
+     - signoff/pending until then.
+   * - M8
+     - minor
+     - The strip sweep ran only mu and the kick, while the emitter returns
+       move the stage gain by 4 to 5 dB.
+     - make strip-sweep also runs compression_high and compression_low at
+       slow_hot in each of its six cases.
+     - doc/records/strip_sweep_*_compression.md; every miss in
+       signoff/pending.
+   * - M9
+     - major
+     - make typical judged every row at tt and stopped at the driver
+       compression row.
+     - Due with the round of records on the version that lands.
+     - signoff/pending until then.
+   * - M10
+     - minor
+     - The 4 pF cross capacitor was one plate left of the axis, so the
+       extracted cbn carried 44.1 fF to ground against 22.9 fF on cbp.
+     - Two 2 pF halves in anti-parallel, mirrored about the axis.
+     - Extracted 32.9 and 33.0 fF on cbp and cbn; the imbalance rows.

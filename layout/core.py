@@ -27,12 +27,12 @@ OUTPUT = {
     "name": "output_stage", "prefix": "out",
     "ce_units": 7, "ce_nx": 2, "cb_nx": 10,
     "feed": (1.0, 6.47),
-    "divider_top": (1.0, 6.65), "divider_bottom": (1.0, 27.5),
+    "divider_top": (1.0, 6.83), "divider_bottom": (1.0, 24.97),
     "damper_cap": 36.75, "damper_res": None,
     "shunt": (1.0, 30.8), "collector_cap": None,
     "snubber": ((5.0, 0.5), 12.7),
-    "leg": {"top": (3.0, 5.44), "bottom": (3.0, 25.43),
-            "pmos": {"w": "80u", "l": "0.45u", "ng": 8}, "nmos": {"w": "20u", "l": "0.45u", "ng": 2}},
+    "leg": {"top": (3.0, 5.6), "bottom": (3.0, 22.99),
+            "pmos": {"w": "80u", "l": "0.45u", "ng": 4}, "nmos": {"w": "20u", "l": "0.45u", "ng": 2}},
 }
 BYPASS_SIDE = 30.0
 BYPASS_DAMPER = (60.0, 0.5)   # rppd w, l in um, about 3.3 ohm, output stage only
@@ -570,8 +570,11 @@ def stage_cell(spec, bypass):
             # PMOS sources up from the supply bus, NMOS sources from the ground bus run out to them
             source = switches[half]["pmos"]["source"]
             inner = source[0] if sign > 0 else source[2]
-            left, right = sorted((inner, inner + sign * 2.6))
+            # The stack keeps clear of the divider's vcc vias, and Metal3 runs on to the bus.
+            left, right = sorted((inner + sign * 1.2, inner + sign * 3.8))
             stack(cell, (left, source[1], right, source[1] + 1.2), "M1", "M3")
+            left, right = sorted((inner, inner + sign * 3.8))
+            rect(cell, "M3", (left, source[1], right, source[1] + 1.2))
             source = switches[half]["nmos"]["source"]
             rect(cell, "M1", (x, gnd_y - 1.0, source[2] if sign > 0 else source[0], gnd_y + 1.0))
 

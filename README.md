@@ -207,7 +207,12 @@ about 370 ohm differential through the output balun, which is as high as the
 slow_cold headroom allows.
 
 Each CB base has its own port and its own divider leg, 0.72 of vcc in the
-driver and 0.8 of vcc in the output stage. The strip that joins the two bases
+driver and 0.78 of vcc in the output stage. In the long range each output CB
+base also gets a second 0.78 divider leg, switched in at both ends by
+sg13_hv devices, which takes the base from 1.44 to 0.35 kohm, so the bases
+fall at most about 100 mV under the saturated CB devices' base current. A
+level shifter in the mirror, pulled up from vcc, drives the switch gates
+from the range pin. The strip that joins the two bases
 runs to a bypass cell at each end, and all of its inductance sits in the top
 level (circuits/interconnect.spice, written by the layout script from the
 drawn lengths). The drawn strip values are closed-form estimates that may be
@@ -227,11 +232,20 @@ A radar runs its chirp saturated, so the output stage is sized to survive
 3:1 antenna mismatch. Deep in saturation the class-AB output stage draws a
 large second-harmonic current in common mode. The output balun's center tap
 therefore series-resonates the primary's common-mode inductance near
-120 GHz (about 70 fF with 2.5 ohm), which keeps that harmonic off the
-collectors, and the output CB bases sit at 0.8 of vcc, so the collector-base
-junctions stay under the minimum BVcbo of 3.8 V. The interstage center tap
-reaches its 0.6 pF through 5 ohm, which damps a common-mode resonance near
-100 GHz.
+120 GHz (about 50 fF with 2.5 ohm), which keeps that harmonic off the
+collectors, and the output CB bases sit at 0.78 of vcc on their stiff
+long-range divider, so the collector-base junctions stay under the minimum
+BVcbo of 3.8 V. The interstage center tap reaches its 0.6 pF through 5 ohm,
+which damps a common-mode resonance near 100 GHz.
+
+The output balun's center tap is fed from vcc through a 300 pH line, damped
+by about 100 ohm behind 1 pF. The area draw of an output CB device detunes
+its half's collector tank and puts common mode on the output collectors.
+With a short feed that common mode reached the interstage center tap
+through vcc and pulled the driver's collectors up to 74 degrees apart over
+100 mismatch samples. Behind the line the output collectors see 23 to 29 ohm
+of common-mode impedance across the band with no resonance in it, and the
+driver is no longer disturbed.
 
 The input balun is larger than a plain match needs. Its secondary's winding
 loss lowers the Q of the driver's input, whose reactance moves by about

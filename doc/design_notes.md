@@ -485,6 +485,135 @@ the third point and the device current at each point the two agree within
 one-value vector with zeros, so these constants go into the raw file as
 full-length vectors.
 
+## The halves came apart under mismatch
+Over 100 mismatch samples at tt (imbalance, seed 7, extracted stages) the
+driver's collectors came up to 74 degrees from antiphase, 33 samples over the
+30 degree row, with a median of 22.8 degrees, while the nominal imbalance was
+2 degrees. Earlier runs had already shown that the output stage's two CB
+devices set it. To find which of their area-scaled quantities does, we ran
+a copy of the npn13G2 card with a multiplier on each group of parameters and
+set one group at a time to 1.1 on one CB device only (all groups together
+reproduce an area of 1.1 exactly):
+
+| Scaled by 1.1 | Driver collectors | Output collectors |
+|---|---|---|
+| cjc, cbco | -0.57 dB, -12.2 degrees | -2.7 degrees |
+| cjep | -0.58 dB, -10.4 degrees | -2.8 degrees |
+| cjcp | -0.15 dB, -2 degrees | under 0.1 degree |
+| cje, cbeo, every current, rth, cth | under 0.05 dB and 0.5 degrees | under 0.1 degree |
+| base and emitter resistance | up to 0.21 dB and 2.2 degrees | under 0.1 degree |
+
+So it is the CB device's base-collector capacitance, which sits on the
+collector tank. With both CB bases held by 1 nF the same draw still gave
+-19.2 degrees, so the base network plays no part. One half's tank detunes,
+which puts common mode on the output collectors. The output balun's center
+tap passed it through its 20 pH feed onto vcc, which has only the 0.5 nH
+package behind it, and from there through the interstage feed into the
+interstage center tap: per volt of drive, the output center tap went from
+0.10 to 1.06 V and the driver's common mode from 0.065 to 0.68 V against
+3.7 V differential. The common-mode impedance at the output collectors
+peaked at 79 ohm near 65 GHz, a resonance of the collector capacitance with
+the path through vcc to the interstage center tap. Attempts, each judged by
+100 samples (seed 7) and by the saturated CB Vcb at fast_cold (50 ohm, and
+3:1 at 90 degrees at 57 GHz, the worst case, -10 dBm available):
+- Five Nx=2 CB units a half, to average the draw. They added about 7 fF on
+  each collector, moved the common-mode peak to 60 GHz, cost 2 dB of S21,
+  and left 34 samples over 2 dB of driver amplitude imbalance.
+- A series trap of 100 pH, 70 fF and 10 ohm from the output center tap to
+  ground, resonant at 60 GHz: every sample within its rows (driver 21.6
+  degrees at worst), but it detuned the 120 GHz common-mode short and the
+  saturated Vcb rose from 3.85 to 4.23 V.
+- About 30 ohm in the interstage feed with a damped 0.6 pF decoupling on vcc:
+  driver within 11.9 degrees and 0.42 dB, but the Vcb rose to 4.22 V,
+  because the path through vcc had been part of the second harmonic's
+  return.
+- The center tap fed through a 300 pH line (this design), with its own
+  series-resonant 50 fF and 2.5 ohm to ground. The common-mode impedance in
+  the band is now 23 to 29 ohm and capacitive (no resonance between 30 and
+  114 GHz), and 10 ohm at 114 GHz against 16 ohm before. With the switched
+  CB leg: driver within 1.14 dB and 2.7 degrees, output within 0.87 dB and
+  2.2 degrees over the 100 samples of seed 7, and the saturated Vcb 3.17 V
+  (57 GHz, 3:1) and 3.00 V (50 ohm). On seed 11 the worst sample reached
+  1.60 dB (driver) and 1.41 dB (output), and the phases stayed under 6.2
+  degrees.
+
+The bare line resonated with the center-tap capacitance near 27 GHz (208 ohm
+of common-mode impedance). At fast_cold into 50 ohm at the rated drive the
+collectors then carried a 20.6 GHz common-mode and a 39.4 GHz differential
+tone, a parametric oscillation pumped by the drive, and the CB Vcb reached
+5.58 V. About 100 ohm across the line takes the peak to 71 ohm and the
+oscillation is gone. A resistor straight across the line, though, made the
+operating point of 2 in 100 mismatch samples fail (timestep too small in a
+driver HBT, seed 11), so the damper sits behind 1 pF.
+
+The cross capacitor was also redrawn as two 2 pF halves in anti-parallel,
+mirrored about the stage's axis, so each CB base carries one bottom plate:
+the extracted capacitance to ground is 32.9 and 33.0 fF on cbp and cbn,
+against 22.9 and 44.1 fF with one plate. With the old center-tap feed this
+alone moved the worst of CI's ten samples from 29.6 to 40.4 degrees, which
+showed how close to the edge the balance sat.
+
+## The CB bases sagged under the saturated CB devices
+At the rated drive the saturated output CB devices draw several hundred uA
+from their bases (most of it into the substrate), and the 1.44 kohm a base of
+the divider let the bases fall 89 to 186 mV into 50 ohm over the corners and
+up to 352 mV into 3:1 at fast_cold, which adds to the collector-base peak
+(3.86 V at 57 GHz into 3:1 at 90 degrees). An npn follower cannot hold the
+base at 0.8 of vcc. Each output CB base now has a second divider leg,
+switched in for the long range by an sg13_hv PMOS at vcc and an sg13_hv NMOS
+at ground. Each leg is about 0.59 over 2.1 kohm with the switches (0.46 kohm
+Thevenin), so a base sees 0.35 kohm in the long range. The legs draw 1.73 mA
+(4.3 mW at tt), which the long range has room for, and are open in the short
+range, which is 1.5 mW from its limit. A level shifter in the mirror makes
+the gate levels from the range pin: an sg13_hv NMOS with its gate on range
+against a 100 kohm pull-up from vcc, and two hv inverters from vcc. The
+pull-up draws 25 uA in the short range only. The extracted core with the
+leg falls 45 to 80 mV at fast_cold instead of 156 to 348 mV.
+
+Two things failed on the way:
+- Taking leg_ng straight from the pull-up node turned the NMOS switches on
+  over about 13 ns while the PMOS switched at once. The leg then conducted
+  at one end only and pulled the CB bases 0.24 to 0.5 V at each range
+  toggle. Slowing the PMOS made it worse (0.56 V for 44 ns). Both gate nets
+  now come from hv inverters, one inverter apart, and the bases move 140 to
+  236 mV for under 8 ns.
+- On the schematic, lowering the base ratio with the stiff base lost output
+  power (long-range OP1dB at slow_hot 6.35, 6.17 and 6.00 dBm at 0.8, 0.76
+  and 0.72 of vcc), but the schematic has lost its wire estimates. On the
+  extracted core the same step went the other way, and the leg and the
+  center-tap line together had cost 0.18 dB at 0.8 (5.73 dBm against 5.91
+  before them): compression_high at slow_hot gave 5.73, 5.96 and 6.18 dBm
+  at 0.8, 0.78 and 0.76, while the worst 3:1 case (64 GHz, 90 degrees,
+  fast_cold) rose from 3.42 to 3.54 and 3.69 V. Both dividers now sit at
+  0.78 of vcc, which keeps 0.26 V to the minimum BVcbo there, the CE
+  collector-base junction 25 mV reverse-biased at slow_cold, and the base
+  level of the two ranges within a few mV.
+
+The legs are drawn outside each divider and meet the base only at their rppd
+ends, so each base gains under 1 fF. Their switches sit above the vcc bus,
+so the runners to the DC nodes carry the routing length, and the
+thick-oxide marker is extended over the contacted gate straps so that no
+marker edge crosses a device.
+
+## Plan of the power-down mode
+Every path from vcc to ground must open when the IP is off:
+
+| Path | Current at tt, long range |
+|---|---|
+| output CB dividers (Xdiv, not switched today) | 0.56 mA |
+| output CB legs (open in the short range only) | 1.73 mA |
+| driver CB dividers (Xrcb) | 0.30 mA |
+| mirror cascode divider (XRdiv_top) | 30 uA |
+| beta helper collector (XRhelper_c) and its pull-down | 60 to 120 uA |
+| range level shifter pull-up (XRleg_pu, short range only) | 25 uA |
+| stage currents through the interstage and output balun feeds | 21.6 mA |
+
+The legs open with leg_pg high and leg_ng low, which today only the short
+range gives, so power-down needs its own drive of both nets. A power-down
+that forced the legs open through the shifter's input device would draw the
+pull-up's 25 uA, so the pull-up must be switched too. Every such switch
+touches vcc or a CB base and is an sg13_hv device.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages unless it says otherwise). Those of this
