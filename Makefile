@@ -72,7 +72,7 @@ worst-seed: setup layout model
 # the design work used (7 and 11 were used while choosing the CB devices)
 imbalance-100: setup layout model
 	python3 sweeps/record.py doc/records/imbalance_100.md "Imbalance between the halves over 100 mismatch samples at tt" \
-	    -- signoff sim $(CONFIG) imbalance --corner tt --samples 100 --seed 23 --out build/imbalance_100; \
+	    -- signoff sim $(CONFIG) imbalance --corner tt --samples 100 --seed 23 -j 1 --out build/imbalance_100; \
 	status=$$?; \
 	python3 -m measure.spread build/imbalance_100/spec/values.csv --count 100 --record doc/records/imbalance_100.md || exit 1; \
 	exit $$status
