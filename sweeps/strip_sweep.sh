@@ -2,10 +2,13 @@
 # Strip and emitter-return inductances at half and twice their drawn values, alone
 # and together: mu and kick Q at fast_cold in both ranges, and the compression benches
 # at slow_hot, where the returns move the stage gain most. Each case runs in a copy of
-# the project, so the committed include stays as drawn.
+# the project, so the committed include stays as drawn. The six cases run side by
+# side, two cores each, because each case alone leaves most of the machine idle.
 set -u
-status=0
-for case in strip:0.5 strip:2 return:0.5 return:2 both:0.5 both:2; do
+
+run_case() {
+    case=$1
+    status=0
     group=${case%%:*}
     scale=${case##*:}
     copy=build/strip_sweep/${group}_x$scale
@@ -38,11 +41,22 @@ PYTHON
         --note "$what of circuits/interconnect.spice is multiplied by $scale in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges (extracted stages)." \
         "doc/records/strip_sweep_${group}_x$scale.md" "$what times $scale at fast_cold" \
         -- signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low \
-        --corner fast_cold --samples 0 --out build/strip || status=1
+        --corner fast_cold --samples 0 -j 2 --out build/strip || status=1
     python3 sweeps/record.py --cwd "$copy" \
         --note "$what of circuits/interconnect.spice is multiplied by $scale in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages)." \
         "doc/records/strip_sweep_${group}_x${scale}_compression.md" "$what times $scale, compression at slow_hot" \
         -- signoff sim signoff/aubade_chirp.toml compression_high compression_low \
-        --corner slow_hot --samples 0 --out build/strip_compression || status=1
+        --corner slow_hot --samples 0 -j 2 --out build/strip_compression || status=1
+    return $status
+}
+
+pids=""
+for case in strip:0.5 strip:2 return:0.5 return:2 both:0.5 both:2; do
+    run_case "$case" &
+    pids="$pids $!"
+done
+status=0
+for pid in $pids; do
+    wait "$pid" || status=1
 done
 exit $status

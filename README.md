@@ -47,52 +47,56 @@ their curves.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz, long range | at least 12 dB | 34.58 | 28.22 | 32.71 | 37.62 | sparam_high |
-| OP1dB at 60 GHz, long range | at least 5 dBm | 7.73 | 5.90 | 7.60 | 9.43 | compression_high |
-| OP1dB at 60 GHz, short range | at least -1 dBm | 3.65 | 0.58 | 2.68 | 7.76 | compression_low |
-| Supply power up to OP1dB, long range | at most 70 mW (tt) | 61.1 |  |  |  | compression_high |
-| Supply power up to OP1dB, short range | at most 37 mW (tt) | 35.5 |  |  |  | compression_low |
+| S21 at 60 GHz, long range | at least 12 dB | 34.55 | 28.20 | 32.68 | 37.59 | sparam_high |
+| OP1dB at 60 GHz, long range | at least 5 dBm | 7.85 | 5.96 | 7.71 | 9.45 | compression_high |
+| OP1dB at 60 GHz, short range | at least -1 dBm | 3.68 | 0.62 | 2.71 | 7.72 | compression_low |
+| Supply power up to OP1dB, long range | at most 70 mW (tt) | 65.9 |  |  |  | compression_high |
+| Supply power up to OP1dB, short range | at most 37 mW (tt) | 35.6 |  |  |  | compression_low |
 | Least mu, 1 to 200 GHz, long range | above 1 | 1.049 | 1.043 | 1.042 | 1.049 | sparam_high |
 | Least mu, 1 to 200 GHz, short range | above 1 | 1.049 | 1.044 | 1.043 | 1.049 | sparam_low |
 | Least phase margin of the mirror loop, both ranges | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain |
-| Slowest stage settling after a range toggle | at most 100 ns | 7.3 | 9.1 | 5.7 | 11.9 | range_settle |
-| Transient gain at 60 GHz, long range | at least 12 dB | 34.57 | 28.08 | 32.58 | 37.77 | compression_high |
-| Model against transistors, OP1dB, long range | within 1 dB | 0.09 | 0.04 | 0.11 | no value | model_agreement |
-| PAE at OP1dB, long range (printed) | | 9.7% | 6.9% | 10.1% | 12.7% | compression_high |
-| PAE at OP1dB, short range (printed) | | 6.5% | 3.6% | 5.7% | 13.2% | compression_low |
+| Slowest stage settling after a range toggle | at most 100 ns | 6.1 | 7.5 | 6.8 | 5.4 | range_settle |
+| Transient gain at 60 GHz, long range | at least 12 dB | 34.54 | 28.06 | 32.55 | 37.75 | compression_high |
+| Model against transistors, OP1dB, long range | within 1 dB | 0.11 | 0.03 | 0.11 | 0.05 | model_agreement |
+| PAE at OP1dB, long range (printed) | | 9.2% | 6.5% | 9.7% | 11.7% | compression_high |
+| PAE at OP1dB, short range (printed) | | 6.5% | 3.6% | 5.7% | 13.1% | compression_low |
 | Driver compression at OP1dB, long range (project) | at most 0.2 dB (slow_hot) | | 0.17 | | | compression_high |
-| Driver compression at OP1dB, short range (project) | at most 0.2 dB (slow_hot) | | 0.20 | | | compression_low |
-| Output CB Vcb at -10 dBm, 50 ohm (project) | under 3.8 V | 2.74 | 2.10 | 2.42 | 3.07 | saturation |
-| Output CB Vcb at -10 dBm into 3:1, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.20, 3.57, 2.82, 2.74 | saturation_vswr |
-| Centre of the output stage's fitted band-pass (project) | 55 to 66 GHz | 60.92 | 58.29 | 58.85 | 63.51 | output_band |
-| Largest kick Q, long range (project) | at most 20 | 9.0 | 9.1 | 9.4 | 9.4 | kick_high |
-| Largest kick Q, short range (project) | at most 20 | 9.5 | 8.9 | 9.0 | 8.6 | kick_low |
-| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.28 | sparam_high |
-| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -14.69 | -19.07 | -16.86 | -11.06 | sparam_low |
+| Driver compression at OP1dB, short range (project) | at most 0.2 dB (slow_hot) | | 0.19 | | | compression_low |
+| Output CB Vcb at -10 dBm, 50 ohm, long range (project) | under 3.8 V | 2.67 | 2.10 | 2.49 | 3.12 | saturation |
+| Output CB Vcb at -10 dBm, 50 ohm, short range (project) | under 3.8 V | 2.40 | 1.66 | 2.09 | 3.16 | saturation_low |
+| Output CB Vcb at -10 dBm into 3:1 at 57 GHz, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.19, 3.32, 2.79, 2.83 | saturation_vswr |
+| Output CB Vcb at -10 dBm into 3:1 at 60 GHz, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.28, 3.40, 2.91, 2.92 | saturation_vswr |
+| Output CB Vcb at -10 dBm into 3:1 at 64 GHz, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.45, 3.54, 3.05, 3.08 | saturation_vswr |
+| Output CB base fall at -10 dBm, 50 ohm, long range (project) | at most 100 mV | 50.2 | 25.4 | 37.0 | 54.0 | saturation |
+| Output CB base fall at -10 dBm into 3:1, 57/60/64 GHz, four phases (project) | at most 100 mV | | | | 85.8 at most (57 GHz, 90 degrees) | saturation_vswr |
+| Centre of the output stage's fitted band-pass (project) | 55 to 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | output_band |
+| Largest kick Q, long range (project) | at most 20 | 8.8 | 8.9 | 9.0 | 8.4 | kick_high |
+| Largest kick Q, short range (project) | at most 20 | 8.6 | 8.9 | 9.0 | 8.3 | kick_low |
+| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.29 | sparam_high |
+| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -14.69 | -19.07 | -16.87 | -11.06 | sparam_low |
 | Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.14 long, 1.02 short | | | | sparam_high, sparam_low |
 
-The model row at fast_cold gave no value in that run, because the output
-block put too few levels in its fit window, which failed the run (see the
-end of this README). The block ladders have been widened since.
+The figures are those of the clean-clone CI run of commit 1d7af87 (see the
+end of this README). The stretch rows gate nothing. S11 meets its stretch
+goal everywhere, and the flatness misses at tt by 0.14 dB (long) and
+0.02 dB (short), both listed in signoff/pending.
 
-The stretch rows gate nothing. S11 now meets its stretch goal everywhere,
-and the flatness misses at tt by 0.14 dB (long) and 0.02 dB (short), both
-listed in signoff/pending. The driver-compression rows hold, the short range
-with 0.005 dB to spare.
+Mismatch runs 10 fixed samples at tt: S21 at 60 GHz spans 33.89 to 34.56 dB
+(sparam_high), and the no-drive supply power spans 61.99 to 68.73 mW in the
+long range (idle_high) and 31.86 to 36.22 mW in the short range (idle_low),
+so the long range's switched CB legs (4.3 mW at tt) leave 1.3 mW to its
+limit on the worst of the ten samples. The extraction merges the four CE
+units of each driver half into one device, so these runs draw one area
+error a driver half instead of four (see signoff/pending). Over the ten
+samples the driver's collectors stay within 1.09 dB and 3.2 degrees and the
+output stage's within 0.95 dB and 2.5 degrees, and over 100 samples of a
+seed that CI does not use (make imbalance-100) within 1.10 dB and 4.0
+degrees and 1.05 dB and 2.7 degrees.
 
-Mismatch runs 10 fixed samples at tt: S21 at 60 GHz spans 33.72 to 35.14 dB
-(sparam_high), and the no-drive supply power spans 56.97 to 65.10 mW in the
-long range (idle_high) and 31.27 to 34.84 mW in the short range (idle_low).
-Over 100 samples (make mismatch-100) the spans are 55.1 to 66.7 mW and 29.9
-to 35.1 mW. The extraction merges the four CE units of each driver half
-into one device, so these runs draw one area error a driver half instead of
-four (see signoff/pending). Over the ten samples the driver's collectors
-come up to 29.6 degrees apart in phase against the 30 degree row.
-
-The short range draws 35.5 mW at tt, 1.5 mW under its limit, and the
-long-range OP1dB at slow_hot is 0.90 dB over its limit. Both miss design
-targets of the second cut (2 mW and 1 dB) and stand in signoff/pending with
-their attempts in doc/design_notes.md.
+The short range draws 35.6 mW at tt, 1.4 mW under its limit, which misses
+the design target of 2 mW and stands in signoff/pending with its attempts in
+doc/design_notes.md. The long-range OP1dB at slow_hot is 5.96 dBm, 0.96 dB
+over its limit, also a pending design target.
 
 The project adds its own rows, met at every corner: each stage current lies
 within 5% of its target in both ranges (idle_high and idle_low), the short
@@ -161,24 +165,27 @@ the bypass cells, so their Vcb is the figure to hold under BVcbo.
 
 | Devices | Peak (V) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| output CB | Vce | 3.31 | 2.72 | 3.07 | 3.56 |
-| output CB | Vcb | 2.74 | 2.10 | 2.42 | 3.07 |
-| output CE | Vce | 1.34 | 1.20 | 1.17 | 1.49 |
-| output CE | Vcb | 0.73 | 0.54 | 0.49 | 0.89 |
-| driver CB | Vce | 2.17 | 1.83 | 2.09 | 2.49 |
-| driver CB | Vcb | 1.44 | 1.13 | 1.32 | 1.70 |
-| driver CE | Vce | 1.04 | 0.97 | 0.91 | 1.09 |
+| output CB | Vce | 3.23 | 2.71 | 3.12 | 3.61 |
+| output CB | Vcb | 2.67 | 2.10 | 2.49 | 3.12 |
+| output CE | Vce | 1.30 | 1.18 | 1.15 | 1.47 |
+| output CE | Vcb | 0.70 | 0.53 | 0.46 | 0.89 |
+| driver CB | Vce | 2.04 | 1.80 | 2.01 | 2.24 |
+| driver CB | Vcb | 1.30 | 1.10 | 1.23 | 1.44 |
+| driver CE | Vce | 1.04 | 0.97 | 0.90 | 1.09 |
 | mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
 | mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
 
-Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.57 V (90 degrees,
-saturation_vswr), 0.23 V under the minimum BVcbo. In saturation the output
-CB bases draw up to 190 uA and fall by up to 186 mV (tt), and every base
-settles within 4 mV over the last 5 ns of the hold, so nothing runs away.
-At the first level past the long-range OP1dB (compression_high) the output
-CB bases move at most 15.5 mV (slow_hot), and at 2.625 V and 85 C (make
-avalanche-hot) 21.8 mV, over the 20 mV that the first plan sized the divider
-for (signoff/pending). The beta helper of the mirror sits at 1.45 V Vce at
+Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.54 V (64 GHz, 90
+degrees, saturation_vswr), 0.26 V under the minimum BVcbo. In saturation
+the output CB devices' own base current (out_cb_device_ib_ua) is up to
+199 uA for the pair, but a saturated device also feeds its substrate pnp
+from the base, and the base networks deliver up to 326 uA (fast_cold, into
+50 ohm, out_cb_delivered_ua, from the bases' fall and the networks'
+resistance). On the stiff long-range divider the bases fall at most 54 mV
+into 50 ohm and 86 mV into 3:1, and every CB base settles within 4 mV over
+the last 5 ns of the hold, so nothing runs away. The short range has no leg,
+and its bases fall up to 150 mV (fast_cold, saturation_low) while its CB Vcb
+stays at 3.16 V. The beta helper of the mirror sits at 1.45 V Vce at
 fast_cold, inside its 5 kohm collector resistor and above the minimum BVceo,
 with its base on the low-impedance ibias node.
 
@@ -281,10 +288,10 @@ of the joints only.
 | File | Contents |
 |---|---|
 | circuits/driver_stage.spice | driver cascode, its CB divider, damper and base feed |
-| circuits/output_stage.spice | output cascode, its CB divider, damper, snubbers and base feed |
+| circuits/output_stage.spice | output cascode, its CB divider and switched long-range leg, cross capacitor, snubbers and base feed |
 | circuits/cb_bypass.spice | the MIM bypass at one end of a driver CB base strip |
 | circuits/cb_bypass_damped.spice | the damped MIM bypass of the output stage's CB base strips |
-| circuits/bias_mirror.spice | reference, cascode, beta helper, loop compensation and range switches |
+| circuits/bias_mirror.spice | reference, cascode, beta helper, loop compensation, range switches and the range level shifter of the output CB legs |
 | circuits/coupled_pair.spice | the transformer model (Q and k given for whole windings) |
 | circuits/top_level.spice | the driver, interstage, output and balun sections, and the top level, with the transformers and the strip inductors |
 | circuits/aubade_chirp.spice | the top level together with its leaf cells |
@@ -295,7 +302,7 @@ of the joints only.
 | benches/ | ngspice testbenches, one for each bench of the sign-off |
 | benches/model_agreement.py, benches/model/ | the model's block runs, fit, model chain and transistor comparison, with their deck templates |
 | model/ | the chirp_stage Verilog-A model and the two-stage model chain |
-| measure/ | the Python measurements the benches call (S-parameters, stepped compression, ring fit, loop gain, model fit) |
+| measure/ | the Python measurements the benches call (S-parameters, stepped compression, saturation, ring fit, loop gain, model fit, mismatch spread) |
 | doc/datasheet.md, doc/plots.py | the datasheet, and the script that draws its curves |
 | sweeps/ | the recorded runs that are too long for CI |
 | doc/records/ | what those runs printed, failures too |
@@ -319,7 +326,7 @@ typical corner; `make typical BENCHES=sparam_high` runs one bench) and
 | `make datasheet-plots` | redraws the datasheet's curves from the last `make signoff` and the band-sweep record |
 | `make typical` | runs the driver's benches (all, or those in BENCHES) at the typical corner and prints their figures and rows |
 | `make test` | runs the measurement tests, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/ |
-| `make strip-sweep` | the strip and the emitter-return inductances at half and twice their values, alone and together, mu and kick at fast_cold |
+| `make strip-sweep` | the strip and the emitter-return inductances at half and twice their values, alone and together: mu and kick at fast_cold, compression at slow_hot |
 | `make mismatch-100` | the no-drive supply power over 100 mismatch samples at tt |
 | `make avalanche-hot` | long-range compression at 2.625 V and 85 C, with peak voltages and CB base shift |
 | `make crossed-corners` | the short benches at corners that cross the locked ones |
@@ -327,7 +334,8 @@ typical corner; `make typical BENCHES=sparam_high` runs one bench) and
 | `make mismatch-schematic` | the mismatch rows on the schematic netlist |
 | `make low-range-fit` | the model fitted in the short range and compared with its own transistor run, at every corner |
 | `make band-sweep` | the model's OP1dB from 57 to 64 GHz in both ranges at every corner, also as doc/records/band_sweep.csv |
-| `make saturation-phases` | -10 dBm into a 3:1 load at eight phases at fast_cold: peak Vcb, spurs and CB base settling |
+| `make saturation-phases` | -10 dBm into a 3:1 load at eight phases and at 57, 60 and 64 GHz at fast_cold: peak Vcb, CB base sag, spurs and CB base settling |
+| `make imbalance-100` | the imbalance between the halves over 100 mismatch samples at tt, on a seed that CI does not use, with its distribution |
 | `make band-edges` | the model against transistor chains at 57 and 64 GHz at slow_hot and fast_cold, long range |
 
 The recorded runs keep their output in doc/records, failures too. In short:
@@ -350,21 +358,23 @@ driver_core.toml and output_core.toml, one DC or AC row each). Only a last
 line of SIGNOFF PASS is signed off. A failing row or part that stands in
 signoff/pending gives SIGNOFF OPEN. The list also keeps the design targets
 that this version misses and the recorded runs that fail, which no row of
-the sign-off judges, so each configuration should end in SIGNOFF PASS. The
-last whole run ended in SIGNOFF FAIL on the model agreement, for the reason
-given below.
+the sign-off judges, so each configuration should end in SIGNOFF PASS. In
+the last whole run every configuration ended in SIGNOFF PASS.
 
 The ngspice simulator (version 45), OpenVAF, KLayout's Python module and the
 IHP SG13G2 kit under $PDK_ROOT must be on the machine. The measurements read
 ngspice's raw files through spicelib, which is licensed under the GPL 3.0.
 CI runs `.ci/run`, which installs make (and KLayout's Python module where
 $PYTHON_EXE lacks it), runs `make typical BENCHES=sparam_high` as a new user
-would, and calls `make test`. The last whole clean-clone run (commit 0bd3168,
-on this project's 8-core machine, `nproc` 8, with one recorded run of make
-band-edges sharing the machine) took 30.1 minutes of wall time and 144.8 CPU
-minutes (user plus system), against targets of 30 minutes and 150 CPU
-minutes, and failed: at fast_cold the model agreement's output block had only
-two levels in its fit window. The block runs now step fourteen levels of the
-output stage and eight of the driver. After that change only model_agreement
-at fast_cold and slow_hot was run again, not the whole of CI, so the time
-and the other figures above are those of commit 0bd3168.
+would, and calls `make test`. The last whole clean-clone run (commit 1d7af87,
+on this project's 8-core machine, `nproc` 8, with ../shared beside the clone
+and an empty HOME) exited 0 in 55.4 minutes of wall time and 317.6 CPU
+minutes (user plus system): pytest 374 passed, the lock check PASS, and all
+seven configurations SIGNOFF PASS (spec 43 of 43, faults 3 of 3). The
+record of make saturation-phases was started on four
+of the cores in the run's last seven minutes, when only two model chains and
+the drawn cells' checks were left. That misses the targets of 30 minutes and
+150 CPU minutes by far (signoff/pending). The four model agreement runs
+take 28 to 36 minutes each when eight runs share the machine, a compression
+run about 13 minutes against about 7 alone, and a
+saturation run about 3 minutes against about 1 alone.

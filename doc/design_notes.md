@@ -531,11 +531,20 @@ the path through vcc to the interstage center tap. Attempts, each judged by
   series-resonant 50 fF and 2.5 ohm to ground. The common-mode impedance in
   the band is now 23 to 29 ohm and capacitive (no resonance between 30 and
   114 GHz), and 10 ohm at 114 GHz against 16 ohm before. With the switched
-  CB leg: driver within 1.14 dB and 2.7 degrees, output within 0.87 dB and
-  2.2 degrees over the 100 samples of seed 7, and the saturated Vcb 3.17 V
-  (57 GHz, 3:1) and 3.00 V (50 ohm). On seed 11 the worst sample reached
-  1.60 dB (driver) and 1.41 dB (output), and the phases stayed under 6.2
-  degrees.
+  CB leg (simulated then as a schematic cell beside the extracted stage, at
+  0.8 of vcc): driver within 1.14 dB and 2.7 degrees, output within 0.87 dB
+  and 2.2 degrees over the 100 samples of seed 7, and the saturated Vcb
+  3.17 V (57 GHz, 3:1) and 3.00 V (50 ohm). On seed 11 the worst sample
+  reached 1.60 dB (driver) and 1.41 dB (output), and the phases stayed under
+  6.2 degrees.
+
+On the finished design (drawn leg, 0.78 of vcc) make imbalance-100 runs a
+third seed that neither CI nor the design work used: every one of the 100
+samples holds its rows, the driver within 1.10 dB and 4.0 degrees (median
+0.35 dB and 1.1 degrees) and the output stage within 1.05 dB and 2.7
+degrees (doc/records/imbalance_100.md). The amplitude imbalance is now the
+larger figure, because with a low common-mode impedance each half's tank
+sets its own swing.
 
 The bare line resonated with the center-tap capacitance near 27 GHz (208 ohm
 of common-mode impedance). At fast_cold into 50 ohm at the rated drive the
