@@ -4,22 +4,22 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every strip and emitter-return inductance of circuits/interconnect.spice is multiplied by 0.5 in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges (extracted stages).
 
-Command (in build/strip_sweep/both_x0.5): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 --out build/strip`
+Command (in build/strip_sweep/both_x0.5): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 -j 2 --out build/strip`
 
 Exit status: 0. Rows not met or not measured: 2.
 
 ```
-sparam_high fast_cold: s21_60g_db=41.434, mu_min=1.0489, s11_band_max_db=-12.211, s21_flatness_db=2.2988
-sparam_low fast_cold: s21_60g_db=34.562, mu_min=1.0489, s11_band_max_db=-10.784, s21_flatness_db=2.9505
-kick_high fast_cold: ring_q=8.752, ring_ghz=94.54
+sparam_high fast_cold: s21_60g_db=41.384, mu_min=1.0489, s11_band_max_db=-12.213, s21_flatness_db=2.2873
+sparam_low fast_cold: s21_60g_db=34.485, mu_min=1.0489, s11_band_max_db=-10.784, s21_flatness_db=2.9413
+kick_high fast_cold: ring_q=8.753, ring_ghz=94.54
 kick_low fast_cold: ring_q=8.753, ring_ghz=94.56
-row s21_60g_high, met on the schematic: 41.4344 dB (at least 12) at fast_cold
+row s21_60g_high, met on the schematic: 41.3837 dB (at least 12) at fast_cold
 row mu_high, met on the schematic: 1.0489 (at least 1) at fast_cold
 row mu_low, met on the schematic: 1.0489 (at least 1) at fast_cold
-row s11_band_high, met on the schematic: -12.2112 dB (at most -10) at fast_cold
-row s11_band_low, met on the schematic: -10.7836 dB (at most -10) at fast_cold
-row s21_flatness_high, missed on the schematic: 2.2988 dB (at most 1) at fast_cold
-row s21_flatness_low, missed on the schematic: 2.9505 dB (at most 1) at fast_cold
-row kick_ring_q_high, met on the schematic: 8.752 (at most 20) at fast_cold
+row s11_band_high, met on the schematic: -12.2126 dB (at most -10) at fast_cold
+row s11_band_low, met on the schematic: -10.7844 dB (at most -10) at fast_cold
+row s21_flatness_high, missed on the schematic: 2.2873 dB (at most 1) at fast_cold
+row s21_flatness_low, missed on the schematic: 2.9413 dB (at most 1) at fast_cold
+row kick_ring_q_high, met on the schematic: 8.753 (at most 20) at fast_cold
 row kick_ring_q_low, met on the schematic: 8.753 (at most 20) at fast_cold
 ```

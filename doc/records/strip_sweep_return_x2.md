@@ -4,22 +4,22 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every emitter-return inductance of circuits/interconnect.spice is multiplied by 2 in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges (extracted stages).
 
-Command (in build/strip_sweep/return_x2): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 --out build/strip`
+Command (in build/strip_sweep/return_x2): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 -j 2 --out build/strip`
 
 Exit status: 0. Rows not met or not measured: 2.
 
 ```
-sparam_high fast_cold: s21_60g_db=32.411, mu_min=1.0489, s11_band_max_db=-14.625, s21_flatness_db=2.6307
-sparam_low fast_cold: s21_60g_db=28.015, mu_min=1.0489, s11_band_max_db=-11.78, s21_flatness_db=2.6112
-kick_high fast_cold: ring_q=9.33, ring_ghz=65.88
-kick_low fast_cold: ring_q=8.784, ring_ghz=204.5
-row s21_60g_high, met on the schematic: 32.4111 dB (at least 12) at fast_cold
+sparam_high fast_cold: s21_60g_db=32.395, mu_min=1.0489, s11_band_max_db=-14.626, s21_flatness_db=2.6232
+sparam_low fast_cold: s21_60g_db=27.982, mu_min=1.0489, s11_band_max_db=-11.78, s21_flatness_db=2.6056
+kick_high fast_cold: ring_q=8.89, ring_ghz=66.14
+kick_low fast_cold: ring_q=8.767, ring_ghz=204.4
+row s21_60g_high, met on the schematic: 32.3947 dB (at least 12) at fast_cold
 row mu_high, met on the schematic: 1.0489 (at least 1) at fast_cold
 row mu_low, met on the schematic: 1.0489 (at least 1) at fast_cold
-row s11_band_high, met on the schematic: -14.6253 dB (at most -10) at fast_cold
-row s11_band_low, met on the schematic: -11.7797 dB (at most -10) at fast_cold
-row s21_flatness_high, missed on the schematic: 2.6307 dB (at most 1) at fast_cold
-row s21_flatness_low, missed on the schematic: 2.6112 dB (at most 1) at fast_cold
-row kick_ring_q_high, met on the schematic: 9.33 (at most 20) at fast_cold
-row kick_ring_q_low, met on the schematic: 8.784 (at most 20) at fast_cold
+row s11_band_high, met on the schematic: -14.6255 dB (at most -10) at fast_cold
+row s11_band_low, met on the schematic: -11.78 dB (at most -10) at fast_cold
+row s21_flatness_high, missed on the schematic: 2.6232 dB (at most 1) at fast_cold
+row s21_flatness_low, missed on the schematic: 2.6056 dB (at most 1) at fast_cold
+row kick_ring_q_high, met on the schematic: 8.89 (at most 20) at fast_cold
+row kick_ring_q_low, met on the schematic: 8.767 (at most 20) at fast_cold
 ```

@@ -4,22 +4,22 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every CB strip inductance of circuits/interconnect.spice is multiplied by 2 in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges (extracted stages).
 
-Command (in build/strip_sweep/strip_x2): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 --out build/strip`
+Command (in build/strip_sweep/strip_x2): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 -j 2 --out build/strip`
 
 Exit status: 0. Rows not met or not measured: 2.
 
 ```
-sparam_high fast_cold: s21_60g_db=37.377, mu_min=1.0489, s11_band_max_db=-13.222, s21_flatness_db=2.1376
-sparam_low fast_cold: s21_60g_db=31.893, mu_min=1.0489, s11_band_max_db=-11.375, s21_flatness_db=2.5141
+sparam_high fast_cold: s21_60g_db=37.35, mu_min=1.0489, s11_band_max_db=-13.224, s21_flatness_db=2.1292
+sparam_low fast_cold: s21_60g_db=31.841, mu_min=1.0489, s11_band_max_db=-11.376, s21_flatness_db=2.5087
 kick_high fast_cold: ring_q=7.661, ring_ghz=46.1
-kick_low fast_cold: ring_q=7.641, ring_ghz=46.08
-row s21_60g_high, met on the schematic: 37.3774 dB (at least 12) at fast_cold
+kick_low fast_cold: ring_q=7.64, ring_ghz=46.08
+row s21_60g_high, met on the schematic: 37.35 dB (at least 12) at fast_cold
 row mu_high, met on the schematic: 1.0489 (at least 1) at fast_cold
 row mu_low, met on the schematic: 1.0489 (at least 1) at fast_cold
-row s11_band_high, met on the schematic: -13.222 dB (at most -10) at fast_cold
-row s11_band_low, met on the schematic: -11.375 dB (at most -10) at fast_cold
-row s21_flatness_high, missed on the schematic: 2.1376 dB (at most 1) at fast_cold
-row s21_flatness_low, missed on the schematic: 2.5141 dB (at most 1) at fast_cold
+row s11_band_high, met on the schematic: -13.2236 dB (at most -10) at fast_cold
+row s11_band_low, met on the schematic: -11.3755 dB (at most -10) at fast_cold
+row s21_flatness_high, missed on the schematic: 2.1292 dB (at most 1) at fast_cold
+row s21_flatness_low, missed on the schematic: 2.5087 dB (at most 1) at fast_cold
 row kick_ring_q_high, met on the schematic: 7.661 (at most 20) at fast_cold
-row kick_ring_q_low, met on the schematic: 7.641 (at most 20) at fast_cold
+row kick_ring_q_low, met on the schematic: 7.64 (at most 20) at fast_cold
 ```
