@@ -626,32 +626,22 @@ touches vcc or a CB base and is an sg13_hv device.
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages unless it says otherwise). Those of this
-version:
+version (after the switched CB leg, the center-tap line and the 0.78 base
+ratio):
+- imbalance-100: 100 mismatch samples at tt on seed 23, every one within
+  the imbalance rows (driver 1.10 dB and 4.0 degrees, output stage 1.05 dB
+  and 2.7 degrees at worst), with the distribution in the record.
 - strip-sweep: with the CB strips, the emitter returns, or both at half and
   at twice their drawn inductance, mu stays 1.049 and the kick Q at most
-  9.3 in both ranges at fast_cold (six records, strip_sweep_*.md).
-- saturation-phases: -10 dBm available into a 3:1 load at eight phases at
-  fast_cold (saturation_phases.md). The output CB Vcb peaks at 3.58 V at
-  most (135 degrees) and no spur comes within 53 dB of the drive, but at 90
-  and 135 degrees the output CB bases still fell 10.8 and 23.3 mV over the
-  last 5 ns of the hold, past the record's 10 mV bound, and the 180 degree
-  case timed out while other records loaded the machine (signoff/pending).
-- band-edges: failed on this version before any comparison. Its block
-  runs at the band edges left no level in the fit window at slow_hot and
-  two at fast_cold (band_edges.md), with the block ladders that the
-  model_agreement fix later widened. It was not run again.
-- mismatch-100: no-drive supply power of 55.1 to 66.7 mW (long) and 29.9
-  to 35.1 mW (short) over 100 samples at tt.
-- avalanche-hot: at 2.625 V and 85 C the long-range OP1dB is 7.06 dBm, the
-  output CB Vcb peaks at 1.67 V at the first level past it, and the output
-  CB bases move 21.8 mV.
-- crossed-corners: every binding and project row holds at slow process
-  with 2.625 V at -20 C, fast process with 2.375 V at 85 C, and passives of
-  one extreme against transistors of the other. Only the flatness stretch
-  rows miss there.
-- mismatch-schematic: on the schematic netlist the driver's amplitude
-  imbalance reaches 3.13 dB over ten samples (signoff/pending). The
-  schematic's S11 and flatness miss because it has lost its wire estimates.
+  8.9 in both ranges at fast_cold (strip_sweep_*.md). RECORD_COMPRESSION
+- saturation-phases: -10 dBm available into 3:1 at eight phases and at 57,
+  60 and 64 GHz at fast_cold, 24 cases: the output CB Vcb peaks at 3.54 V
+  (64 GHz, 90 degrees), the CB bases fall at most 86 mV (57 GHz, 90
+  degrees), every base settles within 2.1 mV over the last 5 ns, and no
+  line but the drive and its harmonics comes within 43 dB of the drive.
+  It ran while the strip sweep's cases loaded the machine, and none timed
+  out.
 
-low-range-fit, band-sweep and worst-seed were not run again on this version,
-so their records describe the second cut (signoff/pending).
+The records of mismatch-100, avalanche-hot, crossed-corners, worst-seed,
+mismatch-schematic, low-range-fit, band-sweep and band-edges describe
+earlier versions and were not run again (signoff/pending).
