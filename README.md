@@ -338,15 +338,16 @@ typical corner; `make typical BENCHES=sparam_high` runs one bench) and
 | `make imbalance-100` | the imbalance between the halves over 100 mismatch samples at tt, on a seed that CI does not use, with its distribution |
 | `make band-edges` | the model against transistor chains at 57 and 64 GHz at slow_hot and fast_cold, long range |
 
-The recorded runs keep their output in doc/records, failures too. In short:
-the core stays stable with the strips and the emitter returns at half and
-twice their drawn values, alone and together; every binding and project row
-holds at the four crossed corners; the no-drive supply power stays under
-both limits over 100 samples; and on the schematic netlist, with four area
-draws a driver half, the driver's amplitude imbalance over mismatch reaches
-3.13 dB against 2 dB (signoff/pending). low-range-fit, band-sweep and
-worst-seed were not run again on this version, so their records describe
-the second cut.
+The recorded runs keep their output in doc/records, failures too. On this
+version: the core stays stable with the strips and the emitter returns at
+half and twice their drawn values, alone and together (mu 1.049, kick Q at
+most 8.9 at fast_cold); into 3:1 at eight phases and at 57, 60 and 64 GHz
+the output CB Vcb stays at or under 3.54 V and the CB bases fall at most
+86 mV (make saturation-phases); and the imbalance over 100 mismatch samples
+stays within every row (make imbalance-100). The other records
+(mismatch-100, avalanche-hot, crossed-corners, worst-seed,
+mismatch-schematic, low-range-fit, band-sweep and band-edges) describe
+earlier versions and were not run again (signoff/pending).
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and
