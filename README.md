@@ -341,7 +341,9 @@ typical corner; `make typical BENCHES=sparam_high` runs one bench) and
 The recorded runs keep their output in doc/records, failures too. On this
 version: the core stays stable with the strips and the emitter returns at
 half and twice their drawn values, alone and together (mu 1.049, kick Q at
-most 8.9 at fast_cold); into 3:1 at eight phases and at 57, 60 and 64 GHz
+most 8.9 at fast_cold), and OP1dB at slow_hot holds in each case, though
+with the emitter returns at twice their value the driver compresses 0.39
+and 0.45 dB against the 0.2 dB row (signoff/pending); into 3:1 at eight phases and at 57, 60 and 64 GHz
 the output CB Vcb stays at or under 3.54 V and the CB bases fall at most
 86 mV (make saturation-phases); and the imbalance over 100 mismatch samples
 stays within every row (make imbalance-100). The other records

@@ -633,7 +633,13 @@ ratio):
   and 2.7 degrees at worst), with the distribution in the record.
 - strip-sweep: with the CB strips, the emitter returns, or both at half and
   at twice their drawn inductance, mu stays 1.049 and the kick Q at most
-  8.9 in both ranges at fast_cold (strip_sweep_*.md). RECORD_COMPRESSION
+  8.9 in both ranges at fast_cold (strip_sweep_*.md). At slow_hot the
+  compression benches hold OP1dB in every case (at least 5.81 dBm long and
+  -0.05 dBm short), but with the emitter returns at twice their value the
+  stage gain falls and the driver compresses 0.39 dB (long) and 0.45 dB
+  (short) at the chain's OP1dB against the 0.2 dB row
+  (strip_sweep_*_compression.md, signoff/pending). With the returns or the
+  strips at half, or the strips at twice, it stays at 0.03 to 0.18 dB.
 - saturation-phases: -10 dBm available into 3:1 at eight phases and at 57,
   60 and 64 GHz at fast_cold, 24 cases: the output CB Vcb peaks at 3.54 V
   (64 GHz, 90 degrees), the CB bases fall at most 86 mV (57 GHz, 90
