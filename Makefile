@@ -3,6 +3,8 @@ BENCHES ?= sparam_high sparam_low idle_high idle_low compression_high compressio
 CONFIGS := $(CONFIG) signoff/driver_stage.toml signoff/output_stage.toml signoff/cb_bypass.toml signoff/cb_bypass_damped.toml signoff/driver_core.toml signoff/output_core.toml
 PYTHON_EXE ?= python3
 CORNERS := tt,slow_hot,slow_cold,fast_cold
+# cores for one signoff sim call; records run side by side get fewer each
+JOBS ?= $(shell nproc)
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
 .PHONY: setup model layout interconnect plots datasheet-plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges imbalance-100
@@ -53,26 +55,26 @@ strip-sweep: setup layout model
 
 mismatch-100: setup layout model
 	python3 sweeps/record.py doc/records/mismatch_100.md "No-drive supply power over 100 mismatch samples at tt" \
-	    -- signoff sim $(CONFIG) idle_high idle_low --corner tt --samples 100 --out build/mismatch_100
+	    -- signoff sim $(CONFIG) idle_high idle_low --corner tt --samples 100 -j $(JOBS) --out build/mismatch_100
 
 avalanche-hot: setup layout model
 	python3 sweeps/record.py doc/records/avalanche_hot.md "Long-range compression at 2.625 V and 85 C" \
-	    -- signoff sim $(CONFIG) compression_high --corner tt --at vdd=2.625 --at temp=85 --samples 0 --out build/avalanche_hot
+	    -- signoff sim $(CONFIG) compression_high --corner tt --at vdd=2.625 --at temp=85 --samples 0 -j $(JOBS) --out build/avalanche_hot
 
 crossed-corners: setup layout model
 	python3 sweeps/record.py doc/records/crossed_corners.md "Short benches at the crossed corners" \
 	    -- signoff sim sweeps/crossed.toml sparam_high sparam_low idle_high idle_low range_settle loop_gain kick_high kick_low \
-	    --corner $(CROSSED) --samples 0 --out build/crossed
+	    --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
 worst-seed: setup layout model
 	python3 sweeps/record.py doc/records/worst_seed.md "Compression at slow_hot on the worst no-drive mismatch sample" \
-	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot --out build/worst_seed
+	    -- signoff sim sweeps/worst_seed.toml compression_high compression_low --corner slow_hot -j $(JOBS) --out build/worst_seed
 
 # the imbalance bench over 100 mismatch samples at tt, on a seed that neither CI nor
 # the design work used (7 and 11 were used while choosing the CB devices)
 imbalance-100: setup layout model
 	python3 sweeps/record.py doc/records/imbalance_100.md "Imbalance between the halves over 100 mismatch samples at tt" \
-	    -- signoff sim $(CONFIG) imbalance --corner tt --samples 100 --seed 23 -j 1 --out build/imbalance_100; \
+	    -- signoff sim $(CONFIG) imbalance --corner tt --samples 100 --seed 23 -j $(JOBS) --out build/imbalance_100; \
 	status=$$?; \
 	python3 -m measure.spread build/imbalance_100/spec/values.csv --count 100 --record doc/records/imbalance_100.md || exit 1; \
 	exit $$status
@@ -80,18 +82,18 @@ imbalance-100: setup layout model
 # the mismatch rows on the schematic, where every CE instance keeps its own draw
 mismatch-schematic: setup model
 	python3 sweeps/record.py doc/records/mismatch_schematic.md "Mismatch rows on the schematic netlist at tt" \
-	    -- signoff sim $(CONFIG) sparam_high idle_high idle_low imbalance --corner tt --samples 10 --schematic --out build/mismatch_schematic
+	    -- signoff sim $(CONFIG) sparam_high idle_high idle_low imbalance --corner tt --samples 10 --schematic -j $(JOBS) --out build/mismatch_schematic
 
 # the behavioural model in the short range, fitted and compared with its own transistor run
 low-range-fit: setup layout model
 	python3 sweeps/record.py doc/records/low_range_fit.md "Short-range model fit and agreement at every corner" \
-	    -- signoff sim sweeps/model.toml model_agreement_short --corner $(CORNERS) --samples 0 --out build/low_range_fit
+	    -- signoff sim sweeps/model.toml model_agreement_short --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/low_range_fit
 
 # the model's OP1dB from 57 to 64 GHz in both ranges, fitted at each corner
 band-sweep: setup layout model
 	python3 sweeps/record.py --note "The points are also in doc/records/band_sweep.csv, written by sweeps/band_csv.py from the same run." \
 	    doc/records/band_sweep.md "Model OP1dB from 57 to 64 GHz in both ranges at every corner" \
-	    -- signoff sim sweeps/model.toml band_sweep_long band_sweep_short --corner $(CORNERS) --samples 0 --out build/band_sweep
+	    -- signoff sim sweeps/model.toml band_sweep_long band_sweep_short --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/band_sweep
 	python3 sweeps/band_csv.py build/band_sweep/spec doc/records/band_sweep.csv
 
 # saturated drive into 3:1 at eight phases at 57, 60 and 64 GHz: collector-base
@@ -99,12 +101,12 @@ band-sweep: setup layout model
 saturation-phases: setup layout model
 	python3 sweeps/record.py doc/records/saturation_phases.md "Saturated drive into a 3:1 load at eight phases and three frequencies, fast_cold" \
 	    -- signoff sim sweeps/saturation.toml saturation_vswr --corner fast_cold \
-	    --at phase=0,45,90,135,180,225,270,315 --at freq=57e9,60e9,64e9 --samples 0 -j 4 --out build/saturation_phases
+	    --at phase=0,45,90,135,180,225,270,315 --at freq=57e9,60e9,64e9 --samples 0 -j $(JOBS) --out build/saturation_phases
 
 # the model against transistor chains at 57 and 64 GHz, long range
 band-edges: setup layout model
 	python3 sweeps/record.py doc/records/band_edges.md "Model and transistors at the band edges, long range" \
-	    -- signoff sim sweeps/model.toml band_edges_long --corner slow_hot,fast_cold --samples 0 --out build/band_edges
+	    -- signoff sim sweeps/model.toml band_edges_long --corner slow_hot,fast_cold --samples 0 -j $(JOBS) --out build/band_edges
 
 clean:
 	rm -rf build .pytest_cache
