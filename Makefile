@@ -1,5 +1,8 @@
 CONFIG := signoff/aubade_chirp.toml
-BENCHES ?= sparam_high sparam_low idle_high idle_low compression_high compression_low range_settle kick_high kick_low loop_gain imbalance
+# every transistor bench of the driver; the model's benches (model_agreement,
+# about half an hour a corner) run in make signoff, or by name in BENCHES
+BENCHES ?= sparam_high sparam_low idle_high idle_low compression_high compression_low saturation saturation_low \
+    saturation_vswr range_settle kick_high kick_low loop_gain imbalance output_band
 CONFIGS := $(CONFIG) signoff/driver_stage.toml signoff/output_stage.toml signoff/cb_bypass.toml signoff/cb_bypass_damped.toml signoff/driver_core.toml signoff/output_core.toml
 PYTHON_EXE ?= python3
 CORNERS := tt,slow_hot,slow_cold,fast_cold
@@ -45,9 +48,11 @@ signoff: layout model
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-# the driver's benches at the typical corner (BENCHES narrows them)
+# the driver's benches at the typical corner in one signoff sim call on JOBS cores
+# (BENCHES narrows them); each row gates only where it applies (sweeps/typical.py)
 typical: setup layout model
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	python3 sweeps/typical.py $(CONFIG) --corner tt -- \
+	    signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical
 
 # recorded runs, too long for CI; each writes doc/records/, failures too
 strip-sweep: setup layout model
@@ -105,8 +110,10 @@ saturation-phases: setup layout model
 
 # the model against transistor chains at 57 and 64 GHz, long range
 band-edges: setup layout model
-	python3 sweeps/record.py doc/records/band_edges.md "Model and transistors at the band edges, long range" \
+	python3 sweeps/record.py --note "The points are also in doc/records/band_edges.csv, written by sweeps/band_csv.py from the same run." \
+	    doc/records/band_edges.md "Model and transistors at the band edges, long range" \
 	    -- signoff sim sweeps/model.toml band_edges_long --corner slow_hot,fast_cold --samples 0 -j $(JOBS) --out build/band_edges
+	python3 sweeps/band_csv.py --edges --corners slow_hot,fast_cold build/band_edges/spec doc/records/band_edges.csv
 
 clean:
 	rm -rf build .pytest_cache

@@ -44,7 +44,7 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 Iprobe_p xdut.xopen.xout.out_cbp 0 dc 0
 Iprobe_n xdut.xopen.xout.out_cbn 0 dc 0
 
-.save v(drive_amplitude) v(rfout) v(load) i(vfeed) i(vload) v(vcc)
+.save v(drive_amplitude) v(rfout) v(load) i(vfeed) i(vload) v(vcc) v(vdd_pkg) i(vsupply)
 .save v(xdut.xopen.xdrv.drv_bp) v(xdut.xopen.xdrv.drv_bn) v(xdut.xopen.xdrv.drv_ep) v(xdut.xopen.xdrv.drv_en) v(xdut.xopen.xdrv.drv_cbp) v(xdut.xopen.xdrv.drv_cbn)
 .save v(xdut.xopen.xdrv.xdriver.cp) v(xdut.xopen.xdrv.xdriver.cn) v(xdut.xopen.drv_op) v(xdut.xopen.drv_on)
 .save v(xdut.xopen.out_bp) v(xdut.xopen.out_bn) v(xdut.xopen.xout.out_ep) v(xdut.xopen.xout.out_en) v(xdut.xopen.xout.out_cbp) v(xdut.xopen.xout.out_cbn)

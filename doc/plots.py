@@ -1,4 +1,5 @@
-# Draws the datasheet plots in doc/ from a sign-off run and the band-sweep record.
+# Draws the datasheet plots in doc/ from a sign-off run and the band-sweep and
+# band-edges records.
 
 import argparse
 import csv
@@ -18,7 +19,7 @@ from matplotlib.ticker import MultipleLocator
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import compression, rawfile, sparam
+from measure import compression, rawfile, saturation, sparam
 
 LIMITS = ROOT / "signoff" / "aubade_chirp.limits.toml"
 SCRIPT = "doc/plots.py"
@@ -27,6 +28,7 @@ COLOURS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_
 STYLES = {"long": "-", "short": "--"}
 SPARAM_BENCHES = {"long": "sparam_high", "short": "sparam_low"}
 COMPRESSION_BENCHES = {"long": "compression_high", "short": "compression_low"}
+SATURATION_BENCHES = {"long": "saturation", "short": "saturation_low"}
 OP1DB_ROWS = {"long": "op1db_60g_high", "short": "op1db_60g_low"}
 
 # the compression benches as signoff/aubade_chirp.toml runs them
@@ -40,6 +42,7 @@ RANGE_PIN = "v(range)"
 SETTLE_VIEW_NS = (-5.0, 45.0)
 
 BAND_HEADER = ["range", "corner", "frequency_ghz", "op1db_dbm"]
+EDGES_HEADER = ["range", "corner", "frequency_ghz", "model_op1db_dbm", "transistor_op1db_dbm"]
 BAND_GHZ = sparam.BAND_GHZ
 
 # S21 and S11 close to the band, on a linear axis
@@ -47,6 +50,7 @@ NEAR_BAND_GHZ = (50.0, 70.0)
 NEAR_BAND_STEP_GHZ = 1.0
 
 SIZE = (7.0, 4.2)
+TRIPLE = (10.0, 4.2)
 TALL = (7.0, 6.0)
 WIDE = (9.5, 6.0)
 DPI = 110
@@ -172,6 +176,22 @@ def load_compression(runs, corners):
     return figures, netlist(folders)
 
 
+def load_saturation(runs, corners):
+    """Output power and PAE at the rated drive, for each range and corner."""
+    figures, folders = {}, []
+    for range_name, bench in SATURATION_BENCHES.items():
+        for corner in corners:
+            folder = run_folder(runs, bench, corner)
+            path = run_file(folder, "saturation.raw")
+            try:
+                figures[range_name, corner] = saturation.analyse(rawfile.read(path))
+            except (saturation.SaturationError, compression.CompressionError, rawfile.RawFileError,
+                    ValueError) as error:
+                raise PlotError(f"{path}: {error}") from error
+            folders.append(folder)
+    return figures, netlist(folders)
+
+
 def toggles(path, time, pin):
     """Times of the one rising and the one falling edge of the range pin."""
     level = 0.5 * float(np.max(pin))
@@ -252,6 +272,43 @@ def load_band(path, corners):
     return series
 
 
+def load_edges(path, corners):
+    """Transistor OP1dB at the band edges: (range, corner) -> [(GHz, dBm)]."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"missing band-edges record {path}")
+    points = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            header = next(reader, None)
+            if header is None or [name.strip() for name in header] != EDGES_HEADER:
+                raise PlotError(f"{path}: the header must be {','.join(EDGES_HEADER)}, not {header}")
+            for row in reader:
+                where = f"{path}, line {reader.line_num}"
+                if not row or all(not field.strip() for field in row):
+                    continue
+                if len(row) != len(EDGES_HEADER):
+                    raise PlotError(f"{where}: {len(row)} fields where the header has {len(EDGES_HEADER)}")
+                range_name, corner = row[0].strip(), row[1].strip()
+                if range_name not in STYLES:
+                    raise PlotError(f"{where}: range {range_name!r} is neither long nor short")
+                if corner not in corners:
+                    raise PlotError(f"{where}: unknown corner {corner!r}")
+                try:
+                    frequency, transistor = float(row[2]), float(row[4])
+                except ValueError:
+                    raise PlotError(f"{where}: not a number in {row}") from None
+                if not (math.isfinite(frequency) and math.isfinite(transistor)):
+                    raise PlotError(f"{where}: not a finite number in {row}")
+                points.setdefault((range_name, corner), []).append((frequency, transistor))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise PlotError(f"{path}: {error}") from error
+    if not points:
+        raise PlotError(f"{path}: no band-edge points")
+    return {key: sorted(value) for key, value in points.items()}
+
+
 # drawing
 
 def finish(figure, handles, text):
@@ -320,8 +377,8 @@ def draw_sparams(networks, near, corners, source):
     return figure
 
 
-def draw_compression(figures, corners, source):
-    figure, (power, gain) = plt.subplots(1, 2, sharex=True, figsize=SIZE)
+def draw_compression(figures, rated, corners, source):
+    figure, (power, gain, efficiency) = plt.subplots(1, 3, sharex=True, figsize=TRIPLE)
     for (range_name, corner), result in figures.items():
         style = {"color": COLOURS[corner], "linestyle": STYLES[range_name], "linewidth": 1.0,
                  "marker": ".", "markersize": 3}
@@ -329,33 +386,45 @@ def draw_compression(figures, corners, source):
         available = [level["pin"] for level in levels]
         power.plot(available, [level["pout"] for level in levels], **style)
         gain.plot(available, [level["gain"] for level in levels], **style)
+        efficiency.plot(available, [level["pae"] for level in levels], **style)
         marker = {"color": COLOURS[corner], "marker": "o", "markersize": 5, "fillstyle": "none"}
         power.plot(result["ip1db_dbm"], result["op1db_dbm"], **marker)
         gain.plot(result["ip1db_dbm"], result["gain_ss_db"] - 1.0, **marker)
+        efficiency.plot(result["ip1db_dbm"], result["pae_percent"], **marker)
+    for (range_name, corner), result in rated.items():
+        marker = {"color": COLOURS[corner], "marker": "x", "markersize": 6, "linestyle": "none"}
+        power.plot(result["drive_dbm"], result["pout_dbm"], **marker)
+        efficiency.plot(result["drive_dbm"], result["pae_percent"], **marker)
 
-    for axis in (power, gain):
+    for axis in (power, gain, efficiency):
         axis.grid(True, linewidth=0.3, color="0.8")
         axis.set_xlabel("Available input power (dBm)")
     power.set_ylabel("Output power (dBm)")
     gain.set_ylabel("Gain (dB)")
+    efficiency.set_ylabel("PAE (%)")
     point = Line2D([], [], color="0.3", marker="o", fillstyle="none", linestyle="none", label="OP1dB")
-    finish(figure, key(corners, range_key() + [point]), source)
+    held = Line2D([], [], color="0.3", marker="x", linestyle="none", label="rated drive, held")
+    finish(figure, key(corners, range_key() + [point, held]), source)
     return figure
 
 
-def draw_band(series, corners, limits, source):
+def draw_band(series, edges, corners, limits, source):
     figure, axis = plt.subplots(figsize=SIZE)
     for (range_name, corner), (frequency, op1db) in series.items():
         axis.plot(frequency, op1db, color=COLOURS[corner], linestyle=STYLES[range_name], linewidth=1.2)
+    for (range_name, corner), points in edges.items():
+        axis.plot([point[0] for point in points], [point[1] for point in points], color=COLOURS[corner],
+                  marker="D" if range_name == "long" else "s", markersize=5, linestyle="none")
     for range_name, limit in limits.items():
         axis.axhline(limit, color="0.5", linestyle=STYLES[range_name], linewidth=0.8)
         axis.annotate(f"{range_name} range limit, {limit:g} dBm", (BAND_GHZ[1], limit),
                       xytext=(-4, 3), textcoords="offset points", ha="right", fontsize=7, color="0.4")
-    axis.set_xlim(BAND_GHZ)
+    axis.set_xlim(BAND_GHZ[0] - 0.3, BAND_GHZ[1] + 0.3)
     axis.grid(True, linewidth=0.3, color="0.8")
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("OP1dB (dBm)")
-    finish(figure, key(corners, range_key()), source)
+    point = Line2D([], [], color="0.3", marker="D", linestyle="none", label="transistors, long range")
+    finish(figure, key(corners, range_key() + [point]), source)
     return figure
 
 
@@ -397,6 +466,8 @@ def main(argv=None):
                         help="the spec folder of a finished sign-off run")
     parser.add_argument("--band", default=str(ROOT / "doc" / "records" / "band_sweep.csv"),
                         help="the band-sweep record of the behavioural model")
+    parser.add_argument("--edges", default=str(ROOT / "doc" / "records" / "band_edges.csv"),
+                        help="the band-edges record: transistor OP1dB at the band edges")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="where the PNG files go")
     arguments = parser.parse_args(argv)
 
@@ -408,8 +479,10 @@ def main(argv=None):
             raise PlotError(f"missing run folder {arguments.runs}")
         networks, near, sparam_netlist = load_sparams(arguments.runs, list(corners))
         levels, compression_netlist = load_compression(arguments.runs, corners)
+        rated, saturation_netlist = load_saturation(arguments.runs, list(corners))
         records, settle_netlist = load_settle(arguments.runs, list(corners))
         series = load_band(arguments.band, list(corners))
+        edges = load_edges(arguments.edges, list(corners))
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -419,9 +492,13 @@ def main(argv=None):
         "s_parameters.png": draw_sparams(
             networks, near, corners, f"sparam_high and sparam_low, {sparam_netlist}, {everywhere}"),
         "compression.png": draw_compression(
-            levels, corners, f"compression_high and compression_low, {compression_netlist}, {everywhere}"),
+            levels, rated, corners,
+            f"compression_high and compression_low, {compression_netlist}; the rated drive from saturation "
+            f"and saturation_low, {saturation_netlist}; {everywhere}"),
         "band_sweep.png": draw_band(
-            series, corners, limits, f"{shown_path(arguments.band)}, behavioural model, {everywhere}"),
+            series, edges, corners, limits,
+            f"lines: {shown_path(arguments.band)}, behavioural model, {everywhere}; points: "
+            f"{shown_path(arguments.edges)}, extracted stages, {corner_words([c for c in corners if any(k[1] == c for k in edges)])}"),
         "range_settle.png": draw_settle(
             records, f"range_settle, {settle_netlist}, {corner_words(list(records))}"),
     }

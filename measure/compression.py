@@ -95,7 +95,8 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
     drive is the open-circuit peak amplitude behind the source resistance,
     supply_power the instantaneous DC input power in watts (its largest mean
     up to OP1dB gives supply_mw, its mean at OP1dB the power-added
-    efficiency pae_percent), swings a dict of
+    efficiency pae_percent; each level gets its own mean as supply_mw and
+    its own efficiency as pae), swings a dict of
     name -> differential signal whose fundamental is read at OP1dB, peaks a
     dict of name -> signal whose maximum is read at the first compressed
     level, means a dict of name -> signal averaged at that level, and shifts
@@ -171,9 +172,12 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
             raise CompressionError("supply power is not positive")
         figures["supply_mw"] = max(candidates) * 1e3
 
-        # power-added efficiency at OP1dB
+        # power-added efficiency at OP1dB, and at each level for the curve
         added = milliwatts(figures["op1db_dbm"]) - milliwatts(pin_1db)
         figures["pae_percent"] = 100.0 * added / (at_1db * 1e3)
+        for level in levels:
+            level["supply_mw"] = mean_at(level["end"]) * 1e3
+            level["pae"] = 100.0 * (milliwatts(level["pout"]) - milliwatts(level["pin"])) / level["supply_mw"]
     for name, signal in (swings or {}).items():
         low = abs(fundamental(time, signal, frequency, below["end"], window))
         high = abs(fundamental(time, signal, frequency, above["end"], window))
@@ -204,8 +208,9 @@ def print_figures(figures):
     """Print each level as a comment line, then every figure as name = value."""
     for level in figures["levels"]:
         note = "" if level["settled"] else f", past OP1dB and not settled ({level['drift']:+.3f} dB)"
+        supply = f", supply {level['supply_mw']:6.2f} mW, PAE {level['pae']:5.2f}%" if "pae" in level else ""
         print(f"# level to {level['end'] * 1e9:7.2f} ns: in {level['pin']:7.2f} dBm, "
-              f"out {level['pout']:7.2f} dBm, gain {level['gain']:6.2f} dB{note}")
+              f"out {level['pout']:7.2f} dBm, gain {level['gain']:6.2f} dB{supply}{note}")
     for name, value in figures.items():
         if name != "levels":
             print(f"{name} = {value:.4f}")

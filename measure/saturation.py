@@ -1,4 +1,5 @@
-"""Figures of the aubade-chirp driver under one saturating drive level, held after an idle span."""
+"""Figures of the aubade-chirp driver under one saturating drive level, held after an idle span:
+output power, DC power and PAE, junction peaks, CB base sag and settling, spurs."""
 
 import argparse
 import math
@@ -185,6 +186,18 @@ def analyse(data, window=1e-9, gap=5e-9, span=4e-9, harmonics=5, band=3e9):
 
     figures["pout_dbm"] = delivered(end)
     figures["pout_settle_db"] = figures["pout_dbm"] - delivered(end - gap)
+
+    # DC power from the supply source (the bias reference current included,
+    # as in the compression benches) over whole periods at idle and at the end
+    # of the hold, and the power-added efficiency with the available drive as
+    # its input, as the compression benches count it at OP1dB
+    source = rawfile.vector(data, "v(vdd_pkg)") * -rawfile.vector(data, "i(vsupply)")
+    figures["dc_power_idle_mw"] = 1e3 * period_mean(time, source, frequency, idle[1], window)
+    figures["dc_power_mw"] = 1e3 * period_mean(time, source, frequency, end, window)
+    if not figures["dc_power_mw"] > 0:
+        raise SaturationError(f"the supply delivers {figures['dc_power_mw']:.4g} mW in the hold")
+    added = compression.milliwatts(figures["pout_dbm"]) - compression.milliwatts(figures["drive_dbm"])
+    figures["pae_percent"] = 100.0 * added / figures["dc_power_mw"]
 
     # reflection seen at rfout; a matched load has no angle worth printing
     impedance = tone("v(rfout)") / tone("i(vfeed)")

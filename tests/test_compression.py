@@ -202,10 +202,33 @@ def test_pae_takes_the_supply_power_at_op1db(slope):
     assert figures["pae_percent"] == pytest.approx(expected_pae(20.0, 0.665, at_1db), rel=0.005)
 
 
+@pytest.mark.parametrize("slope", [0.02, -0.02])
+def test_each_level_has_its_supply_and_pae(slope):
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.665)
+    supply = 0.05 + slope * drive / drive.max()
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9, supply_power=supply)
+    for level in figures["levels"]:
+        expected_supply = 1e3 * (0.05 + slope * level["amplitude"] / drive.max())
+        assert level["supply_mw"] == pytest.approx(expected_supply, rel=1e-6)
+        added = 10 ** (level["pout"] / 10) - 10 ** (level["pin"] / 10)
+        assert level["pae"] == pytest.approx(100 * added / expected_supply, rel=1e-6)
+
+
+def test_level_lines_print_supply_and_pae(capsys):
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.665)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                                  supply_power=np.full_like(time, 0.05))
+    compression.print_figures(figures)
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("# level")]
+    assert len(lines) == len(figures["levels"])
+    assert all("supply  50.00 mW, PAE" in line for line in lines)
+
+
 def test_no_pae_without_supply_power():
     time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7)
     figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9)
     assert "pae_percent" not in figures and "supply_mw" not in figures
+    assert not any("pae" in level for level in figures["levels"])
 
 
 @pytest.mark.parametrize("order", [1, -1])

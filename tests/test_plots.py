@@ -9,6 +9,7 @@ import skrf
 
 from test_chain import write_raw
 from test_compression import LEVELS, expected_op1db, stepped_run
+from test_saturation import held_run
 
 ROOT = Path(__file__).resolve().parents[1]
 _spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
@@ -39,6 +40,18 @@ def settle_vectors(stop=420e-9, fall=220e-9):
     scale = np.where(short, 0.5, 1.0)
     return {"time": time, plots.DRIVER_CURRENT: 4.8e-3 * scale,
             plots.OUTPUT_CURRENT: 16.8e-3 * scale, plots.RANGE_PIN: pin}
+
+
+def rated_emf(range_name, corner):
+    # a different drive for every run, so a swapped corner or range shows
+    return math.sqrt(0.4 * 10 ** ((-10 - CORNERS.index(corner) - 5 * (range_name == "short")) / 10))
+
+
+def write_edges(path, rows=None):
+    if rows is None:
+        rows = [f"long,{corner},{ghz},{6 + CORNERS.index(corner)},{5.5 + CORNERS.index(corner) + 0.1 * (ghz - 57)}"
+                for corner in ("slow_hot", "fast_cold") for ghz in (57, 64)]
+    path.write_text(",".join(plots.EDGES_HEADER) + "\n" + "\n".join(rows) + "\n")
 
 
 def write_band(path, rows=None):
@@ -89,11 +102,18 @@ def pristine(tmp_path_factory):
             write_raw(folder / "compression.raw", {
                 "time": time, "v(rfout)": output, "v(drive_amplitude)": drive,
                 "i(vsupply)": np.full_like(time, -supply_current(corner))})
+    for range_name, bench in plots.SATURATION_BENCHES.items():
+        for corner in CORNERS:
+            folder = runs / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text(EXTRACTED.format(bench=bench))
+            write_raw(folder / "saturation.raw", held_run(emf=rated_emf(range_name, corner)))
     folder = runs / "range_settle" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text(EXTRACTED.format(bench="range_settle"))
     write_raw(folder / "range_settle.raw", settle_vectors())
     write_band(base / "band_sweep.csv")
+    write_edges(base / "band_edges.csv")
     return base
 
 
@@ -108,7 +128,7 @@ def inputs(pristine, tmp_path, monkeypatch):
 
 def run(inputs, tmp_path):
     return plots.main(["--runs", str(inputs / "spec"), "--band", str(inputs / "band_sweep.csv"),
-                       "--out", str(tmp_path / "out")])
+                       "--edges", str(inputs / "band_edges.csv"), "--out", str(tmp_path / "out")])
 
 
 def test_draws_every_plot(inputs, tmp_path):
@@ -130,6 +150,32 @@ def test_compression_levels_per_range_and_corner(inputs):
                 expected_op1db(20.0, saturation(range_name, corner)), abs=0.1)
             # supply power is taken at the corner's own supply
             assert result["supply_mw"] == pytest.approx(1e3 * VDD[corner] * supply_current(corner), rel=1e-6)
+
+
+def test_compression_levels_carry_pae(inputs):
+    figures, _ = plots.load_compression(inputs / "spec", VDD)
+    for (range_name, corner), result in figures.items():
+        for level in result["levels"]:
+            supply = 1e3 * VDD[corner] * supply_current(corner)
+            assert level["pae"] == pytest.approx(
+                100 * (10 ** (level["pout"] / 10) - 10 ** (level["pin"] / 10)) / supply, rel=1e-6)
+
+
+def test_rated_drive_per_range_and_corner(inputs):
+    figures, netlist = plots.load_saturation(inputs / "spec", CORNERS)
+    assert netlist == "extracted stages"
+    for range_name in RANGES:
+        for corner in CORNERS:
+            result = figures[range_name, corner]
+            assert result["drive_dbm"] == pytest.approx(
+                -10 - CORNERS.index(corner) - 5 * (range_name == "short"), abs=1e-6)
+            assert result["pae_percent"] > 0
+
+
+def test_edges_are_sorted_per_corner(tmp_path):
+    write_edges(tmp_path / "edges.csv", ["long,fast_cold,64,7,6.5", "long,fast_cold,57,7,6.1", "long,slow_hot,57,6,5.2"])
+    edges = plots.load_edges(tmp_path / "edges.csv", CORNERS)
+    assert edges == {("long", "fast_cold"): [(57.0, 6.1), (64.0, 6.5)], ("long", "slow_hot"): [(57.0, 5.2)]}
 
 
 def test_near_band_curves_per_range_and_corner(inputs):
@@ -331,7 +377,48 @@ def band_not_finite(inputs):
     path.write_text("\n".join("long,tt,60.0,nan" if line.startswith("long,tt,60.0,") else line for line in lines) + "\n")
 
 
+def remove_saturation(inputs):
+    (inputs / "spec" / "saturation_low" / "tt" / "saturation.raw").unlink()
+
+
+def saturation_without_supply(inputs):
+    vectors = held_run()
+    del vectors["i(vsupply)"]
+    write_raw(inputs / "spec" / "saturation" / "fast_cold" / "saturation.raw", vectors)
+
+
+def remove_edges(inputs):
+    (inputs / "band_edges.csv").unlink()
+
+
+def edges_old_header(inputs):
+    path = inputs / "band_edges.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([",".join(plots.BAND_HEADER)] + lines[1:]) + "\n")
+
+
+def edges_garbled_number(inputs):
+    path = inputs / "band_edges.csv"
+    path.write_text(path.read_text().replace("long,fast_cold,64,", "long,fast_cold,6A,", 1))
+
+
+def edges_unknown_corner(inputs):
+    path = inputs / "band_edges.csv"
+    path.write_text(path.read_text() + "long,nokit_corner,57,6,6\n")
+
+
+def edges_empty(inputs):
+    (inputs / "band_edges.csv").write_text(",".join(plots.EDGES_HEADER) + "\n")
+
+
 FAULTS = [
+    (remove_saturation, "saturation_low/tt/saturation.raw"),
+    (saturation_without_supply, "i(vsupply)"),
+    (remove_edges, "band_edges.csv"),
+    (edges_old_header, "header"),
+    (edges_garbled_number, "not a number"),
+    (edges_unknown_corner, "nokit_corner"),
+    (edges_empty, "no band-edge points"),
     (remove_folder, "sparam_low/slow_cold"),
     (remove_touchstone, "sparam_high/fast_cold/sparam.s2p"),
     (short_sweep, "sparam_high/tt/sparam.s2p"),

@@ -46,6 +46,7 @@ EMF = math.sqrt(0.4 * 10 ** (-10 / 10))
 NETWORK = {"p": (1.8, 1200.0, 0.8), "n": (1.8, 1500.0, 0.5)}
 PROBE = 50e-6
 VCC = 2.49
+SUPPLY, SUPPLY_IDLE_A, SUPPLY_HELD_A = 2.5, 0.026, 0.031
 
 
 def network_points(vectors, side, voltage, resistance, pull, device=5e-6):
@@ -70,6 +71,10 @@ def held_run(idle=IDLE, emf=EMF, load_impedance=50.0, frequency=FREQUENCY):
     # the feed current follows the load's complex impedance at the drive
     current = 1.4 / abs(load_impedance)
     vectors["i(vfeed)"] = tone(time, frequency, current, -math.degrees(np.angle(load_impedance))) * on
+
+    # the supply source: 26 mA at idle, 31 mA in the hold
+    vectors["v(vdd_pkg)"] = np.full_like(time, SUPPLY)
+    vectors["i(vsupply)"] = -np.where(on, SUPPLY_HELD_A, SUPPLY_IDLE_A)
 
     # the constants that the benches write
     vectors["drive_frequency"] = np.full_like(time, frequency)
@@ -177,6 +182,41 @@ def test_held_run_reads_every_figure(tmp_path, capsys):
     assert figures["out_cb_delivered_ua"] == pytest.approx(10.0, abs=0.01)
     assert figures["drive_ghz"] == pytest.approx(60.0, abs=1e-9)
     assert figures["spur_dbc"] < -60
+
+
+def test_dc_power_and_pae_known_answer(tmp_path, capsys):
+    status, figures, error = run(tmp_path, held_run(), capsys)
+    assert status == 0, error
+    assert figures["dc_power_idle_mw"] == pytest.approx(65.0, abs=0.01)
+    assert figures["dc_power_mw"] == pytest.approx(77.5, abs=0.01)
+    # 19.6 mW out, 0.1 mW available in
+    assert figures["pae_percent"] == pytest.approx(100 * (19.6 - 0.1) / 77.5, abs=0.01)
+
+
+def test_pae_counts_the_power_of_the_load_not_the_drive(tmp_path, capsys):
+    vectors = held_run()
+    time = vectors["time"]
+    vectors["i(vload)"] = tone(time, FREQUENCY, 1.4 / 50, -60) * (time >= IDLE)
+    status, figures, error = run(tmp_path, vectors, capsys)
+    assert status == 0, error
+    assert figures["pae_percent"] == pytest.approx(100 * (9.8 - 0.1) / 77.5, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["v(vdd_pkg)", "i(vsupply)"])
+def test_missing_supply_vector_fails(tmp_path, capsys, name):
+    vectors = held_run()
+    del vectors[name]
+    status, figures, error = run(tmp_path, vectors, capsys)
+    assert status == 1
+    assert name in error
+
+
+def test_supply_that_delivers_nothing_fails(tmp_path, capsys):
+    vectors = held_run()
+    vectors["i(vsupply)"] = np.zeros_like(vectors["time"])
+    status, figures, error = run(tmp_path, vectors, capsys)
+    assert status == 1
+    assert "supply delivers" in error
 
 
 def test_delivered_power_counts_only_the_real_part(tmp_path, capsys):
