@@ -10,7 +10,7 @@ CORNERS := tt,slow_hot,slow_cold,fast_cold
 JOBS ?= $(shell nproc)
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
-.PHONY: setup model layout interconnect plots datasheet-plots test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges imbalance-100
+.PHONY: setup model layout interconnect plots datasheet-plots figures test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges imbalance-100
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,6 +36,12 @@ plots: layout
 # the datasheet's curves, from the last `make signoff` and the band-sweep record
 datasheet-plots: plots
 	python3 doc/plots.py
+
+# the README's and the datasheet's figure tables from the last make signoff and
+# the band records; RUN_NAME names that run, e.g. "the clean-clone CI run of commit abc1234"
+figures:
+	@test -n "$(RUN_NAME)" || { echo "give RUN_NAME, the words that name the run" >&2; exit 1; }
+	python3 doc/figures.py --run-name "$(RUN_NAME)"
 
 # the project's test command
 test: setup pytest signoff

@@ -45,36 +45,8 @@ their curves.
 | slow_cold | ss | wcs | 2.375 V | -20 C | 1.08 V |
 | fast_cold | ff | bcs | 2.625 V | -20 C | 1.32 V |
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Bench |
-|---|---|---|---|---|---|---|
-| S21 at 60 GHz, long range | at least 12 dB | 34.55 | 28.20 | 32.68 | 37.59 | sparam_high |
-| OP1dB at 60 GHz, long range | at least 5 dBm | 7.85 | 5.96 | 7.71 | 9.45 | compression_high |
-| OP1dB at 60 GHz, short range | at least -1 dBm | 3.68 | 0.62 | 2.71 | 7.72 | compression_low |
-| Supply power up to OP1dB, long range | at most 70 mW (tt) | 65.9 |  |  |  | compression_high |
-| Supply power up to OP1dB, short range | at most 37 mW (tt) | 35.6 |  |  |  | compression_low |
-| Least mu, 1 to 200 GHz, long range | above 1 | 1.049 | 1.043 | 1.042 | 1.049 | sparam_high |
-| Least mu, 1 to 200 GHz, short range | above 1 | 1.049 | 1.044 | 1.043 | 1.049 | sparam_low |
-| Least phase margin of the mirror loop, both ranges | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain |
-| Slowest stage settling after a range toggle | at most 100 ns | 6.1 | 7.5 | 6.8 | 5.4 | range_settle |
-| Transient gain at 60 GHz, long range | at least 12 dB | 34.54 | 28.06 | 32.55 | 37.75 | compression_high |
-| Model against transistors, OP1dB, long range | within 1 dB | 0.11 | 0.03 | 0.11 | 0.05 | model_agreement |
-| PAE at OP1dB, long range (printed) | | 9.2% | 6.5% | 9.7% | 11.7% | compression_high |
-| PAE at OP1dB, short range (printed) | | 6.5% | 3.6% | 5.7% | 13.1% | compression_low |
-| Driver compression at OP1dB, long range (project) | at most 0.2 dB (slow_hot) | | 0.17 | | | compression_high |
-| Driver compression at OP1dB, short range (project) | at most 0.2 dB (slow_hot) | | 0.19 | | | compression_low |
-| Output CB Vcb at -10 dBm, 50 ohm, long range (project) | under 3.8 V | 2.67 | 2.10 | 2.49 | 3.12 | saturation |
-| Output CB Vcb at -10 dBm, 50 ohm, short range (project) | under 3.8 V | 2.40 | 1.66 | 2.09 | 3.16 | saturation_low |
-| Output CB Vcb at -10 dBm into 3:1 at 57 GHz, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.19, 3.32, 2.79, 2.83 | saturation_vswr |
-| Output CB Vcb at -10 dBm into 3:1 at 60 GHz, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.28, 3.40, 2.91, 2.92 | saturation_vswr |
-| Output CB Vcb at -10 dBm into 3:1 at 64 GHz, 0/90/180/270 degrees (project) | under 3.8 V | | | | 3.45, 3.54, 3.05, 3.08 | saturation_vswr |
-| Output CB base fall at -10 dBm, 50 ohm, long range (project) | at most 100 mV | 50.2 | 25.4 | 37.0 | 54.0 | saturation |
-| Output CB base fall at -10 dBm into 3:1, 57/60/64 GHz, four phases (project) | at most 100 mV | | | | 85.8 at most (57 GHz, 90 degrees) | saturation_vswr |
-| Centre of the output stage's fitted band-pass (project) | 55 to 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | output_band |
-| Largest kick Q, long range (project) | at most 20 | 8.8 | 8.9 | 9.0 | 8.4 | kick_high |
-| Largest kick Q, short range (project) | at most 20 | 8.6 | 8.9 | 9.0 | 8.3 | kick_low |
-| S11, 57 to 64 GHz, long range (stretch) | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.29 | sparam_high |
-| S11, 57 to 64 GHz, short range (stretch) | at most -10 dB | -14.69 | -19.07 | -16.87 | -11.06 | sparam_low |
-| Half the S21 spread, 57 to 64 GHz (stretch) | at most 1 dB (tt) | 1.14 long, 1.02 short | | | | sparam_high, sparam_low |
+<!-- figures.py:results -->
+<!-- figures.py:end -->
 
 The figures are those of the clean-clone CI run of commit 1d7af87 (see the
 end of this README). The stretch rows gate nothing. S11 meets its stretch
@@ -163,17 +135,8 @@ Process Specification", Rev. 1.2, Section 3.1). The CB devices swing above
 BVceo, which is safe only because their bases are held by the divider and
 the bypass cells, so their Vcb is the figure to hold under BVcbo.
 
-| Devices | Peak (V) | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| output CB | Vce | 3.23 | 2.71 | 3.12 | 3.61 |
-| output CB | Vcb | 2.67 | 2.10 | 2.49 | 3.12 |
-| output CE | Vce | 1.30 | 1.18 | 1.15 | 1.47 |
-| output CE | Vcb | 0.70 | 0.53 | 0.46 | 0.89 |
-| driver CB | Vce | 2.04 | 1.80 | 2.01 | 2.24 |
-| driver CB | Vcb | 1.30 | 1.10 | 1.23 | 1.44 |
-| driver CE | Vce | 1.04 | 0.97 | 0.90 | 1.09 |
-| mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
-| mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
+<!-- figures.py:breakdown -->
+<!-- figures.py:end -->
 
 Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.54 V (64 GHz, 90
 degrees, saturation_vswr), 0.26 V under the minimum BVcbo. In saturation

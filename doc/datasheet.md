@@ -56,40 +56,8 @@ at the end of the 15 ns hold. The short range was not run at saturation.
 
 ## Electrical characteristics
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Run |
-|---|---|---|---|---|---|---|
-| Small-signal gain S21 | 60 GHz, long range | 28.22 | 34.58 | 37.62 | dB | sparam_high, extracted |
-| Small-signal gain S21 | 60 GHz, short range | 21.82 | 28.55 | 32.12 | dB | sparam_low, extracted |
-| Half the S21 spread | 57 to 64 GHz, long range | 1.14 | 1.14 | 2.35 | dB | sparam_high, extracted |
-| Half the S21 spread | 57 to 64 GHz, short range | 1.02 | 1.02 | 2.69 | dB | sparam_low, extracted |
-| Largest S11 | 57 to 64 GHz, long range | -13.61 | -12.94 | -12.28 | dB | sparam_high, extracted |
-| Largest S11 | 57 to 64 GHz, short range | -19.07 | -14.69 | -11.06 | dB | sparam_low, extracted |
-| Least mu | 1 to 200 GHz, both ranges | 1.042 | 1.049 | 1.049 | | sparam_high, sparam_low, extracted |
-| Output power at 1 dB compression | 60 GHz, long range | 5.90 | 7.73 | 9.43 | dBm | compression_high, extracted |
-| Output power at 1 dB compression | 60 GHz, short range | 0.58 | 3.65 | 7.76 | dBm | compression_low, extracted |
-| Power-added efficiency at OP1dB | 60 GHz, long range | 6.9 | 9.7 | 12.7 | % | compression_high, extracted |
-| Power-added efficiency at OP1dB | 60 GHz, short range | 3.6 | 6.5 | 13.2 | % | compression_low, extracted |
-| Output power at the rated maximum input | -10 dBm available, 60 GHz, long range | 9.75 | 11.41 | 11.85 | dBm | saturation, extracted |
-| Transient small-signal gain | 60 GHz, long range | 28.08 | 34.57 | 37.77 | dB | compression_high, extracted |
-| Driver compression at the chain's OP1dB | 60 GHz, long range | 0.17 | 0.38 | 0.52 | dB | compression_high, extracted |
-| Driver compression at the chain's OP1dB | 60 GHz, short range | 0.12 | 0.17 | 0.28 | dB | compression_low, extracted |
-| Supply power, no drive | long range | 56.3 | 59.8 | 64.2 | mW | idle_high, extracted |
-| Supply power, no drive | short range | 30.8 | 32.8 | 35.3 | mW | idle_low, extracted |
-| Largest supply power up to OP1dB | long range | 56.4 | 61.1 | 69.2 | mW | compression_high, extracted |
-| Largest supply power up to OP1dB | short range | 31.7 | 35.5 | 45.3 | mW | compression_low, extracted |
-| Driver collector current | long range, no drive | 4.79 | 4.82 | 4.87 | mA | idle_high, extracted |
-| Output-stage collector current | long range, no drive | 16.77 | 16.92 | 17.28 | mA | idle_high, extracted |
-| Short-range current over long-range current | each stage | 0.501 | 0.503 | 0.505 | | range_settle, extracted |
-| Settling within 2% after a range toggle | slowest stage, both directions | 5.7 | 7.3 | 11.9 | ns | range_settle, extracted |
-| Mirror loop phase margin | least of both ranges | 60.0 | 71.3 | 86.0 | degrees | loop_gain, mirror schematic |
-| Mirror loop gain margin | least of both ranges | 27.8 | 29.2 | 31.6 | dB | loop_gain, mirror schematic |
-| Largest Q of a ring after a kick | both ranges | 9.0 | 9.5 | 9.5 | | kick_high, kick_low, extracted |
-| Output-stage amplitude imbalance | 60 GHz, long range | 0.01 | 0.03 | 0.06 | dB | imbalance, extracted |
-| Output-stage phase imbalance | 60 GHz, long range | 0.23 | 0.48 | 0.89 | degrees | imbalance, extracted |
-| Peak output CB collector-base voltage | first level past OP1dB, long range | 1.53 | 1.84 | 2.20 | V | compression_high, extracted |
-| Peak output CB collector-base voltage | -10 dBm available, long range, 50 ohm | 2.10 | 2.74 | 3.07 | V | saturation, extracted |
-| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases, fast_cold | 2.74 | | 3.57 | V | saturation_vswr, extracted |
-| Model against transistors, OP1dB | 60 GHz, long range, tt, slow_hot and slow_cold | 0.04 | 0.09 | 0.11 | dB | model_agreement, model and extracted |
+<!-- figures.py:datasheet -->
+<!-- figures.py:end -->
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
 27 C, slow_hot at 2.375 V and 85 C, slow_cold at 2.375 V and -20 C,
