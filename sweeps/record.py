@@ -5,8 +5,26 @@ so a failed or incomplete run is recorded as plainly as a passing one.
 """
 
 import argparse
+import re
 import subprocess
 import sys
+
+# signoff's row line: "row NAME, STATUS: ..."
+ROW = re.compile(r"^row \w+, (.+?): ")
+
+
+def version(folder):
+    """The commit the run used, and whether the tree held changes outside doc/records."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=folder, capture_output=True,
+                             text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/records"], cwd=top,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    return f"commit {commit}" + (", with uncommitted changes" if changes else "")
 
 
 def keep(line):
@@ -25,10 +43,11 @@ def main(argv=None):
     if not command:
         parser.error("no command given")
 
+    run_on = version(arguments.cwd or ".")
     result = subprocess.run(command, cwd=arguments.cwd, capture_output=True, text=True)
     lines = [line.rstrip() for line in (result.stdout + result.stderr).splitlines()]
     kept = [line for line in lines if keep(line)]
-    missed = [line for line in kept if line.startswith("row ") and " met " not in line]
+    missed = [line for line in kept if (status := ROW.match(line)) and not status.group(1).startswith(("met", "measured"))]
 
     with open(arguments.record, "w") as record:
         record.write(f"# {arguments.title}\n\n")
@@ -36,8 +55,9 @@ def main(argv=None):
         if arguments.note:
             record.write(arguments.note.strip() + "\n\n")
         where = f" (in {arguments.cwd})" if arguments.cwd else ""
+        record.write(f"Run on {run_on}.\n\n")
         record.write(f"Command{where}: `{' '.join(command)}`\n\n")
-        record.write(f"Exit status: {result.returncode}. ")
+        record.write(f"Result: {'passed' if result.returncode == 0 else 'failed'}. Exit status: {result.returncode}. ")
         record.write(f"Rows not met or not measured: {len(missed)}.\n\n")
         record.write("```\n" + "\n".join(kept) + "\n```\n")
     print(f"recorded {arguments.record}: exit {result.returncode}, {len(missed)} rows not met")
