@@ -377,8 +377,7 @@ band edges and at 85 C, a range toggle and a supply ramp under the rated
 drive, the inductances scaled with compression at slow_hot, and other
 mismatch draws. Cases M3 to M10 come from that review, and M1 and M2 from a
 reading of the revised plan by hand arithmetic. M6 (the wake-up under rated
-drive) and M9 (the main command) belong to the power-down mode and to the
-next round of records, and stand in signoff/pending.
+drive) belongs to the power-down mode and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -450,8 +449,11 @@ next round of records, and stand in signoff/pending.
      - minor
      - README and datasheet quoted a failed CI run and records of the second
        cut.
-     - Due with the round of records on the version that lands.
-     - signoff/pending until then.
+     - Every record rerun on the landed version, each naming the commit it
+       ran on and whether it passed; doc/figures.py writes the README's and
+       the datasheet's tables from one whole clean-clone CI run, whose
+       commit each table names.
+     - README, datasheet and signoff/pending read against that run.
    * - M8
      - minor
      - The strip sweep ran only mu and the kick, while the emitter returns
@@ -464,8 +466,13 @@ next round of records, and stand in signoff/pending.
      - major
      - make typical judged every row at tt and stopped at the driver
        compression row.
-     - Due with the round of records on the version that lands.
-     - signoff/pending until then.
+     - make typical runs every transistor bench in one signoff sim call on
+       the machine's cores; sweeps/typical.py sorts signoff's own status of
+       each row by the row's corners, so a row bound at slow_hot or
+       fast_cold and a stretch row are printed and gate nothing, while a
+       failed run or a row that applies at tt and misses fails the job.
+     - tests/test_typical.py; a fresh-clone make typical, timed in the
+       README.
    * - M10
      - minor
      - The 4 pF cross capacitor was one plate left of the axis, so the
