@@ -623,6 +623,49 @@ that forced the legs open through the shifter's input device would draw the
 pull-up's 25 uA, so the pull-up must be switched too. Every such switch
 touches vcc or a CB base and is an sg13_hv device.
 
+## make typical judged every row at tt
+`signoff sim --corner tt` runs every chosen row at tt in place of its own
+corners, so the driver-compression rows, bound at slow_hot, read 0.35 dB at
+tt against 0.2 dB and make typical stopped with an error after its fifth
+bench, one bench at a time on one core. make typical now runs every
+transistor bench in one signoff sim call on JOBS cores (the machine's by
+default), and sweeps/typical.py sorts signoff's own status of each row by
+the row's corners: a row bound elsewhere and a stretch row are printed and
+gate nothing; a row that applies at tt and misses, a row with no value and a
+failed run fail the job.
+
+## The records counted rows by a word
+sweeps/record.py counted a row line as missed unless it held " met ", which
+a row met on an extracted netlist ("met:") lacks, and the records did not
+name the commit they ran on. It now reads the status between the row's name
+and the colon, writes "Result: passed" or "failed" beside the exit status,
+and names the commit, with a note where the tree held changes outside
+doc/records.
+
+## No-drive supply over mismatch
+Over 100 mismatch samples at tt (make mismatch-100, extracted stages) one
+sample draws 71.0 mW at no drive in the long range against the 70 mW limit
+(sample 91, driver 1.17 and output stage 1.11 of target), and on the
+schematic netlist, where every CE instance keeps its own draw, one of CI's
+ten samples draws 71.6 mW (sample 3, 1.12 and 1.14; make
+mismatch-schematic). CI's ten samples on the extracted stages reach 68.7 mW.
+In both the driver and the output stage move together (over the schematic
+ten their ratios to target differ by at most 0.07, while they span 0.90
+to 1.14), so the spread comes from
+the mirror's reference, two Nx = 1 units in the long range, and not from the
+stage devices. No change was made in this version; the reference units are
+drawn with the mirror in the power-down work, where more units in parallel
+at the same density would average their draw (signoff/pending).
+
+## The short range at the rated drive
+At -10 dBm available the class-AB stages pump their own current up, so the
+range pin no longer sets the output power: at tt the short range delivers
+10.46 dBm on 64.2 mW against 10.81 dBm on 94.6 mW in the long range
+(saturation and saturation_low, extracted, a run of commit 03bac05). A
+radar that runs its chirp saturated therefore saves power in the short
+range but hardly any output power. No change was made in this version
+(signoff/pending).
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages unless it says otherwise). Those of this
