@@ -62,7 +62,7 @@ typical: setup layout model
 
 # recorded runs, too long for CI; each writes doc/records/, failures too
 strip-sweep: setup layout model
-	sh sweeps/strip_sweep.sh
+	JOBS=$(JOBS) sh sweeps/strip_sweep.sh
 
 mismatch-100: setup layout model
 	python3 sweeps/record.py doc/records/mismatch_100.md "No-drive supply power over 100 mismatch samples at tt" \

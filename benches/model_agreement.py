@@ -61,6 +61,17 @@ OUTPUT_LEVELS = [0.1e-3] + list(np.geomspace(1.5e-3, 3.5e-3, 15))
 # point at fast_cold, so the ladder starts 3 dB below it.
 DRIVER_OFFSETS_DB = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0]
 
+# Driver block at a band edge: the chain's 1 dB point can lie far under the
+# driver's own window there (at 64 GHz at slow_hot the driver compressed at
+# most 0.16 dB at 4 dB over it), so the ladder also spans the window that the
+# driver's 60 GHz fit, moved to the edge, predicts, 1 dB either side, in
+# steps of at most EDGE_STEP_DB.
+EDGE_STEP_DB = 1.5
+EDGE_MARGIN_DB = 1.0
+EDGE_SPAN_DB = 16.0
+# levels of the driver block's second run, where its first left the fit window short
+EXTENSION_LEVELS = 8
+
 # Transistor chain: the model's 1 dB point and 2 dB either side. The
 # crossing then lies near a level, where the interpolation errs least.
 CHAIN_OFFSETS_DB = [-2.0, 0.0, 2.0]
@@ -226,16 +237,51 @@ def driver_band(corner):
     return fit.band_pass(frequency.real, (bp - bn) / 0.5, *BAND)
 
 
-def driver_levels(corner, driver_stage, output_limiter, frequency=FREQUENCY):
-    """The driver block's held levels around the chain's 1 dB point at one drive frequency.
+def compression_input_dbm(stage, loss_db):
+    """Available power (dBm) at which a fitted stage alone is compressed loss_db, or None
+    where its gain never falls that far (its linear share holds it up)."""
+    floor_db = -20.0 * math.log10(stage.linear_share) if stage.linear_share > 0 else math.inf
+    if loss_db >= floor_db:
+        return None
+    grid = np.geomspace(1e-4, 1e3, 7001) * stage.saturation / stage.small_signal_gain
+    loss = -20.0 * np.log10(fit.stage_ratio(stage.small_signal_gain * grid / stage.saturation,
+                                            stage.sharpness, stage.linear_share))
+    above = np.nonzero(loss >= loss_db)[0]
+    if len(above) == 0:
+        return None
+    return available_dbm(2.0 * float(grid[above[0]]))
 
-    driver_stage, a stage with no limit, gives the driver's small-signal gain there,
-    and with output_limiter, the output stage's fit, it places that point.
+
+def driver_ladder(centre, own=None):
+    """Available powers (dBm) of the driver block's compressed levels.
+
+    centre is the chain's 1 dB point. Given own, the driver's fit moved to
+    another frequency, the ladder also spans the window in which that fit
+    compresses, so a driver that hardly compresses at the chain's 1 dB point
+    still puts levels into the fit window.
     """
-    point = fit.chain_op1db([1e-6, 10.0], [driver_stage, output_limiter])
-    centre = available_dbm(2.0 * point.input_amplitude)
-    powers = [SMALL_SIGNAL_DBM] + [centre + offset for offset in DRIVER_OFFSETS_DB]
-    name = "driver_tran" if frequency == FREQUENCY else f"driver_tran_{frequency / 1e9:g}ghz"
+    if own is None:
+        return [centre + offset for offset in DRIVER_OFFSETS_DB]
+    low = compression_input_dbm(own, fit.WINDOW_DB[0])
+    high = compression_input_dbm(own, fit.WINDOW_DB[1])
+    start = centre + DRIVER_OFFSETS_DB[0]
+    stop = centre + DRIVER_OFFSETS_DB[-1]
+    if low is not None:
+        window = (low - EDGE_MARGIN_DB,
+                  min((high if high is not None else low + EDGE_SPAN_DB) + EDGE_MARGIN_DB,
+                      low - EDGE_MARGIN_DB + EDGE_SPAN_DB))
+        # both spans where they fit together, else the window alone, which is
+        # all that a fit of the saturation needs
+        if max(stop, window[1]) - min(start, window[0]) <= EDGE_SPAN_DB:
+            start, stop = min(start, window[0]), max(stop, window[1])
+        else:
+            start, stop = window
+    count = max(len(DRIVER_OFFSETS_DB), int(math.ceil((stop - start) / EDGE_STEP_DB)) + 1)
+    return list(np.linspace(start, stop, count))
+
+
+def driver_run(corner, powers, frequency, name):
+    """One driver block run over the given available powers: levels, input and output amplitudes."""
     drive, stop = staircase([emf(power) for power in powers], HOLD, SMALL_HOLD)
     folder = corner.simulate("driver_block.sp", name.replace("tran", "block"), drive=drive,
                              frequency=f"{frequency:.6g}",
@@ -246,6 +292,35 @@ def driver_levels(corner, driver_stage, output_limiter, frequency=FREQUENCY):
     inputs = np.array([level / 2.0 for level, _, _ in levels])
     outputs = np.array([values[0] for _, values, _ in levels])
     return levels, inputs, outputs
+
+
+def in_window(inputs, outputs):
+    loss = fit.compression_db(inputs, outputs)
+    return int(np.sum((loss >= fit.WINDOW_DB[0]) & (loss <= fit.WINDOW_DB[1])))
+
+
+def driver_levels(corner, driver_stage, output_limiter, frequency=FREQUENCY, own=None):
+    """The driver block's held levels around the chain's 1 dB point at one drive frequency.
+
+    driver_stage, a stage with no limit, gives the driver's small-signal gain there,
+    and with output_limiter, the output stage's fit, it places that point. Given
+    own, the ladder also spans the window of that fit (driver_ladder). Where
+    fewer than three levels land in the fit window, a second run steps on
+    from the top level (the short range's driver at slow_cold compressed only
+    0.21 dB at 4 dB over the chain's 1 dB point), and the two runs' levels are
+    taken together against the first run's small-signal level.
+    """
+    point = fit.chain_op1db([1e-6, 10.0], [driver_stage, output_limiter])
+    centre = available_dbm(2.0 * point.input_amplitude)
+    powers = [SMALL_SIGNAL_DBM] + driver_ladder(centre, own)
+    name = "driver_tran" if frequency == FREQUENCY else f"driver_tran_{frequency / 1e9:g}ghz"
+    levels, inputs, outputs = driver_run(corner, powers, frequency, name)
+    if in_window(inputs, outputs) >= 3:
+        return levels, inputs, outputs
+    more = [SMALL_SIGNAL_DBM] + [powers[-1] + EDGE_STEP_DB * (step + 1) for step in range(EXTENSION_LEVELS)]
+    extra, extra_inputs, extra_outputs = driver_run(corner, more, frequency, f"{name}_more")
+    return (levels + extra[1:], np.concatenate([inputs, extra_inputs[1:]]),
+            np.concatenate([outputs, extra_outputs[1:]]))
 
 
 def driver_block(corner, output_limiter):
@@ -284,7 +359,8 @@ def learn_saturation(corner, driver, output, frequencies):
         currents = [OUTPUT_LEVELS[0]] + [current * scale for current in OUTPUT_LEVELS[1:]]
         output_edge = fit_levels(*output_levels(corner, currents, value), form=output[1])
         driver_stage = at_frequency(driver[0], linear(driver[0]), value)
-        driver_edge = fit_levels(*driver_levels(corner, driver_stage, output_edge, value), form=driver[1])
+        own = at_frequency(driver[0], driver[1], value)
+        driver_edge = fit_levels(*driver_levels(corner, driver_stage, output_edge, value, own), form=driver[1])
         saturations["output"].append(output_edge.saturation)
         saturations["driver"].append(driver_edge.saturation)
     return {name: fit.saturation_exponent(edges, saturations[name], FREQUENCY, stage[1].saturation)

@@ -2,8 +2,8 @@
 # Strip and emitter-return inductances at half and twice their drawn values, alone
 # and together: mu and kick Q at fast_cold in both ranges, and the compression benches
 # at slow_hot, where the returns move the stage gain most. Each case runs in a copy of
-# the project, so the committed include stays as drawn. The six cases run side by
-# side, two cores each, because each case alone leaves most of the machine idle.
+# the project, so the committed include stays as drawn. The cases run side by
+# side, two cores each, as many at a time as JOBS allows.
 set -u
 
 run_case() {
@@ -50,12 +50,25 @@ PYTHON
     return $status
 }
 
+# as many cases side by side as JOBS (default: the machine's cores) gives two cores each
+jobs=${JOBS:-$(nproc)}
+width=$((jobs / 2))
+[ "$width" -ge 1 ] || width=1
+status=0
 pids=""
+running=0
 for case in strip:0.5 strip:2 return:0.5 return:2 both:0.5 both:2; do
     run_case "$case" &
     pids="$pids $!"
+    running=$((running + 1))
+    if [ "$running" -ge "$width" ]; then
+        for pid in $pids; do
+            wait "$pid" || status=1
+        done
+        pids=""
+        running=0
+    fi
 done
-status=0
 for pid in $pids; do
     wait "$pid" || status=1
 done

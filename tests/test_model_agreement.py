@@ -180,7 +180,7 @@ def test_learn_saturation_recovers_each_stage_exponent(monkeypatch):
     monkeypatch.setattr(agreement, "output_levels",
                         lambda corner, currents, value: output_levels(base, value))
     monkeypatch.setattr(agreement, "driver_levels",
-                        lambda corner, stage, limiter, value: driver_levels(ladder, value))
+                        lambda corner, stage, limiter, value, own=None: driver_levels(ladder, value))
     shape = fit.BandPass(center_frequency=60e9, quality_factor=4.0, peak_gain=8.0, residual_db=0.0)
     driver = (shape, fit.limiter(*driver_levels(ladder, 60e9)[1:]))
     output = (shape, fit.limiter(*output_levels(base, 60e9)[1:]))
@@ -188,6 +188,72 @@ def test_learn_saturation_recovers_each_stage_exponent(monkeypatch):
     assert learned["driver"][0] == pytest.approx(1.0, abs=0.05)
     assert learned["output"][0] == pytest.approx(-2.0, abs=0.05)
     assert learned["output"][1] < 0.02
+
+
+def test_edge_ladder_reaches_the_window_of_a_nearly_linear_driver():
+    # a driver that compresses only 0.16 dB at 4 dB over the chain's 1 dB point,
+    # as at 64 GHz at slow_hot: the ladder must put three levels into its window
+    own = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=0.1, sharpness=3.7,
+                      am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.69)
+    low = agreement.compression_input_dbm(own, 0.2)
+    high = agreement.compression_input_dbm(own, 1.5)
+    centre = low - 12.0
+    powers = agreement.driver_ladder(centre, own)
+    assert powers[0] == pytest.approx(low - 1.0) and powers[-1] == pytest.approx(high + 1.0)
+    inside = [power for power in powers if low <= power <= high]
+    assert len(inside) >= 3
+    assert all(0 < later - earlier <= agreement.EDGE_STEP_DB + 1e-9 for earlier, later in zip(powers, powers[1:]))
+
+
+def test_edge_ladder_keeps_the_chain_ladder_where_the_window_lies_inside_it():
+    own = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=0.1, sharpness=3.7,
+                      am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.69)
+    centre = agreement.compression_input_dbm(own, 0.5)
+    powers = agreement.driver_ladder(centre, own)
+    assert powers[0] == pytest.approx(min(centre - 3.0, agreement.compression_input_dbm(own, 0.2) - 1.0))
+    assert agreement.driver_ladder(centre) == [centre + offset for offset in agreement.DRIVER_OFFSETS_DB]
+
+
+def limiter_driver_run(stage):
+    """A stand-in for driver_run: the driver as a fitted limiter, one call a run."""
+    calls = []
+
+    def run(corner, powers, frequency, name):
+        calls.append((list(powers), name))
+        inputs = np.array([agreement.emf(power) / 2.0 for power in powers])
+        outputs = fit.limited(stage.small_signal_gain * inputs, stage.saturation, stage.sharpness,
+                              stage.linear_share).astype(complex)
+        return [(2 * value, [output], 0.0) for value, output in zip(inputs, outputs)], inputs, outputs
+    return run, calls
+
+
+@pytest.mark.parametrize("offset_db, runs", [(-12.0, 2), (0.5, 1)])
+def test_driver_block_steps_on_where_its_window_is_short(monkeypatch, offset_db, runs):
+    stage = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=0.1, sharpness=2.0,
+                        am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.5)
+    run, calls = limiter_driver_run(stage)
+    monkeypatch.setattr(agreement, "driver_run", run)
+    low = agreement.compression_input_dbm(stage, 0.2)
+    # a chain whose 1 dB point lies offset_db from the driver's own 0.2 dB point
+    linear = stage._replace(saturation=1e12)
+    centre_amplitude = agreement.emf(low + offset_db) / 2.0
+    output = fit.Limiter(small_signal_gain=1.0, small_signal_phase=0.0,
+                         saturation=linear.small_signal_gain * centre_amplitude * 1.9, sharpness=2.0, am_pm=0.0,
+                         residual_db=0.0, levels_used=5)
+    levels, inputs, outputs = agreement.driver_levels(None, linear, output)
+    assert len(calls) == runs
+    assert agreement.in_window(inputs, outputs) >= 3
+    assert np.all(np.diff(inputs) > 0)
+    if runs == 2:
+        assert calls[1][1] == "driver_tran_more"
+        assert calls[1][0][1] == pytest.approx(calls[0][0][-1] + agreement.EDGE_STEP_DB)
+
+
+def test_compression_point_of_a_stage_with_a_high_floor_is_none():
+    floor = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=0.1, sharpness=2.0,
+                        am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.9)
+    assert agreement.compression_input_dbm(floor, 0.2) is not None
+    assert agreement.compression_input_dbm(floor, 1.5) is None
 
 
 def test_at_frequency_moves_the_saturation_by_its_power_law():
