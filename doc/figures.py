@@ -227,13 +227,15 @@ def datasheet_table(runs, band, edges):
                  f"fast_cold | {number(min(falls), 1)} | | {number(max(falls), 1)} | mV | "
                  f"saturation_vswr, extracted, {len(folders)} runs |")
 
-    # the band, from the records
-    least = band_minimum(band)
-    for range_name in ("long", "short"):
+    # the band, from the records that describe this version (an empty path leaves one out)
+    least = band_minimum(band) if band else {}
+    for range_name in ("long", "short") if band else ():
         values = {corner: least[range_name, corner] for corner in CORNERS}
         lines.append(f"| Least OP1dB from 57 to 64 GHz | {range_name} range, behavioural model | "
                      f"{number(min(values.values()), 2)} | {number(values['tt'], 2)} | "
                      f"{number(max(values.values()), 2)} | dBm | make band-sweep, model fitted to the extracted stages |")
+    if not edges:
+        return lines
     points = band_edges(edges)
     transistor = [point[2] for corner in points for point in points[corner]]
     where = ", ".join(f"{corner} {ghz:g} GHz {value:.2f}" for corner in points for ghz, _, value in points[corner])
@@ -282,8 +284,10 @@ def main(argv=None):
                         help="the spec folder of a whole sign-off run of signoff/aubade_chirp.toml")
     parser.add_argument("--run-name", required=True,
                         help="words that name the run, e.g. 'the clean-clone CI run of commit abc1234'")
-    parser.add_argument("--band", default=str(ROOT / "doc" / "records" / "band_sweep.csv"))
-    parser.add_argument("--edges", default=str(ROOT / "doc" / "records" / "band_edges.csv"))
+    parser.add_argument("--band", default=str(ROOT / "doc" / "records" / "band_sweep.csv"),
+                        help="the band-sweep record, or '' where it does not describe this version")
+    parser.add_argument("--edges", default=str(ROOT / "doc" / "records" / "band_edges.csv"),
+                        help="the band-edges record, or '' where it does not describe this version")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     arguments = parser.parse_args(argv)

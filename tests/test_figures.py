@@ -118,3 +118,11 @@ def test_a_missing_marker_fails(run, capsys):
     (run / "datasheet.md").write_text("# no markers\n")
     assert main(run) == 1
     assert "no marker" in capsys.readouterr().err
+
+
+def test_band_records_can_be_left_out(run):
+    assert figures.main(["--runs", str(run / "spec"), "--run-name", "x", "--band", "", "--edges", "",
+                         "--readme", str(run / "README.md"), "--datasheet", str(run / "datasheet.md")]) == 0
+    sheet = (run / "datasheet.md").read_text()
+    assert "57 to 64 GHz |" not in sheet and "band edges" not in sheet
+    assert "| Output power at the rated input |" in sheet

@@ -276,9 +276,17 @@ of the joints only.
 
 Every command installs the Python packages from requirements.txt first, and
 every command that simulates first builds the GDS with `make layout` and the
-model with `make model`. Start with `make typical` (the main job at the
-typical corner; `make typical BENCHES=sparam_high` runs one bench) and
-`make test` (the whole check).
+model with `make model`. Start with `make typical`, the main job at the
+typical corner: it runs every transistor bench of the driver (S-parameters,
+no-drive currents, compression, the rated drive into 50 ohm and into 3:1,
+range toggle, kicks, mirror loop, imbalance and the output stage's band-pass
+fit) in one `signoff sim` call on the machine's cores (JOBS=N sets fewer),
+prints every figure, and judges each row only where it applies. A row bound
+at slow_hot or fast_cold and a stretch row are printed with their tt figure
+and gate nothing; the job fails when a run fails or a row that applies at tt
+misses. `make typical BENCHES="sparam_high idle_high"` narrows it, and
+`make typical BENCHES=model_agreement` adds the model's half-hour run. Then
+`make test` is the whole check.
 
 | Command | What it does |
 |---|---|
@@ -286,8 +294,9 @@ typical corner; `make typical BENCHES=sparam_high` runs one bench) and
 | `make model` | compiles model/chirp_stage.va with OpenVAF into build/model |
 | `make interconnect` | copies the drawn inductances into circuits/interconnect.spice after a layout change |
 | `make plots` | redraws doc/driver_stage.png and doc/output_stage.png |
-| `make datasheet-plots` | redraws the datasheet's curves from the last `make signoff` and the band-sweep record |
-| `make typical` | runs the driver's benches (all, or those in BENCHES) at the typical corner and prints their figures and rows |
+| `make datasheet-plots` | redraws the datasheet's curves from the last `make signoff` and the band-sweep and band-edges records |
+| `make figures RUN_NAME="..."` | rewrites the figure tables of this README and of the datasheet from the last `make signoff` and the band records (doc/figures.py), naming the run |
+| `make typical` | runs the driver's transistor benches (all, or those in BENCHES) at the typical corner on JOBS cores, prints their figures and judges each row where it applies |
 | `make test` | runs the measurement tests, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/ |
 | `make strip-sweep` | the strip and the emitter-return inductances at half and twice their values, alone and together: mu and kick at fast_cold, compression at slow_hot |
 | `make mismatch-100` | the no-drive supply power over 100 mismatch samples at tt |
@@ -299,7 +308,7 @@ typical corner; `make typical BENCHES=sparam_high` runs one bench) and
 | `make band-sweep` | the model's OP1dB from 57 to 64 GHz in both ranges at every corner, also as doc/records/band_sweep.csv |
 | `make saturation-phases` | -10 dBm into a 3:1 load at eight phases and at 57, 60 and 64 GHz at fast_cold: peak Vcb, CB base sag, spurs and CB base settling |
 | `make imbalance-100` | the imbalance between the halves over 100 mismatch samples at tt, on a seed that CI does not use, with its distribution |
-| `make band-edges` | the model against transistor chains at 57 and 64 GHz at slow_hot and fast_cold, long range |
+| `make band-edges` | the model against transistor chains at 57 and 64 GHz at slow_hot and fast_cold, long range, also as doc/records/band_edges.csv |
 
 The recorded runs keep their output in doc/records, failures too. On this
 version: the core stays stable with the strips and the emitter returns at

@@ -46,13 +46,12 @@ outside the drawn core.
 | Frequency | 57 | | 64 | GHz |
 | Available input power at 60 GHz, rated maximum | | | -10 | dBm |
 
-At the rated maximum input in the long range, into 50 ohm at every corner
-and into a 3:1 antenna mismatch at fast_cold at the seven phases that
-completed of eight (saturation, saturation_vswr and make
+At the rated maximum input, into 50 ohm in both ranges at every corner and
+into a 3:1 antenna mismatch at fast_cold at eight phases and at 57, 60 and
+64 GHz (saturation, saturation_low, saturation_vswr and make
 saturation-phases), the output CB collector-base junctions stay under the
 minimum BVcbo of 3.8 V of the process ("SG13G2 Process Specification",
-Rev. 1.2, Section 3.1). At two phases the output CB bases were still moving
-at the end of the 15 ns hold. The short range was not run at saturation.
+Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 
 ## Electrical characteristics
 
@@ -82,7 +81,7 @@ tt, 1.14 dB long and 1.02 dB short).
 ## Curves
 
 The curves are drawn by doc/plots.py (make datasheet-plots) from the
-clean-clone CI run of this version and the band-sweep record.
+clean-clone CI run named under the table above and from the band records.
 
 S21 and S11 from 50 to 70 GHz on a linear axis (left), and S21, S11 and mu
 from 1 to 200 GHz (right), of both ranges at the four corners (sparam_high
@@ -90,14 +89,16 @@ and sparam_low, extracted stages):
 
 ![S-parameters](s_parameters.png)
 
-Output power and gain against available input power at 60 GHz
-(compression_high and compression_low, extracted stages):
+Output power, gain and power-added efficiency against available input power
+at 60 GHz (compression_high and compression_low, extracted stages), with
+the output power and PAE held at the rated input of -10 dBm (crosses,
+saturation and saturation_low):
 
 ![Compression](compression.png)
 
-OP1dB across the band from the behavioural model, fitted at each corner
-(make band-sweep). This curve was drawn from the second cut's record and was
-not made again on this version:
+OP1dB across the band: the lines are the behavioural model fitted at each
+corner (make band-sweep), the points the transistors at 57 and 64 GHz at
+slow_hot and fast_cold (make band-edges):
 
 ![Band sweep](band_sweep.png)
 
