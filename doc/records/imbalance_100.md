@@ -2,9 +2,11 @@
 
 Written by sweeps/record.py from the run below; rerun the make target to renew it.
 
+Run on commit b9c5fad.
+
 Command: `signoff sim signoff/aubade_chirp.toml imbalance --corner tt --samples 100 --seed 23 -j 1 --out build/imbalance_100`
 
-Exit status: 0. Rows not met or not measured: 0.
+Result: passed. Exit status: 0. Rows not met or not measured: 0.
 
 ```
 imbalance tt: driver_amplitude_db=0.064291, driver_phase_deg=0.15929, output_amplitude_db=0.046564, output_phase_deg=0.13566
