@@ -126,10 +126,29 @@ def kind_of(row):
     return "specification" if row["locked"] else "project"
 
 
+def statuses_of(runs):
+    """about -> signoff's status word of each row (met, missed, not measured), from the run's table.md.
+
+    signoff adds 'on the schematic' to every row while a cell of the bench,
+    here the bias mirror, is not drawn; the README says so once.
+    """
+    path = Path(runs) / "table.md"
+    if not path.is_file():
+        raise FiguresError(f"missing {path}")
+    statuses = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise FiguresError(f"{path}: unreadable line {line!r}")
+        statuses[cells[0].replace(r"\|", "|")] = cells[7].replace(" on the schematic", "")
+    return statuses
+
+
 def results_table(runs):
-    """Every row of the configuration with its worst value at each corner where it is bound."""
+    """Every row of the configuration with its worst value at each corner where it is bound, and signoff's status."""
     values = values_of(runs)
-    lines = ["| Row | Kind | Limit | tt | slow_hot | slow_cold | fast_cold |", "|---|---|---|---|---|---|---|"]
+    statuses = statuses_of(runs)
+    lines = ["| Row | Kind | Limit | tt | slow_hot | slow_cold | fast_cold | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows_of():
         name, digits = row["name"], digits_for(row)
         cells = []
@@ -151,7 +170,10 @@ def results_table(runs):
                              f"(worst of {len(numbers)})")
         if not any(cells):
             raise FiguresError(f"the run holds no value of row {name}")
-        lines.append(f"| {row.get('about', name)} | {kind_of(row)} | {limit_text(row)} | " + " | ".join(cells) + " |")
+        about = row.get("about", name)
+        if about not in statuses:
+            raise FiguresError(f"the run's table has no status for row {name}")
+        lines.append(f"| {about} | {kind_of(row)} | {limit_text(row)} | " + " | ".join(cells) + f" | {statuses[about]} |")
     return lines
 
 
@@ -186,8 +208,8 @@ DATASHEET = [
     ("Short-range current over long-range current", "the stage farther from 0.5", [("range_settle", "short_to_long_ratio")],
      lambda found: max(found, key=lambda value: abs(value - 0.5)), "", 3),
     ("Settling within 2% after a range toggle", "slowest stage, both directions", [("range_settle", "settle_ns")], max, "ns", 1),
-    ("Mirror loop phase margin", "least of both ranges", [("loop_gain", "phase_margin_deg")], min, "degrees", 1),
-    ("Mirror loop gain margin", "least of both ranges", [("loop_gain", "gain_margin_db")], min, "dB", 1),
+    ("Mirror loop phase margin", "least of both ranges", [("loop_gain", "phase_margin_deg")], min, "degrees", 1, "mirror schematic"),
+    ("Mirror loop gain margin", "least of both ranges", [("loop_gain", "gain_margin_db")], min, "dB", 1, "mirror schematic"),
     ("Largest Q of a ring after a kick", "both ranges", [("kick_high", "ring_q"), ("kick_low", "ring_q")], max, "", 1),
     ("Driver amplitude imbalance", "60 GHz, long range", [("imbalance", "driver_amplitude_db")], max, "dB", 2),
     ("Driver phase imbalance", "60 GHz, long range", [("imbalance", "driver_phase_deg")], max, "degrees", 2),
@@ -205,11 +227,11 @@ DATASHEET = [
 
 def datasheet_table(runs, band, edges):
     lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Run |", "|---|---|---|---|---|---|---|"]
-    for parameter, conditions, sources, reduce, unit, digits in DATASHEET:
+    for parameter, conditions, sources, reduce, unit, digits, *netlist in DATASHEET:
         per_corner = {corner: reduce([figure(runs, bench, corner, name, reduce) for bench, name in sources])
                       for corner in CORNERS}
         benches = " and ".join(dict.fromkeys(bench for bench, _ in sources))
-        netlist = "model and extracted" if benches == "model_agreement" else "extracted"
+        netlist = netlist[0] if netlist else "model and extracted" if benches == "model_agreement" else "extracted"
         lines.append(f"| {parameter} | {conditions} | {number(min(per_corner.values()), digits)} | "
                      f"{number(per_corner['tt'], digits)} | {number(max(per_corner.values()), digits)} | {unit} | "
                      f"{benches}, {netlist} |")
@@ -220,12 +242,22 @@ def datasheet_table(runs, band, edges):
         raise FiguresError(f"no saturation_vswr run at fast_cold in {runs}")
     peaks = [max(printed(folder)["out_cb_vcb_peak_v"]) for folder in folders]
     falls = [max(printed(folder)["out_cb_sag_mv"]) for folder in folders]
+    # and at 90 degrees at every corner
+    worst = {}
+    for corner in CORNERS:
+        found = sorted((Path(runs) / "saturation_vswr").glob(f"{corner}*phase_90*"))
+        if not found:
+            raise FiguresError(f"no saturation_vswr run at 90 degrees at {corner} in {runs}")
+        worst[corner] = max(max(printed(folder)["out_cb_sag_mv"]) for folder in found)
     lines.append(f"| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 "
-                 f"and 64 GHz, fast_cold | {number(min(peaks), 2)} | | {number(max(peaks), 2)} | V | "
+                 f"and 64 GHz, long range, fast_cold | {number(min(peaks), 2)} | | {number(max(peaks), 2)} | V | "
                  f"saturation_vswr, extracted, {len(folders)} runs |")
     lines.append(f"| Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, "
-                 f"fast_cold | {number(min(falls), 1)} | | {number(max(falls), 1)} | mV | "
+                 f"long range, fast_cold | {number(min(falls), 1)} | | {number(max(falls), 1)} | mV | "
                  f"saturation_vswr, extracted, {len(folders)} runs |")
+    lines.append(f"| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | "
+                 f"{number(min(worst.values()), 1)} | {number(worst['tt'], 1)} | {number(max(worst.values()), 1)} | mV | "
+                 f"saturation_vswr, extracted |")
 
     # the band, from the records that describe this version (an empty path leaves one out)
     least = band_minimum(band) if band else {}

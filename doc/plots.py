@@ -392,7 +392,8 @@ def draw_compression(figures, rated, corners, source):
         gain.plot(result["ip1db_dbm"], result["gain_ss_db"] - 1.0, **marker)
         efficiency.plot(result["ip1db_dbm"], result["pae_percent"], **marker)
     for (range_name, corner), result in rated.items():
-        marker = {"color": COLOURS[corner], "marker": "x", "markersize": 6, "linestyle": "none"}
+        marker = {"color": COLOURS[corner], "marker": "x" if range_name == "long" else "+", "markersize": 7,
+                  "linestyle": "none"}
         power.plot(result["drive_dbm"], result["pout_dbm"], **marker)
         efficiency.plot(result["drive_dbm"], result["pae_percent"], **marker)
 
@@ -403,8 +404,9 @@ def draw_compression(figures, rated, corners, source):
     gain.set_ylabel("Gain (dB)")
     efficiency.set_ylabel("PAE (%)")
     point = Line2D([], [], color="0.3", marker="o", fillstyle="none", linestyle="none", label="OP1dB")
-    held = Line2D([], [], color="0.3", marker="x", linestyle="none", label="rated drive, held")
-    finish(figure, key(corners, range_key() + [point, held]), source)
+    held = [Line2D([], [], color="0.3", marker=marker, linestyle="none", label=f"rated drive, {name} range")
+            for marker, name in (("x", "long"), ("+", "short"))]
+    finish(figure, key(corners, range_key() + [point] + held), source)
     return figure
 
 
@@ -465,7 +467,7 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "aubade_chirp" / "spec"),
                         help="the spec folder of a finished sign-off run")
     parser.add_argument("--band", default=str(ROOT / "doc" / "records" / "band_sweep.csv"),
-                        help="the band-sweep record of the behavioural model")
+                        help="the band-sweep record of the behavioural model; '' leaves band_sweep.png as it is")
     parser.add_argument("--edges", default=str(ROOT / "doc" / "records" / "band_edges.csv"),
                         help="the band-edges record: transistor OP1dB at the band edges")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="where the PNG files go")
@@ -481,8 +483,9 @@ def main(argv=None):
         levels, compression_netlist = load_compression(arguments.runs, corners)
         rated, saturation_netlist = load_saturation(arguments.runs, list(corners))
         records, settle_netlist = load_settle(arguments.runs, list(corners))
-        series = load_band(arguments.band, list(corners))
-        edges = load_edges(arguments.edges, list(corners))
+        if arguments.band:
+            series = load_band(arguments.band, list(corners))
+            edges = load_edges(arguments.edges, list(corners))
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -495,13 +498,15 @@ def main(argv=None):
             levels, rated, corners,
             f"compression_high and compression_low, {compression_netlist}; the rated drive from saturation "
             f"and saturation_low, {saturation_netlist}; {everywhere}"),
-        "band_sweep.png": draw_band(
-            series, edges, corners, limits,
-            f"lines: {shown_path(arguments.band)}, behavioural model, {everywhere}; points: "
-            f"{shown_path(arguments.edges)}, extracted stages, {corner_words([c for c in corners if any(k[1] == c for k in edges)])}"),
+
         "range_settle.png": draw_settle(
             records, f"range_settle, {settle_netlist}, {corner_words(list(records))}"),
     }
+    if arguments.band:
+        figures["band_sweep.png"] = draw_band(
+            series, edges, corners, limits,
+            f"lines: {shown_path(arguments.band)}, behavioural model, {everywhere}; points: "
+            f"{shown_path(arguments.edges)}, extracted stages, {corner_words([c for c in corners if any(k[1] == c for k in edges)])}")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, figure in figures.items():

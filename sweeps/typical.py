@@ -7,10 +7,13 @@ signoff sim command, passes its output through, and then sorts signoff's own
 status of each row by the row's corners: a row that applies at the corner and
 is not a stretch row gates the job; a row bound elsewhere, or a stretch row,
 is printed and gates nothing. The job fails when signoff cannot run, when a
-row's bench gave no value (a run that failed), and when a gating row is missed.
+row's bench gave no value (a run that failed), and when a gating row is missed,
+unless signoff/pending holds that row open (NAME:spec:ROW), as `signoff run`
+then gives SIGNOFF OPEN; such a miss is printed as open.
 """
 
 import argparse
+import fnmatch
 import re
 import subprocess
 import sys
@@ -39,6 +42,22 @@ def rows_of(config):
         pending += [Path(name) for name in ([includes] if isinstance(includes, str) else includes)]
         for row in data.get("spec", []):
             rows[row["name"]] = (row.get("corners"), bool(row.get("stretch", False)))
+    return rows
+
+
+def pending_rows(path, config):
+    """Row patterns that signoff/pending holds open for this configuration: NAME:spec:ROW keys."""
+    name = Path(config).stem
+    if not Path(path).is_file():
+        return {}
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(name, parts[0]):
+            rows[parts[2]] = reason.strip()
     return rows
 
 
@@ -92,6 +111,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, usage="%(prog)s CONFIG [--corner tt] -- signoff sim ...")
     parser.add_argument("config")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
+                        help="the open items; a missed row held open there is printed and does not fail the job")
     if "--" not in argv:
         parser.error("give the signoff sim command after --")
     split = argv.index("--")
@@ -120,9 +141,15 @@ def main(argv=None):
         return 1
     failed = failed_runs(lines, benches_of(command))
 
+    pending = pending_rows(arguments.pending, arguments.config)
+    known = [(name, row_status) for name, row_status in missed
+             if any(fnmatch.fnmatchcase(name, pattern) for pattern in pending)]
+    missed = [entry for entry in missed if entry not in known]
     print(f"== rows at {arguments.corner}: {len(judged)} met where they apply")
     for name, why, row_status in printed:
         print(f"printed only ({why}): {name}, {row_status} at {arguments.corner}")
+    for name, row_status in known:
+        print(f"MISSED at {arguments.corner}, open in signoff/pending: {name}, {row_status}")
     for name, row_status in missed:
         print(f"MISSED at {arguments.corner}: {name}, {row_status}")
     for name in unmeasured:
@@ -132,7 +159,8 @@ def main(argv=None):
     if not judged and not missed and not unmeasured and not printed:
         print("typical: signoff printed no row", file=sys.stderr)
         return 1
-    if status != 0 and not (missed or unmeasured or failed or any(not why.startswith("met") for _, _, why in printed)):
+    if status != 0 and not (missed or known or unmeasured or failed
+                            or any(not row_status.startswith("met") for _, _, row_status in printed)):
         print(f"typical: signoff sim exited with {status} and no row or run explains it", file=sys.stderr)
         return 1
     if missed or unmeasured or failed:

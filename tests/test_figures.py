@@ -20,7 +20,8 @@ def value(corner, name):
 def run(tmp_path):
     runs = tmp_path / "spec"
     names = {}
-    for _, _, sources, _, _, _ in figures.DATASHEET:
+    for entry in figures.DATASHEET:
+        sources = entry[2]
         for bench, name in sources:
             names.setdefault(bench, set()).add(name)
     for _, _, name in figures.BREAKDOWN:
@@ -37,6 +38,15 @@ def run(tmp_path):
         folder = runs / "saturation_vswr" / f"fast_cold_phase_{phase}"
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"out_cb_vcb_peak_v = {3 + phase / 100}\nout_cb_sag_mv = {50 + phase}\n")
+    for corner in CORNERS[:3]:
+        folder = runs / "saturation_vswr" / f"{corner}_phase_90"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"out_cb_vcb_peak_v = 3\nout_cb_sag_mv = {60 + CORNERS.index(corner)}\n")
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    for row in figures.rows_of():
+        status = "missed on the schematic" if row["name"] == "op1db_60g_low" else "met on the schematic"
+        table.append(f"| {row.get('about', row['name'])} | x | 1 | | tt | 1 | 1 | {status} |")
+    (runs / "table.md").write_text("\n".join(table) + "\n")
     rows = ["row,where,value,unit,netlist"]
     for row in figures.rows_of():
         for corner in (row.get("corners") or CORNERS):
@@ -126,3 +136,17 @@ def test_band_records_can_be_left_out(run):
     sheet = (run / "datasheet.md").read_text()
     assert "57 to 64 GHz |" not in sheet and "band edges" not in sheet
     assert "| Output power at the rated input |" in sheet
+
+
+def test_results_carry_signoff_status(run):
+    assert main(run) == 0
+    readme = (run / "README.md").read_text()
+    line = next(line for line in readme.splitlines() if line.startswith("| OP1dB at 60 GHz into 50 ohm, low range"))
+    assert line.rstrip().endswith("| missed |")
+    assert "on the schematic" not in readme
+
+
+def test_every_corner_fall_row(run):
+    assert main(run) == 0
+    sheet = (run / "datasheet.md").read_text()
+    assert "| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 60.0 | 60.0 | 140.0 |" in sheet

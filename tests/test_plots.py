@@ -454,3 +454,9 @@ def test_a_fault_stops_the_script(inputs, tmp_path, capsys, fault, named):
     assert run(inputs, tmp_path) == 1
     assert named in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_an_empty_band_leaves_the_band_plot_out(inputs, tmp_path):
+    assert plots.main(["--runs", str(inputs / "spec"), "--band", "", "--out", str(tmp_path / "out")]) == 0
+    assert not (tmp_path / "out" / "band_sweep.png").exists()
+    assert (tmp_path / "out" / "compression.png").exists()

@@ -61,8 +61,10 @@ def fake_signoff(tmp_path, lines, status):
     return [sys.executable, str(script), "sim", "config.toml", "ac", "tran", "--corner", "tt"]
 
 
-def job(config, tmp_path, lines, status):
-    return typical.main([str(config), "--", *fake_signoff(tmp_path, lines, status)])
+def job(config, tmp_path, lines, status, pending=""):
+    (tmp_path / "pending").write_text(pending)
+    return typical.main([str(config), "--pending", str(tmp_path / "pending"), "--",
+                         *fake_signoff(tmp_path, lines, status)])
 
 
 def test_rows_follow_the_include(config):
@@ -137,3 +139,20 @@ def test_a_row_the_configuration_lacks_fails(config, tmp_path, capsys):
 def test_a_command_that_cannot_start_fails(config, capsys):
     assert typical.main([str(config), "--", "/nonexistent/signoff", "sim"]) == 1
     assert "cannot run" in capsys.readouterr().err
+
+
+def test_a_miss_held_open_in_pending_is_printed_and_does_not_fail(config, tmp_path, capsys):
+    lines = GOOD_RUNS + ["row gain, met: 25 (at least 20) at tt", "row power, missed: 71 (at most 70) at tt"]
+    assert job(config, tmp_path, lines, 1, "config:spec:power       missed at tt, no attempt yet\n") == 0
+    assert "MISSED at tt, open in signoff/pending: power, missed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pending", ["other:spec:power  x\n", "config:spec:gain  x\n", "power  x\n"])
+def test_pending_rows_of_other_names_do_not_count(config, tmp_path, pending):
+    lines = GOOD_RUNS + ["row gain, met: 25 (at least 20) at tt", "row power, missed: 71 (at most 70) at tt"]
+    assert job(config, tmp_path, lines, 1, pending) == 1
+
+
+def test_pending_patterns_match(config, tmp_path):
+    lines = GOOD_RUNS + ["row gain, met: 25 (at least 20) at tt", "row power, missed: 71 (at most 70) at tt"]
+    assert job(config, tmp_path, lines, 1, "conf*:spec:pow*  open\n") == 0

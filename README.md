@@ -34,9 +34,12 @@ computed from the drawn geometry. The bias mirror is not drawn and stays
 schematic, and the transformers are models. The model row compares the
 Verilog-A model, fitted at each corner from block runs of the extracted
 stages, with a separate transistor run. The benches and corners are those of
-signoff/aubade_chirp.toml, and the figures are from the clean-clone CI run of
-this version. doc/datasheet.md gives the electrical characteristics with
-their curves.
+signoff/aubade_chirp.toml, and the table is written by doc/figures.py from
+the clean-clone CI run of commit e15ece6 (see the end of this README), with
+each row's status as signoff gave it. signoff marks every row "on the
+schematic" because the bias mirror, a cell of every bench, is not drawn; the
+stages are extracted. doc/datasheet.md gives the electrical characteristics
+with their curves.
 
 | Corner | Process | res, cap, hbt | vcc | Temperature | Range pin high |
 |---|---|---|---|---|---|
@@ -46,37 +49,97 @@ their curves.
 | fast_cold | ff | bcs | 2.625 V | -20 C | 1.32 V |
 
 <!-- figures.py:results -->
+| Row | Kind | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| S21 at 60 GHz, high range | specification | at least 12 dB | 34.55 | 28.20 | 32.68 | 37.59 | met |
+| OP1dB at 60 GHz into 50 ohm, high range | specification | at least 5 dBm | 7.85 | 5.96 | 7.71 | 9.45 | met |
+| OP1dB at 60 GHz into 50 ohm, low range | specification | at least -1 dBm | 3.67 | 0.62 | 2.70 | 7.72 | met |
+| Supply power, high range, largest from no drive up to OP1dB | specification | at most 70 mW (tt) | 65.9 |  |  |  | met |
+| Supply power, low range, largest from no drive up to OP1dB | specification | at most 37 mW (tt) | 35.6 |  |  |  | met |
+| Least mu from 1 to 200 GHz, high range | specification | at least 1 | 1.049 | 1.043 | 1.042 | 1.049 | met |
+| Least mu from 1 to 200 GHz, low range | specification | at least 1 | 1.049 | 1.044 | 1.043 | 1.049 | met |
+| Phase margin of the bias mirror's loop, each range | specification | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | met |
+| Each stage's collector current within 2% of final after a range toggle, both directions | specification | at most 100 ns | 6.1 | 7.5 | 6.8 | 5.4 | met |
+| Transient small-signal gain at 60 GHz, high range, typical corner | specification | at least 12 dB (tt) | 34.54 |  |  |  | met |
+| Transient small-signal gain at 60 GHz, high range | specification | at least 12 dB | 34.54 | 28.06 | 32.55 | 37.75 | met |
+| S21 at 60 GHz, high range, over mismatch | specification | at least 12 dB | 33.89 to 34.56 (10 samples) |  |  |  | met |
+| Supply power, high range, no drive, over mismatch | specification | at most 70 mW | 62.0 to 68.7 (10 samples) |  |  |  | met |
+| Supply power, low range, no drive, over mismatch | specification | at most 37 mW | 31.9 to 36.2 (10 samples) |  |  |  | met |
+| Model against transistors, high-range OP1dB, absolute difference | specification | at most 1 dB | 0.11 | 0.03 | 0.11 | 0.05 | met |
+| Largest S11 from 57 to 64 GHz, high range | stretch | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.29 | met (stretch) |
+| Largest S11 from 57 to 64 GHz, low range | stretch | at most -10 dB | -14.69 | -19.07 | -16.87 | -11.06 | met (stretch) |
+| Half the S21 spread from 57 to 64 GHz, high range | stretch | at most 1 dB (tt) | 1.14 |  |  |  | missed (stretch) |
+| Half the S21 spread from 57 to 64 GHz, low range | stretch | at most 1 dB (tt) | 1.01 |  |  |  | missed (stretch) |
+| The driver's own compression at the chain's OP1dB, long range | project | at most 0.2 dB (slow_hot) |  | 0.17 |  |  | met |
+| The driver's own compression at the chain's OP1dB, short range | project | at most 0.2 dB (slow_hot) |  | 0.19 |  |  | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, long range, 50 ohm | project | at most 3.8 V | 2.67 | 2.10 | 2.49 | 3.12 | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.40 at phase=90 (worst of 4) | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 57 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.32 at 57 GHz phase=90 (worst of 4) | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 64 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.54 at 64 GHz phase=90 (worst of 4) | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, short range, 50 ohm | project | at most 3.8 V | 2.40 | 1.66 | 2.09 | 3.16 | met |
+| Larger fall of the two output CB bases from idle, -10 dBm available, long range, 50 ohm | project | at most 100 mV | 50.2 | 25.4 | 37.0 | 54.0 | met |
+| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 74.4 at phase=90 (worst of 4) | met |
+| Larger fall of the two output CB bases, -10 dBm available at 57 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 85.8 at 57 GHz phase=90 (worst of 4) | met |
+| Larger fall of the two output CB bases, -10 dBm available at 64 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 65.1 at 64 GHz phase=90 (worst of 4) | met |
+| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 81.7 | 55.1 | 53.3 | 74.4 | met |
+| Larger fall of the two output CB bases, -10 dBm available at 57 and 64 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 100.6 at 57 GHz phase=90 (worst of 2) | 76.4 at 57 GHz phase=90 (worst of 2) | 73.6 at 57 GHz phase=90 (worst of 2) | 85.8 at 57 GHz phase=90 (worst of 2) | missed |
+| Each stage's short-range current over its long-range current | project | at least 0.45, at most 0.55 | 0.503 | 0.504 | 0.504 | 0.501 | met |
+| Driver collector current over 4.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.003 | 0.997 | 1.000 | 1.014 | met |
+| Output-stage collector current over 16.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.005 | 0.998 | 1.000 | 1.022 | met |
+| Driver collector current over 2.4 mA, short range, no drive | project | at least 0.95, at most 1.05 | 1.008 | 1.004 | 1.006 | 1.015 | met |
+| Output-stage collector current over 8.4 mA, short range, no drive | project | at least 0.95, at most 1.05 | 1.012 | 1.006 | 1.008 | 1.024 | met |
+| Largest Q of a ring after a kick, long range | project | at most 20 | 8.825 | 8.857 | 9.004 | 8.398 | met |
+| Largest Q of a ring after a kick, short range | project | at most 20 | 8.576 | 8.867 | 9.031 | 8.261 | met |
+| Gain margin of the bias mirror's loop, each range | project | at least 10 dB | 29.23 | 31.56 | 29.04 | 27.84 | met |
+| Amplitude imbalance of the driver collectors at 60 GHz | project | at most 2 dB | 0.06 | 0.04 | 0.05 | 0.10 | met |
+| Phase imbalance of the driver collectors at 60 GHz, from 180 degrees | project | at most 30 degrees | 0.2 | 0.1 | 0.1 | 0.3 | met |
+| Amplitude imbalance of the output-stage collectors at 60 GHz | project | at most 2 dB | 0.05 | 0.02 | 0.03 | 0.08 | met |
+| Phase imbalance of the output-stage collectors at 60 GHz, from 180 degrees | project | at most 20 degrees | 0.1 | 0.2 | 0.2 | 0.0 | met |
+| Amplitude imbalance of the driver collectors, over mismatch | project | at most 2 dB | 0.08 to 1.09 (10 samples) |  |  |  | met |
+| Phase imbalance of the driver collectors, over mismatch | project | at most 30 degrees | 0.2 to 3.2 (10 samples) |  |  |  | met |
+| Amplitude imbalance of the output-stage collectors, over mismatch | project | at most 2 dB | 0.13 to 0.95 (10 samples) |  |  |  | met |
+| Phase imbalance of the output-stage collectors, over mismatch | project | at most 20 degrees | 0.3 to 2.5 (10 samples) |  |  |  | met |
+| Centre of the model's output-stage band-pass, fitted to its block run | project | at least 55 GHz, at most 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | met |
+
+(Written by doc/figures.py from the clean-clone CI run of commit e15ece6.)
 <!-- figures.py:end -->
 
-The figures are those of the clean-clone CI run of commit 1d7af87 (see the
-end of this README). The stretch rows gate nothing. S11 meets its stretch
-goal everywhere, and the flatness misses at tt by 0.14 dB (long) and
-0.02 dB (short), both listed in signoff/pending.
+Every binding row of the specification holds at its corners. One project row
+misses: into a 3:1 load at 57 GHz and 90 degrees the output CB bases fall
+100.6 mV at tt against 100 mV (signoff/pending). The 3:1 rows were first
+bound at fast_cold, where the collector-base peak is largest, but the fall
+is largest at tt, so it is now held at every corner (doc/design_notes.md).
+The stretch rows gate nothing: S11 meets its goal everywhere, and the
+flatness misses at tt by 0.14 dB (long) and 0.015 dB (short).
+
+A radar runs its chirp saturated, so the rated input matters more than the
+1 dB point. At -10 dBm available at 60 GHz into 50 ohm the long range
+delivers 9.47 to 11.34 dBm on 65.5 to 157.5 mW of DC power (PAE 8.6 to
+14.3%), and the short range 6.92 to 11.79 dBm on 39.0 to 119.3 mW (PAE 12.4
+to 17.8%) over the four corners (saturation and saturation_low). The
+class-AB stages pump their own current up when saturated, so there the
+range pin saves DC power but hardly any output power: at tt the short range
+gives 10.46 dBm against 10.81 dBm, and at fast_cold 11.79 dBm against
+11.34 dBm (signoff/pending).
 
 Mismatch runs 10 fixed samples at tt: S21 at 60 GHz spans 33.89 to 34.56 dB
 (sparam_high), and the no-drive supply power spans 61.99 to 68.73 mW in the
-long range (idle_high) and 31.86 to 36.22 mW in the short range (idle_low),
-so the long range's switched CB legs (4.3 mW at tt) leave 1.3 mW to its
-limit on the worst of the ten samples. The extraction merges the four CE
-units of each driver half into one device, so these runs draw one area
-error a driver half instead of four (see signoff/pending). Over the ten
-samples the driver's collectors stay within 1.09 dB and 3.2 degrees and the
-output stage's within 0.95 dB and 2.5 degrees, and over 100 samples of a
-seed that CI does not use (make imbalance-100) within 1.10 dB and 4.0
-degrees and 1.05 dB and 2.7 degrees.
+long range (idle_high) and 31.86 to 36.22 mW in the short range (idle_low).
+Over 100 samples (make mismatch-100) one long-range sample draws 71.0 mW,
+and on the schematic netlist one of the ten does (71.6 mW): both stage
+currents move together there, so the mirror's reference sets the spread
+(signoff/pending). The extraction merges the four CE units of each driver
+half into one device, so the extracted runs draw one area error a driver
+half instead of four (signoff/pending). Over the ten samples the driver's
+collectors stay within 1.09 dB and 3.2 degrees and the output stage's within
+0.95 dB and 2.5 degrees, and over 100 samples of a seed that CI does not use
+(make imbalance-100) within 1.10 dB and 4.0 degrees and 1.05 dB and 2.7
+degrees.
 
-The short range draws 35.6 mW at tt, 1.4 mW under its limit, which misses
-the design target of 2 mW and stands in signoff/pending with its attempts in
-doc/design_notes.md. The long-range OP1dB at slow_hot is 5.96 dBm, 0.96 dB
-over its limit, also a pending design target.
-
-The project adds its own rows, met at every corner: each stage current lies
-within 5% of its target in both ranges (idle_high and idle_low), the short
-range runs each stage at 0.45 to 0.55 of its long-range current
-(range_settle), the kick Q is at most 20, the mirror loop has at least 10 dB
-of gain margin, the imbalance between the halves at 60 GHz stays within
-2 dB and 20 degrees at the output stage and 2 dB and 30 degrees at the driver,
-at every corner and over 10 mismatch samples, and the saturation rows above.
+The short range draws 35.6 mW at tt up to its OP1dB, 1.4 mW under its
+limit, which misses the design target of 2 mW and stands in signoff/pending
+with its attempts in doc/design_notes.md. The long-range OP1dB at slow_hot
+is 5.96 dBm, 0.96 dB over its limit, also a pending design target.
 
 ## Behavioural model
 
@@ -110,12 +173,16 @@ The saturation of each stage may scale as a power of the drive frequency.
 Fitted at 60 GHz alone, the model missed the transistors by up to 1.6 dB at
 57 GHz at fast_cold, so `make band-edges` and `make band-sweep` fit each
 stage's exponent from block runs at 57 and 64 GHz. On the second cut that
-brought the misses to at most 0.43 dB. On this version the band-edge record
-failed before any comparison, because its block runs at the band edges put
-too few levels in the fit window (doc/records/band_edges.md,
-signoff/pending). The short-range fit (make low-range-fit) and the band
-sweep (make band-sweep) were not rerun on this version, so their records
-and the band-sweep curve still describe the second cut.
+brought the misses to at most 0.43 dB. Where the output stage compresses
+first, the driver hardly compresses at the chain's 1 dB point (0.16 dB at
+4 dB over it at 64 GHz at slow_hot), so the driver's block run at a band
+edge also spans the window that its 60 GHz fit predicts there, and any
+driver block run whose levels leave the fit window short steps on with a
+second run (doc/design_notes.md). With that, the short-range fit agrees
+with its transistors within 0.52 dB at every corner (make low-range-fit).
+The band-edge record and the band sweep have not been run on this fit yet,
+so the datasheet's band-sweep curve still describes the second cut
+(signoff/pending).
 
 The model follows the transistors in a planted fault too. output_tune makes
 the output balun's tuning capacitor 5.7 um square instead of 7.5 um, and the
@@ -136,6 +203,19 @@ BVceo, which is safe only because their bases are held by the divider and
 the bypass cells, so their Vcb is the figure to hold under BVcbo.
 
 <!-- figures.py:breakdown -->
+| Devices | Peak (V) | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| output CB | Vce | 3.23 | 2.71 | 3.12 | 3.61 |
+| output CB | Vcb | 2.67 | 2.10 | 2.49 | 3.12 |
+| output CE | Vce | 1.30 | 1.18 | 1.15 | 1.47 |
+| output CE | Vcb | 0.70 | 0.53 | 0.46 | 0.89 |
+| driver CB | Vce | 2.04 | 1.80 | 2.01 | 2.24 |
+| driver CB | Vcb | 1.30 | 1.10 | 1.23 | 1.44 |
+| driver CE | Vce | 1.04 | 0.97 | 0.90 | 1.09 |
+| mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
+| mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
+
+(Written by doc/figures.py from the clean-clone CI run of commit e15ece6.)
 <!-- figures.py:end -->
 
 Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.54 V (64 GHz, 90
@@ -145,7 +225,8 @@ the output CB devices' own base current (out_cb_device_ib_ua) is up to
 from the base, and the base networks deliver up to 326 uA (fast_cold, into
 50 ohm, out_cb_delivered_ua, from the bases' fall and the networks'
 resistance). On the stiff long-range divider the bases fall at most 54 mV
-into 50 ohm and 86 mV into 3:1, and every CB base settles within 4 mV over
+into 50 ohm, and into 3:1 at most 85.8 mV at fast_cold but 100.6 mV at tt
+(57 GHz, 90 degrees; signoff/pending), and every CB base settles within 4 mV over
 the last 5 ns of the hold, so nothing runs away. The short range has no leg,
 and its bases fall up to 150 mV (fast_cold, saturation_low) while its CB Vcb
 stays at 3.16 V. The beta helper of the mirror sits at 1.45 V Vce at
@@ -284,7 +365,8 @@ fit) in one `signoff sim` call on the machine's cores (JOBS=N sets fewer),
 prints every figure, and judges each row only where it applies. A row bound
 at slow_hot or fast_cold and a stretch row are printed with their tt figure
 and gate nothing; the job fails when a run fails or a row that applies at tt
-misses. `make typical BENCHES="sparam_high idle_high"` narrows it, and
+misses, unless signoff/pending holds that row open, which it prints as
+open (as `signoff run` gives SIGNOFF OPEN). `make typical BENCHES="sparam_high idle_high"` narrows it, and
 `make typical BENCHES=model_agreement` adds the model's half-hour run. Then
 `make test` is the whole check.
 
@@ -310,18 +392,26 @@ misses. `make typical BENCHES="sparam_high idle_high"` narrows it, and
 | `make imbalance-100` | the imbalance between the halves over 100 mismatch samples at tt, on a seed that CI does not use, with its distribution |
 | `make band-edges` | the model against transistor chains at 57 and 64 GHz at slow_hot and fast_cold, long range, also as doc/records/band_edges.csv |
 
-The recorded runs keep their output in doc/records, failures too. On this
-version: the core stays stable with the strips and the emitter returns at
-half and twice their drawn values, alone and together (mu 1.049, kick Q at
-most 8.9 at fast_cold), and OP1dB at slow_hot holds in each case, though
-with the emitter returns at twice their value the driver compresses 0.39
-and 0.45 dB against the 0.2 dB row (signoff/pending); into 3:1 at eight phases and at 57, 60 and 64 GHz
-the output CB Vcb stays at or under 3.54 V and the CB bases fall at most
-86 mV (make saturation-phases); and the imbalance over 100 mismatch samples
-stays within every row (make imbalance-100). The other records
-(mismatch-100, avalanche-hot, crossed-corners, worst-seed,
-mismatch-schematic, low-range-fit, band-sweep and band-edges) describe
-earlier versions and were not run again (signoff/pending).
+The recorded runs keep their output in doc/records, failures too, each with
+the commit it ran on and whether it passed; every record target takes
+JOBS=N cores (the machine's by default), so records run side by side should
+share the cores between them. doc/design_notes.md (Recorded runs) gives
+what each says. In short, on this version: into 3:1 at eight phases and at
+57, 60 and 64 GHz the output CB Vcb stays at or under 3.54 V and the CB
+bases fall at most 85.8 mV (saturation-phases, passed); the imbalance over
+100 samples of another seed stays within every row (imbalance-100, passed);
+the short-range model agrees with its transistors within 0.52 dB at every
+corner (low-range-fit, passed); every binding row holds at the crossed
+corners (crossed-corners, passed). Four records fail. avalanche-hot fails
+only on the driver-compression row, which binds at slow_hot and reads
+0.31 dB at 2.625 V and 85 C, while the output CB bases there move 6.2 mV and
+OP1dB is 7.28 dBm. The other three stand in signoff/pending: one of 100 mismatch samples (mismatch-100) and one of the
+ten schematic samples (mismatch-schematic) draw more than 70 mW at no drive
+in the long range; at slow_hot over the worst-seed samples OP1dB holds but
+the driver compresses up to 0.24 dB and two samples find no operating point
+(worst-seed). The strip sweep's records are those of the previous round on
+the same circuits and benches. The band-edges and band-sweep records are
+not yet of this version (signoff/pending).
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and
@@ -340,16 +430,27 @@ The ngspice simulator (version 45), OpenVAF, KLayout's Python module and the
 IHP SG13G2 kit under $PDK_ROOT must be on the machine. The measurements read
 ngspice's raw files through spicelib, which is licensed under the GPL 3.0.
 CI runs `.ci/run`, which installs make (and KLayout's Python module where
-$PYTHON_EXE lacks it), runs `make typical BENCHES=sparam_high` as a new user
-would, and calls `make test`. The last whole clean-clone run (commit 1d7af87,
-on this project's 8-core machine, `nproc` 8, with ../shared beside the clone
-and an empty HOME) exited 0 in 55.4 minutes of wall time and 317.6 CPU
-minutes (user plus system): pytest 374 passed, the lock check PASS, and all
-seven configurations SIGNOFF PASS (spec 43 of 43, faults 3 of 3). The
-record of make saturation-phases was started on four
-of the cores in the run's last seven minutes, when only two model chains and
-the drawn cells' checks were left. That misses the targets of 30 minutes and
-150 CPU minutes by far (signoff/pending). The four model agreement runs
-take 28 to 36 minutes each when eight runs share the machine, a compression
-run about 13 minutes against about 7 alone, and a
-saturation run about 3 minutes against about 1 alone.
+$PYTHON_EXE lacks it), runs `make typical` narrowed to its short benches
+(`BENCHES="sparam_high idle_high idle_low range_settle loop_gain"`) as a new
+user would, and calls `make test`. It runs the narrowed job and not the
+whole one because the whole run is already far over its CPU budget, and
+make test runs every bench at every corner anyway.
+
+The last whole clean-clone run, of commit e15ece6 on this project's 8-core
+machine (`nproc` 8) with ../shared beside the clone and an empty HOME,
+exited 0 in 53.2 minutes of wall time and 280.3 CPU minutes (user plus
+system), while make band-edges ran two simulations beside it: pytest 423
+passed, the lock check PASS, six configurations SIGNOFF PASS, and
+aubade_chirp SIGNOFF OPEN, because its only miss (the 3:1 base fall at tt,
+44 of 45 rows) stands in signoff/pending; faults 3 of 3. Commits after
+e15ece6 change only the docs, the figure and plot scripts with their tests,
+records and signoff/pending. That misses the targets of 30 minutes and 150
+CPU minutes by far (signoff/pending): the four model agreement runs took 28
+to 35 minutes each and a compression run 10 to 15 minutes with the machine
+loaded, about twice their time alone.
+
+A fresh clone's whole `make typical` (commit 6ea1e30, the same benches as
+now, JOBS=4, an empty HOME) took 15.1 minutes of wall time and 49.1 CPU
+minutes while eight record simulations shared the 8-core machine, so it is
+an upper bound; it exited 0, with 27 rows met where they apply and twelve
+rows bound at slow_hot or fast_cold, or stretch rows, printed only.

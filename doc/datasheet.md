@@ -56,6 +56,55 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 ## Electrical characteristics
 
 <!-- figures.py:datasheet -->
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Small-signal gain S21 | 60 GHz, long range | 28.20 | 34.55 | 37.59 | dB | sparam_high, extracted |
+| Small-signal gain S21 | 60 GHz, short range | 21.79 | 28.51 | 32.07 | dB | sparam_low, extracted |
+| Half the S21 spread | 57 to 64 GHz, long range | 1.14 | 1.14 | 2.35 | dB | sparam_high, extracted |
+| Half the S21 spread | 57 to 64 GHz, short range | 1.01 | 1.01 | 2.68 | dB | sparam_low, extracted |
+| Largest S11 | 57 to 64 GHz, long range | -13.61 | -12.94 | -12.29 | dB | sparam_high, extracted |
+| Largest S11 | 57 to 64 GHz, short range | -19.07 | -14.69 | -11.06 | dB | sparam_low, extracted |
+| Least mu | 1 to 200 GHz, both ranges | 1.042 | 1.049 | 1.049 |  | sparam_high and sparam_low, extracted |
+| Output power at 1 dB compression | 60 GHz, long range | 5.96 | 7.85 | 9.45 | dBm | compression_high, extracted |
+| Output power at 1 dB compression | 60 GHz, short range | 0.62 | 3.67 | 7.72 | dBm | compression_low, extracted |
+| Power-added efficiency at OP1dB | 60 GHz, long range | 6.5 | 9.2 | 11.7 | % | compression_high, extracted |
+| Power-added efficiency at OP1dB | 60 GHz, short range | 3.6 | 6.5 | 13.1 | % | compression_low, extracted |
+| Output power at the rated input | -10 dBm available, 60 GHz, long range | 9.47 | 10.81 | 11.34 | dBm | saturation, extracted |
+| Output power at the rated input | -10 dBm available, 60 GHz, short range | 6.92 | 10.46 | 11.79 | dBm | saturation_low, extracted |
+| DC power at the rated input | -10 dBm available, 60 GHz, long range | 65.5 | 94.6 | 157.5 | mW | saturation, extracted |
+| DC power at the rated input | -10 dBm available, 60 GHz, short range | 39.0 | 64.2 | 119.3 | mW | saturation_low, extracted |
+| Power-added efficiency at the rated input | -10 dBm available, 60 GHz, long range | 8.6 | 12.6 | 14.3 | % | saturation, extracted |
+| Power-added efficiency at the rated input | -10 dBm available, 60 GHz, short range | 12.4 | 17.2 | 17.8 | % | saturation_low, extracted |
+| Transient small-signal gain | 60 GHz, long range | 28.06 | 34.54 | 37.75 | dB | compression_high, extracted |
+| Driver compression at the chain's OP1dB | 60 GHz, long range | 0.17 | 0.35 | 0.45 | dB | compression_high, extracted |
+| Driver compression at the chain's OP1dB | 60 GHz, short range | 0.11 | 0.16 | 0.25 | dB | compression_low, extracted |
+| Supply power, no drive | long range | 60.1 | 64.5 | 69.8 | mW | idle_high, extracted |
+| Supply power, no drive | short range | 30.9 | 32.9 | 35.3 | mW | idle_low, extracted |
+| Largest supply power up to OP1dB | long range | 60.2 | 65.9 | 75.1 | mW | compression_high, extracted |
+| Largest supply power up to OP1dB | short range | 31.8 | 35.6 | 45.3 | mW | compression_low, extracted |
+| Driver collector current | long range, no drive | 4.79 | 4.82 | 4.87 | mA | idle_high, extracted |
+| Output-stage collector current | long range, no drive | 16.77 | 16.88 | 17.17 | mA | idle_high, extracted |
+| Short-range current over long-range current | the stage farther from 0.5 | 0.501 | 0.503 | 0.504 |  | range_settle, extracted |
+| Settling within 2% after a range toggle | slowest stage, both directions | 8.3 | 8.5 | 11.4 | ns | range_settle, extracted |
+| Mirror loop phase margin | least of both ranges | 60.0 | 71.3 | 86.0 | degrees | loop_gain, mirror schematic |
+| Mirror loop gain margin | least of both ranges | 27.8 | 29.2 | 31.6 | dB | loop_gain, mirror schematic |
+| Largest Q of a ring after a kick | both ranges | 8.4 | 8.8 | 9.0 |  | kick_high and kick_low, extracted |
+| Driver amplitude imbalance | 60 GHz, long range | 0.04 | 0.06 | 0.10 | dB | imbalance, extracted |
+| Driver phase imbalance | 60 GHz, long range | 0.07 | 0.16 | 0.30 | degrees | imbalance, extracted |
+| Output-stage amplitude imbalance | 60 GHz, long range | 0.02 | 0.05 | 0.08 | dB | imbalance, extracted |
+| Output-stage phase imbalance | 60 GHz, long range | 0.02 | 0.14 | 0.18 | degrees | imbalance, extracted |
+| Peak output CB collector-base voltage | first level past OP1dB, long range | 1.55 | 1.86 | 2.23 | V | compression_high, extracted |
+| Peak output CB collector-base voltage | -10 dBm available, 50 ohm, long range | 2.10 | 2.67 | 3.12 | V | saturation, extracted |
+| Peak output CB collector-base voltage | -10 dBm available, 50 ohm, short range | 1.66 | 2.40 | 3.16 | V | saturation_low, extracted |
+| Output CB base fall | -10 dBm available, 50 ohm, long range | 25.4 | 50.2 | 54.0 | mV | saturation, extracted |
+| Output CB base fall | -10 dBm available, 50 ohm, short range | 10.8 | 102.9 | 150.4 | mV | saturation_low, extracted |
+| Centre of the output stage's fitted band-pass | its block run | 58.27 | 60.91 | 63.51 | GHz | output_band, extracted |
+| Model against transistors, OP1dB | 60 GHz, long range | 0.03 | 0.11 | 0.11 | dB | model_agreement, model and extracted |
+| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 2.79 | | 3.54 | V | saturation_vswr, extracted, 12 runs |
+| Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 23.1 | | 85.8 | mV | saturation_vswr, extracted, 12 runs |
+| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
+
+(Written by doc/figures.py from the clean-clone CI run of commit e15ece6.)
 <!-- figures.py:end -->
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and

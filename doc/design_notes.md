@@ -642,6 +642,30 @@ and the colon, writes "Result: passed" or "failed" beside the exit status,
 and names the commit, with a note where the tree held changes outside
 doc/records.
 
+## The driver's block runs missed its window
+At 64 GHz at slow_hot the long-range driver compressed at most 0.16 dB at
+4 dB over the chain's 1 dB point, and in the short range at slow_cold at
+60 GHz at most 0.21 dB, so its block runs, stepped from 3 dB under to 4 dB
+over that point, put no level (band-edges) or one (low-range-fit) into the
+0.2 to 1.5 dB fit window and both records stopped. The driver's own window
+lies far above the chain's 1 dB point wherever the output stage compresses
+first. Fix: at a band edge the driver's ladder also spans the window that its
+60 GHz fit, moved to the edge, predicts (1 dB either side, steps of at most
+1.5 dB, or that window alone where both spans together pass 16 dB), and
+wherever fewer than three levels land in the window a second run steps on
+from the top level in 1.5 dB steps and the two runs are fitted together.
+The short-range fit then held at slow_cold too (0.52 dB, make
+low-range-fit); the long-range 60 GHz runs of CI never need the second run.
+
+## The 3:1 CB base fall was held at the wrong corner
+The 3:1 rows were all bound at fast_cold, where the largest swing and the
+highest supply give the largest collector-base peak. The base fall follows
+the saturated devices' base current instead, and make typical printed
+100.6 mV at tt at 57 GHz and 90 degrees against 85.8 mV at fast_cold; runs at
+the other corners gave 76.4 (slow_hot) and 73.6 mV (slow_cold). The fall is
+now also held at every corner at 90 degrees, its worst phase at every corner
+and frequency run, and the miss at tt stands in signoff/pending.
+
 ## No-drive supply over mismatch
 Over 100 mismatch samples at tt (make mismatch-100, extracted stages) one
 sample draws 71.0 mW at no drive in the long range against the 70 mW limit
@@ -668,29 +692,38 @@ range but hardly any output power. No change was made in this version
 
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
-(every one on the extracted stages unless it says otherwise). Those of this
-version (after the switched CB leg, the center-tap line and the 0.78 base
-ratio):
-- imbalance-100: 100 mismatch samples at tt on seed 23, every one within
-  the imbalance rows (driver 1.10 dB and 4.0 degrees, output stage 1.05 dB
-  and 2.7 degrees at worst), with the distribution in the record.
-- strip-sweep: with the CB strips, the emitter returns, or both at half and
-  at twice their drawn inductance, mu stays 1.049 and the kick Q at most
-  8.9 in both ranges at fast_cold (strip_sweep_*.md). At slow_hot the
-  compression benches hold OP1dB in every case (at least 5.81 dBm long and
-  -0.05 dBm short), but with the emitter returns at twice their value the
-  stage gain falls and the driver compresses 0.39 dB (long) and 0.45 dB
-  (short) at the chain's OP1dB against the 0.2 dB row
-  (strip_sweep_*_compression.md, signoff/pending). With the returns or the
-  strips at half, or the strips at twice, it stays at 0.03 to 0.18 dB.
-- saturation-phases: -10 dBm available into 3:1 at eight phases and at 57,
-  60 and 64 GHz at fast_cold, 24 cases: the output CB Vcb peaks at 3.54 V
-  (64 GHz, 90 degrees), the CB bases fall at most 86 mV (57 GHz, 90
-  degrees), every base settles within 2.1 mV over the last 5 ns, and no
-  line but the drive and its harmonics comes within 43 dB of the drive.
-  It ran while the strip sweep's cases loaded the machine, and none timed
-  out.
-
-The records of mismatch-100, avalanche-hot, crossed-corners, worst-seed,
-mismatch-schematic, low-range-fit, band-sweep and band-edges describe
-earlier versions and were not run again (signoff/pending).
+(every one on the extracted stages unless it says otherwise). Each record
+names the commit it ran on and whether it passed; the circuits, layout and
+benches are the same at every commit named below.
+- mismatch-100 (dc2101a, failed): the no-drive supply power over 100 samples
+  at tt reaches 71.0 mW in the long range (one sample over 70 mW) and
+  36.2 mW in the short range.
+- mismatch-schematic (dc2101a, failed): on the schematic netlist one of the
+  ten samples draws 71.6 mW in the long range; the imbalance stays within
+  0.12 dB and 3.5 degrees at the driver and 0.69 dB and 2.4 degrees at the
+  output stage. The schematic's S11 (-6.1 dB) and flatness miss because the
+  stages are tuned on their extraction.
+- crossed-corners (dc2101a, passed): every binding row holds at the four
+  crossed corners; only the flatness stretch rows miss.
+- avalanche-hot (dc2101a): at 2.625 V and 85 C the long-range OP1dB is
+  7.28 dBm on 69.1 mW, the output CB bases move 6.2 mV and their Vcb peaks
+  at 1.70 V; the record fails only on the driver-compression row, which is
+  bound at slow_hot (0.31 dB here).
+- worst-seed (dc2101a, failed): at slow_hot over mismatch samples 1 to 3
+  (long) and 1 to 10 (short) OP1dB holds (at least 6.05 and 0.05 dBm), but
+  the driver compresses up to 0.20 and 0.24 dB, and samples 2 (long) and 7
+  (short) found no operating point (signoff/pending).
+- saturation-phases (f56ccb6, passed): 24 cases into 3:1 at fast_cold, Vcb
+  at most 3.54 V, base fall at most 85.8 mV, spurs at most -43.4 dBc,
+  settling within 2.0 mV.
+- imbalance-100 (b9c5fad, passed): 100 samples on seed 23, driver within
+  1.10 dB and 4.0 degrees, output stage within 1.05 dB and 2.7 degrees.
+- low-range-fit (b9c5fad, passed): the short-range model within 0.04 dB of
+  the transistors at tt, slow_hot and fast_cold and 0.52 dB at slow_cold.
+- strip-sweep: run in the previous round (recorded in commits 9e3d85c and
+  0c8ec7b), before the records named their commit, on the same circuits,
+  layout and benches: mu 1.049 and kick Q at most 8.9
+  in all six cases; with the emitter returns at twice their value the
+  driver compresses 0.39 and 0.45 dB at slow_hot (signoff/pending). Its
+  rerun in this round was stopped to free the machine for CI.
+- band-edges and band-sweep: see signoff/pending.
