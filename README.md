@@ -179,10 +179,16 @@ first, the driver hardly compresses at the chain's 1 dB point (0.16 dB at
 edge also spans the window that its 60 GHz fit predicts there, and any
 driver block run whose levels leave the fit window short steps on with a
 second run (doc/design_notes.md). With that, the short-range fit agrees
-with its transistors within 0.52 dB at every corner (make low-range-fit).
-The band-edge record and the band sweep have not been run on this fit yet,
-so the datasheet's band-sweep curve still describes the second cut
-(signoff/pending).
+with its transistors within 0.52 dB at every corner (make low-range-fit),
+and make band-edges reaches its comparison: at fast_cold the model is
+within 0.07 dB at both edges, at slow_hot within 0.11 dB at 64 GHz but
+1.08 dB low at 57 GHz, over the record's 1 dB row. There the driver's two
+band-edge fits disagree with any single power law by 1.08 dB rms, and a
+saturation held constant over the band would have been 0.38 dB off, so the
+power law is the next thing to change (signoff/pending). The transistors
+give at least 5.34 dBm at the band edges (64 GHz, slow_hot). The band sweep
+has not been run on this fit, so the datasheet's band-sweep curve still
+describes the second cut (signoff/pending).
 
 The model follows the transistors in a planted fault too. output_tune makes
 the output balun's tuning capacitor 5.7 um square instead of 7.5 um, and the

@@ -103,6 +103,8 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 2.79 | | 3.54 | V | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 23.1 | | 85.8 | mV | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
+| OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.49, slow_hot 64 GHz 5.34, fast_cold 57 GHz 10.18, fast_cold 64 GHz 8.56 dBm) | 5.34 | | 10.18 | dBm | make band-edges, extracted |
+| Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.02 | | 1.08 | dB | make band-edges, model and extracted |
 
 (Written by doc/figures.py from the clean-clone CI run of commit e15ece6.)
 <!-- figures.py:end -->
@@ -121,11 +123,17 @@ behavioural model fitted to block runs of the extracted stages at the same
 corner.
 
 The mirror loop's margins are the least of the two ranges at each corner,
-and its range is over the corners of those least values. The figures come
-from the clean-clone CI run of commit 0bd3168, in which the model agreement
-at fast_cold gave no value (README). The flatness rows
-are specified at tt only. Two stretch figures miss (half the S21 spread at
-tt, 1.14 dB long and 1.02 dB short).
+and its range is over the corners of those least values. The table is
+written by doc/figures.py from the clean-clone CI run of commit e15ece6 and,
+for the band edges, from make band-edges (commit b9c5fad); the band-sweep
+record describes the second cut and is left out (signoff/pending). The
+flatness rows are specified at tt only, and both stretch figures miss there
+(half the S21 spread 1.14 dB long and 1.01 dB short). The short range has
+no switched CB leg, so its bases fall up to 150 mV at the rated input into
+50 ohm. At the rated input the short range gives about the output power of
+the long range on less DC power: once saturated, the class-AB stages raise
+their own currents, so the range pin then sets the power drawn rather than
+the power delivered.
 
 ## Curves
 
@@ -145,9 +153,12 @@ saturation and saturation_low):
 
 ![Compression](compression.png)
 
-OP1dB across the band: the lines are the behavioural model fitted at each
-corner (make band-sweep), the points the transistors at 57 and 64 GHz at
-slow_hot and fast_cold (make band-edges):
+OP1dB across the band from the behavioural model, fitted at each corner
+(make band-sweep). This curve was drawn from the second cut's record and was
+not made again on this version; the transistor OP1dB of this version at 57
+and 64 GHz at slow_hot and fast_cold is in the table above (make
+band-edges), and doc/plots.py draws those points beside the model's curve
+once the band sweep is rerun:
 
 ![Band sweep](band_sweep.png)
 
@@ -174,15 +185,18 @@ model_cards.spice. The fitted values at tt are:
 
 | Parameter | Unit | Driver, long | Driver, short | Output stage, long | Output stage, short |
 |---|---|---|---|---|---|
-| center_frequency | GHz | 59.75 | 60.55 | 61.31 | 61.25 |
-| quality_factor | | 5.18 | 5.47 | 3.88 | 3.93 |
-| gain | V/V | 7.04 | 4.86 | 17.79 | 12.27 |
-| saturation | V | 0.101 | 0.843 | 2.50 | 1.21 |
-| sharpness | | 3.74 | 0.75 | 1.51 | 1.07 |
-| am_pm | degrees/dB | 0.84 | 20.08 | -9.81 | -1.64 |
-| linear_share | | 0.69 | 0.00 | 0.00 | 0.52 |
+| center_frequency | GHz | 59.48 | 60.25 | 60.91 | 60.89 |
+| quality_factor | | 4.11 | 4.44 | 3.96 | 3.99 |
+| gain | V/V | 6.09 | 4.41 | 17.69 | 12.22 |
+| saturation | V | 0.091 | 1.342 | 2.02 | 1.22 |
+| sharpness | | 4.01 | 0.60 | 1.91 | 1.07 |
+| am_pm | degrees/dB | -1.15 | 16.16 | -11.97 | -1.94 |
+| linear_share | | 0.64 | 0.00 | 0.00 | 0.51 |
 
-(make band-sweep, tt, fitted to the extracted stages.) The driver's input
+(Typed from model_cards.spice of the long-range model_agreement run at tt of
+the clean-clone CI run of commit e15ece6 and of the short-range run at tt of
+make low-range-fit, commit b9c5fad; both fitted to the extracted stages at
+60 GHz, with no frequency exponent.) The driver's input
 resistance is 50 ohm and its output resistance 1 ohm, the output stage's
 1 Mohm and 50 ohm.
 

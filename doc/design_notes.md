@@ -657,6 +657,18 @@ from the top level in 1.5 dB steps and the two runs are fitted together.
 The short-range fit then held at slow_cold too (0.52 dB, make
 low-range-fit); the long-range 60 GHz runs of CI never need the second run.
 
+## One power law for the driver's saturation across the band
+With its block runs reaching the fit window at both edges, make band-edges
+(commit b9c5fad) compared model and transistors: within 0.07 dB at both
+edges at fast_cold and 0.11 dB at 64 GHz at slow_hot, but 1.08 dB low at
+57 GHz at slow_hot (5.41 against 6.49 dBm). The driver's saturation fitted
+at 57 and 64 GHz follows no single power law of frequency there (exponent
+8.9, 1.08 dB rms misfit; at fast_cold -3.9 with 1.07 dB), while the output
+stage's does (0.06 dB). Held constant over the band, the driver's
+saturation gives 6.11 dBm at 57 GHz, 0.38 dB off. Not fixed in this round:
+the next attempt gives the driver a saturation that follows each band edge
+on its own (signoff/pending).
+
 ## The 3:1 CB base fall was held at the wrong corner
 The 3:1 rows were all bound at fast_cold, where the largest swing and the
 highest supply give the largest collector-base peak. The base fall follows
@@ -726,4 +738,8 @@ benches are the same at every commit named below.
   in all six cases; with the emitter returns at twice their value the
   driver compresses 0.39 and 0.45 dB at slow_hot (signoff/pending). Its
   rerun in this round was stopped to free the machine for CI.
-- band-edges and band-sweep: see signoff/pending.
+- band-edges (b9c5fad, failed): the model within 0.07 dB of the
+  transistors at both edges at fast_cold and 0.11 dB at 64 GHz at slow_hot,
+  1.08 dB at 57 GHz at slow_hot; the transistors give 5.34 to 10.18 dBm
+  (doc/records/band_edges.csv).
+- band-sweep: not rerun in this round (signoff/pending).
