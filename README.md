@@ -35,7 +35,7 @@ schematic, and the transformers are models. The model row compares the
 Verilog-A model, fitted at each corner from block runs of the extracted
 stages, with a separate transistor run. The benches and corners are those of
 signoff/aubade_chirp.toml, and the table is written by doc/figures.py from
-the clean-clone CI run of commit e15ece6 (see the end of this README), with
+the clean-clone CI run of commit e65e68f (see the end of this README), with
 each row's status as signoff gave it. signoff marks every row "on the
 schematic" because the bias mirror, a cell of every bench, is not drawn; the
 stages are extracted. doc/datasheet.md gives the electrical characteristics
@@ -101,7 +101,7 @@ with their curves.
 | Phase imbalance of the output-stage collectors, over mismatch | project | at most 20 degrees | 0.3 to 2.5 (10 samples) |  |  |  | met |
 | Centre of the model's output-stage band-pass, fitted to its block run | project | at least 55 GHz, at most 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | met |
 
-(Written by doc/figures.py from the clean-clone CI run of commit e15ece6.)
+(Written by doc/figures.py from the clean-clone CI run of commit e65e68f.)
 <!-- figures.py:end -->
 
 Every binding row of the specification holds at its corners. One project row
@@ -221,7 +221,7 @@ the bypass cells, so their Vcb is the figure to hold under BVcbo.
 | mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
 | mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
 
-(Written by doc/figures.py from the clean-clone CI run of commit e15ece6.)
+(Written by doc/figures.py from the clean-clone CI run of commit e65e68f.)
 <!-- figures.py:end -->
 
 Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.54 V (64 GHz, 90
@@ -442,21 +442,25 @@ user would, and calls `make test`. It runs the narrowed job and not the
 whole one because the whole run is already far over its CPU budget, and
 make test runs every bench at every corner anyway.
 
-The last whole clean-clone run, of commit e15ece6 on this project's 8-core
+The last whole clean-clone run, of commit e65e68f on this project's 8-core
 machine (`nproc` 8) with ../shared beside the clone and an empty HOME,
-exited 0 in 53.2 minutes of wall time and 280.3 CPU minutes (user plus
-system), while make band-edges ran two simulations beside it: pytest 423
-passed, the lock check PASS, six configurations SIGNOFF PASS, and
-aubade_chirp SIGNOFF OPEN, because its only miss (the 3:1 base fall at tt,
-44 of 45 rows) stands in signoff/pending; faults 3 of 3. Commits after
-e15ece6 change only the docs, the figure and plot scripts with their tests,
-records and signoff/pending. That misses the targets of 30 minutes and 150
-CPU minutes by far (signoff/pending): the four model agreement runs took 28
-to 35 minutes each and a compression run 10 to 15 minutes with the machine
-loaded, about twice their time alone.
+exited 0 in 48.6 minutes of wall time and 303.8 CPU minutes (user plus
+system), with the machine otherwise idle after its first three minutes:
+pytest 431 passed, the lock check PASS, six configurations SIGNOFF PASS,
+and aubade_chirp SIGNOFF OPEN, because its only miss (the 3:1 base fall at
+tt, 44 of 45 rows) stands in signoff/pending; faults 3 of 3. Commits after
+e65e68f change only the docs, records and signoff/pending. An earlier
+clean-clone run of e15ece6, the same but for make typical's handling of
+open rows and the plots' markers, gave the same figures in 53.2 minutes and
+280.3 CPU minutes while make band-edges ran two simulations beside it. Both
+miss the targets of 30 minutes and 150 CPU minutes by far
+(signoff/pending): the four model agreement runs take about half an hour
+each and a compression run 10 to 15 minutes with eight runs sharing the
+machine, about twice their time alone.
 
-A fresh clone's whole `make typical` (commit 6ea1e30, the same benches as
-now, JOBS=4, an empty HOME) took 15.1 minutes of wall time and 49.1 CPU
-minutes while eight record simulations shared the 8-core machine, so it is
-an upper bound; it exited 0, with 27 rows met where they apply and twelve
-rows bound at slow_hot or fast_cold, or stretch rows, printed only.
+A fresh clone's whole `make typical` (commit e65e68f, JOBS=6, an empty
+HOME, with two record simulations beside it on the 8-core machine) exited 0
+in 10.6 minutes of wall time and 51.3 CPU minutes: 28 rows met where they
+apply, twelve rows bound at slow_hot or fast_cold, or stretch rows, printed
+only, and the 3:1 base fall at tt printed as missed and open in
+signoff/pending.

@@ -106,7 +106,7 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.49, slow_hot 64 GHz 5.34, fast_cold 57 GHz 10.18, fast_cold 64 GHz 8.56 dBm) | 5.34 | | 10.18 | dBm | make band-edges, extracted |
 | Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.02 | | 1.08 | dB | make band-edges, model and extracted |
 
-(Written by doc/figures.py from the clean-clone CI run of commit e15ece6.)
+(Written by doc/figures.py from the clean-clone CI run of commit e65e68f.)
 <!-- figures.py:end -->
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
@@ -124,7 +124,7 @@ corner.
 
 The mirror loop's margins are the least of the two ranges at each corner,
 and its range is over the corners of those least values. The table is
-written by doc/figures.py from the clean-clone CI run of commit e15ece6 and,
+written by doc/figures.py from the clean-clone CI run of commit e65e68f and,
 for the band edges, from make band-edges (commit b9c5fad); the band-sweep
 record describes the second cut and is left out (signoff/pending). The
 flatness rows are specified at tt only, and both stretch figures miss there
@@ -194,7 +194,7 @@ model_cards.spice. The fitted values at tt are:
 | linear_share | | 0.64 | 0.00 | 0.00 | 0.51 |
 
 (Typed from model_cards.spice of the long-range model_agreement run at tt of
-the clean-clone CI run of commit e15ece6 and of the short-range run at tt of
+the clean-clone CI run of commit e65e68f and of the short-range run at tt of
 make low-range-fit, commit b9c5fad; both fitted to the extracted stages at
 60 GHz, with no frequency exponent.) The driver's input
 resistance is 50 ohm and its output resistance 1 ohm, the output stage's
