@@ -427,10 +427,11 @@ of the locked limits). For each drawn cell it also runs DRC, LVS and the
 extraction (signoff/driver_stage.toml, output_stage.toml, cb_bypass.toml, cb_bypass_damped.toml,
 driver_core.toml and output_core.toml, one DC or AC row each). Only a last
 line of SIGNOFF PASS is signed off. A failing row or part that stands in
-signoff/pending gives SIGNOFF OPEN. The list also keeps the design targets
-that this version misses and the recorded runs that fail, which no row of
-the sign-off judges, so each configuration should end in SIGNOFF PASS. In
-the last whole run every configuration ended in SIGNOFF PASS.
+signoff/pending gives SIGNOFF OPEN, which is not signed off. The list also
+keeps the design targets that this version misses and the recorded runs
+that fail, which no row of the sign-off judges. In the last whole run six
+configurations ended in SIGNOFF PASS and aubade_chirp in SIGNOFF OPEN, on
+the 3:1 CB base fall at tt, so this version is not signed off.
 
 The ngspice simulator (version 45), OpenVAF, KLayout's Python module and the
 IHP SG13G2 kit under $PDK_ROOT must be on the machine. The measurements read
