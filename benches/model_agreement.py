@@ -295,8 +295,8 @@ def driver_run(corner, powers, frequency, name):
 
 
 def in_window(inputs, outputs):
-    loss = fit.compression_db(inputs, outputs)
-    return int(np.sum((loss >= fit.WINDOW_DB[0]) & (loss <= fit.WINDOW_DB[1])))
+    """How many levels of a block run land in the fit window."""
+    return int(np.sum(fit.in_window(fit.compression_db(inputs, outputs))))
 
 
 def driver_levels(corner, driver_stage, output_limiter, frequency=FREQUENCY, own=None):

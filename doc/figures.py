@@ -237,18 +237,19 @@ def datasheet_table(runs, band, edges):
                      f"{benches}, {netlist} |")
 
     # rated drive into 3:1 at fast_cold, every phase and frequency of the run
-    folders = sorted((Path(runs) / "saturation_vswr").glob("fast_cold*"))
+    vswr = {folder.name: printed(folder) for folder in sorted((Path(runs) / "saturation_vswr").glob("*"))}
+    folders = [name for name in vswr if name.startswith("fast_cold")]
     if not folders:
         raise FiguresError(f"no saturation_vswr run at fast_cold in {runs}")
-    peaks = [max(printed(folder)["out_cb_vcb_peak_v"]) for folder in folders]
-    falls = [max(printed(folder)["out_cb_sag_mv"]) for folder in folders]
+    peaks = [max(vswr[name]["out_cb_vcb_peak_v"]) for name in folders]
+    falls = [max(vswr[name]["out_cb_sag_mv"]) for name in folders]
     # and at 90 degrees at every corner
     worst = {}
     for corner in CORNERS:
-        found = sorted((Path(runs) / "saturation_vswr").glob(f"{corner}*phase_90*"))
+        found = [name for name in vswr if name.startswith(corner) and "phase_90" in name]
         if not found:
             raise FiguresError(f"no saturation_vswr run at 90 degrees at {corner} in {runs}")
-        worst[corner] = max(max(printed(folder)["out_cb_sag_mv"]) for folder in found)
+        worst[corner] = max(max(vswr[name]["out_cb_sag_mv"]) for name in found)
     lines.append(f"| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 "
                  f"and 64 GHz, long range, fast_cold | {number(min(peaks), 2)} | | {number(max(peaks), 2)} | V | "
                  f"saturation_vswr, extracted, {len(folders)} runs |")

@@ -498,7 +498,6 @@ def main(argv=None):
             levels, rated, corners,
             f"compression_high and compression_low, {compression_netlist}; the rated drive from saturation "
             f"and saturation_low, {saturation_netlist}; {everywhere}"),
-
         "range_settle.png": draw_settle(
             records, f"range_settle, {settle_netlist}, {corner_words(list(records))}"),
     }

@@ -153,6 +153,12 @@ def compression_db(amplitude, output):
     return 20.0 * np.log10(gain[0] / gain)
 
 
+def in_window(compression):
+    """Which levels' compression (dB) lies in the fit window, WINDOW_DB."""
+    compression = np.asarray(compression, dtype=float)
+    return (compression >= WINDOW_DB[0]) & (compression <= WINDOW_DB[1])
+
+
 def _wrap_degrees(angle):
     return (np.asarray(angle) + 180.0) % 360.0 - 180.0
 
@@ -187,7 +193,7 @@ def limiter(input_amplitude, output, form=None):
         raise FitError(
             f"gain rises {-compression[worst]:.2f} dB at level {worst}, "
             "an expansion the limiter cannot follow")
-    window = (compression >= WINDOW_DB[0]) & (compression <= WINDOW_DB[1])
+    window = in_window(compression)
     if window.sum() < 3:
         raise FitError(
             f"only {int(window.sum())} levels lie between {WINDOW_DB[0]} and "

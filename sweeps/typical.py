@@ -49,15 +49,14 @@ def pending_rows(path, config):
     """Row patterns that signoff/pending holds open for this configuration: NAME:spec:ROW keys."""
     name = Path(config).stem
     if not Path(path).is_file():
-        return {}
-    rows = {}
+        return set()
+    rows = set()
     for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
-        key, _, reason = line.partition(" ")
-        parts = key.split(":")
+        parts = line.split()[0].split(":")
         if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(name, parts[0]):
-            rows[parts[2]] = reason.strip()
+            rows.add(parts[2])
     return rows
 
 
@@ -156,7 +155,7 @@ def main(argv=None):
         print(f"NOT MEASURED: {name} (its bench gave no value)")
     for line in failed:
         print(f"RUN FAILED: {line}")
-    if not judged and not missed and not unmeasured and not printed:
+    if not (judged or missed or known or unmeasured or printed):
         print("typical: signoff printed no row", file=sys.stderr)
         return 1
     if status != 0 and not (missed or known or unmeasured or failed

@@ -156,3 +156,9 @@ def test_pending_rows_of_other_names_do_not_count(config, tmp_path, pending):
 def test_pending_patterns_match(config, tmp_path):
     lines = GOOD_RUNS + ["row gain, met: 25 (at least 20) at tt", "row power, missed: 71 (at most 70) at tt"]
     assert job(config, tmp_path, lines, 1, "conf*:spec:pow*  open\n") == 0
+
+
+def test_only_open_misses_are_still_rows(config, tmp_path, capsys):
+    lines = ["tran tt: driver_db=0.1, power_mw=71", "row power, missed: 71 (at most 70) at tt"]
+    assert job(config, tmp_path, lines, 1, "config:spec:power  open\n") == 0
+    assert "printed no row" not in capsys.readouterr().err

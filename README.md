@@ -450,7 +450,11 @@ system), with the machine otherwise idle after its first three minutes:
 pytest 431 passed, the lock check PASS, six configurations SIGNOFF PASS,
 and aubade_chirp SIGNOFF OPEN, because its only miss (the 3:1 base fall at
 tt, 44 of 45 rows) stands in signoff/pending; faults 3 of 3. Commits after
-e65e68f change only the docs, records and signoff/pending. An earlier
+e65e68f change the docs, records and signoff/pending, and one review commit
+changes no figure: the fit window's test as one helper in measure/fit.py,
+each saturation_vswr log read once in doc/figures.py, and make typical
+counting a row held open as a row; pytest (432 passed) ran on it, CI did
+not, and doc/figures.py wrote the same tables from the run. An earlier
 clean-clone run of e15ece6, the same but for make typical's handling of
 open rows and the plots' markers, gave the same figures in 53.2 minutes and
 280.3 CPU minutes while make band-edges ran two simulations beside it. Both
