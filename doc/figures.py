@@ -148,7 +148,8 @@ def results_table(runs):
     """Every row of the configuration with its worst value at each corner where it is bound, and signoff's status."""
     values = values_of(runs)
     statuses = statuses_of(runs)
-    lines = ["| Row | Kind | Limit | tt | slow_hot | slow_cold | fast_cold | Status |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Kind | Limit | tt | slow_hot | slow_cold | fast_cold | Bench | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows_of():
         name, digits = row["name"], digits_for(row)
         cells = []
@@ -173,7 +174,7 @@ def results_table(runs):
         about = row.get("about", name)
         if about not in statuses:
             raise FiguresError(f"the run's table has no status for row {name}")
-        lines.append(f"| {about} | {kind_of(row)} | {limit_text(row)} | " + " | ".join(cells) + f" | {statuses[about]} |")
+        lines.append(f"| {about} | {kind_of(row)} | {limit_text(row)} | " + " | ".join(cells) + f" | {row['figure'].split('.')[0]} | {statuses[about]} |")
     return lines
 
 

@@ -49,57 +49,57 @@ with their curves.
 | fast_cold | ff | bcs | 2.625 V | -20 C | 1.32 V |
 
 <!-- figures.py:results -->
-| Row | Kind | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|---|
-| S21 at 60 GHz, high range | specification | at least 12 dB | 34.55 | 28.20 | 32.68 | 37.59 | met |
-| OP1dB at 60 GHz into 50 ohm, high range | specification | at least 5 dBm | 7.85 | 5.96 | 7.71 | 9.45 | met |
-| OP1dB at 60 GHz into 50 ohm, low range | specification | at least -1 dBm | 3.67 | 0.62 | 2.70 | 7.72 | met |
-| Supply power, high range, largest from no drive up to OP1dB | specification | at most 70 mW (tt) | 65.9 |  |  |  | met |
-| Supply power, low range, largest from no drive up to OP1dB | specification | at most 37 mW (tt) | 35.6 |  |  |  | met |
-| Least mu from 1 to 200 GHz, high range | specification | at least 1 | 1.049 | 1.043 | 1.042 | 1.049 | met |
-| Least mu from 1 to 200 GHz, low range | specification | at least 1 | 1.049 | 1.044 | 1.043 | 1.049 | met |
-| Phase margin of the bias mirror's loop, each range | specification | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | met |
-| Each stage's collector current within 2% of final after a range toggle, both directions | specification | at most 100 ns | 6.1 | 7.5 | 6.8 | 5.4 | met |
-| Transient small-signal gain at 60 GHz, high range, typical corner | specification | at least 12 dB (tt) | 34.54 |  |  |  | met |
-| Transient small-signal gain at 60 GHz, high range | specification | at least 12 dB | 34.54 | 28.06 | 32.55 | 37.75 | met |
-| S21 at 60 GHz, high range, over mismatch | specification | at least 12 dB | 33.89 to 34.56 (10 samples) |  |  |  | met |
-| Supply power, high range, no drive, over mismatch | specification | at most 70 mW | 62.0 to 68.7 (10 samples) |  |  |  | met |
-| Supply power, low range, no drive, over mismatch | specification | at most 37 mW | 31.9 to 36.2 (10 samples) |  |  |  | met |
-| Model against transistors, high-range OP1dB, absolute difference | specification | at most 1 dB | 0.11 | 0.03 | 0.11 | 0.05 | met |
-| Largest S11 from 57 to 64 GHz, high range | stretch | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.29 | met (stretch) |
-| Largest S11 from 57 to 64 GHz, low range | stretch | at most -10 dB | -14.69 | -19.07 | -16.87 | -11.06 | met (stretch) |
-| Half the S21 spread from 57 to 64 GHz, high range | stretch | at most 1 dB (tt) | 1.14 |  |  |  | missed (stretch) |
-| Half the S21 spread from 57 to 64 GHz, low range | stretch | at most 1 dB (tt) | 1.01 |  |  |  | missed (stretch) |
-| The driver's own compression at the chain's OP1dB, long range | project | at most 0.2 dB (slow_hot) |  | 0.17 |  |  | met |
-| The driver's own compression at the chain's OP1dB, short range | project | at most 0.2 dB (slow_hot) |  | 0.19 |  |  | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, long range, 50 ohm | project | at most 3.8 V | 2.67 | 2.10 | 2.49 | 3.12 | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.40 at phase=90 (worst of 4) | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 57 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.32 at 57 GHz phase=90 (worst of 4) | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 64 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.54 at 64 GHz phase=90 (worst of 4) | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, short range, 50 ohm | project | at most 3.8 V | 2.40 | 1.66 | 2.09 | 3.16 | met |
-| Larger fall of the two output CB bases from idle, -10 dBm available, long range, 50 ohm | project | at most 100 mV | 50.2 | 25.4 | 37.0 | 54.0 | met |
-| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 74.4 at phase=90 (worst of 4) | met |
-| Larger fall of the two output CB bases, -10 dBm available at 57 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 85.8 at 57 GHz phase=90 (worst of 4) | met |
-| Larger fall of the two output CB bases, -10 dBm available at 64 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 65.1 at 64 GHz phase=90 (worst of 4) | met |
-| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 81.7 | 55.1 | 53.3 | 74.4 | met |
-| Larger fall of the two output CB bases, -10 dBm available at 57 and 64 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 100.6 at 57 GHz phase=90 (worst of 2) | 76.4 at 57 GHz phase=90 (worst of 2) | 73.6 at 57 GHz phase=90 (worst of 2) | 85.8 at 57 GHz phase=90 (worst of 2) | missed |
-| Each stage's short-range current over its long-range current | project | at least 0.45, at most 0.55 | 0.503 | 0.504 | 0.504 | 0.501 | met |
-| Driver collector current over 4.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.003 | 0.997 | 1.000 | 1.014 | met |
-| Output-stage collector current over 16.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.005 | 0.998 | 1.000 | 1.022 | met |
-| Driver collector current over 2.4 mA, short range, no drive | project | at least 0.95, at most 1.05 | 1.008 | 1.004 | 1.006 | 1.015 | met |
-| Output-stage collector current over 8.4 mA, short range, no drive | project | at least 0.95, at most 1.05 | 1.012 | 1.006 | 1.008 | 1.024 | met |
-| Largest Q of a ring after a kick, long range | project | at most 20 | 8.825 | 8.857 | 9.004 | 8.398 | met |
-| Largest Q of a ring after a kick, short range | project | at most 20 | 8.576 | 8.867 | 9.031 | 8.261 | met |
-| Gain margin of the bias mirror's loop, each range | project | at least 10 dB | 29.23 | 31.56 | 29.04 | 27.84 | met |
-| Amplitude imbalance of the driver collectors at 60 GHz | project | at most 2 dB | 0.06 | 0.04 | 0.05 | 0.10 | met |
-| Phase imbalance of the driver collectors at 60 GHz, from 180 degrees | project | at most 30 degrees | 0.2 | 0.1 | 0.1 | 0.3 | met |
-| Amplitude imbalance of the output-stage collectors at 60 GHz | project | at most 2 dB | 0.05 | 0.02 | 0.03 | 0.08 | met |
-| Phase imbalance of the output-stage collectors at 60 GHz, from 180 degrees | project | at most 20 degrees | 0.1 | 0.2 | 0.2 | 0.0 | met |
-| Amplitude imbalance of the driver collectors, over mismatch | project | at most 2 dB | 0.08 to 1.09 (10 samples) |  |  |  | met |
-| Phase imbalance of the driver collectors, over mismatch | project | at most 30 degrees | 0.2 to 3.2 (10 samples) |  |  |  | met |
-| Amplitude imbalance of the output-stage collectors, over mismatch | project | at most 2 dB | 0.13 to 0.95 (10 samples) |  |  |  | met |
-| Phase imbalance of the output-stage collectors, over mismatch | project | at most 20 degrees | 0.3 to 2.5 (10 samples) |  |  |  | met |
-| Centre of the model's output-stage band-pass, fitted to its block run | project | at least 55 GHz, at most 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | met |
+| Row | Kind | Limit | tt | slow_hot | slow_cold | fast_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 60 GHz, high range | specification | at least 12 dB | 34.55 | 28.20 | 32.68 | 37.59 | sparam_high | met |
+| OP1dB at 60 GHz into 50 ohm, high range | specification | at least 5 dBm | 7.85 | 5.96 | 7.71 | 9.45 | compression_high | met |
+| OP1dB at 60 GHz into 50 ohm, low range | specification | at least -1 dBm | 3.67 | 0.62 | 2.70 | 7.72 | compression_low | met |
+| Supply power, high range, largest from no drive up to OP1dB | specification | at most 70 mW (tt) | 65.9 |  |  |  | compression_high | met |
+| Supply power, low range, largest from no drive up to OP1dB | specification | at most 37 mW (tt) | 35.6 |  |  |  | compression_low | met |
+| Least mu from 1 to 200 GHz, high range | specification | at least 1 | 1.049 | 1.043 | 1.042 | 1.049 | sparam_high | met |
+| Least mu from 1 to 200 GHz, low range | specification | at least 1 | 1.049 | 1.044 | 1.043 | 1.049 | sparam_low | met |
+| Phase margin of the bias mirror's loop, each range | specification | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain | met |
+| Each stage's collector current within 2% of final after a range toggle, both directions | specification | at most 100 ns | 6.1 | 7.5 | 6.8 | 5.4 | range_settle | met |
+| Transient small-signal gain at 60 GHz, high range, typical corner | specification | at least 12 dB (tt) | 34.54 |  |  |  | compression_high | met |
+| Transient small-signal gain at 60 GHz, high range | specification | at least 12 dB | 34.54 | 28.06 | 32.55 | 37.75 | compression_high | met |
+| S21 at 60 GHz, high range, over mismatch | specification | at least 12 dB | 33.89 to 34.56 (10 samples) |  |  |  | sparam_high | met |
+| Supply power, high range, no drive, over mismatch | specification | at most 70 mW | 62.0 to 68.7 (10 samples) |  |  |  | idle_high | met |
+| Supply power, low range, no drive, over mismatch | specification | at most 37 mW | 31.9 to 36.2 (10 samples) |  |  |  | idle_low | met |
+| Model against transistors, high-range OP1dB, absolute difference | specification | at most 1 dB | 0.11 | 0.03 | 0.11 | 0.05 | model_agreement | met |
+| Largest S11 from 57 to 64 GHz, high range | stretch | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.29 | sparam_high | met (stretch) |
+| Largest S11 from 57 to 64 GHz, low range | stretch | at most -10 dB | -14.69 | -19.07 | -16.87 | -11.06 | sparam_low | met (stretch) |
+| Half the S21 spread from 57 to 64 GHz, high range | stretch | at most 1 dB (tt) | 1.14 |  |  |  | sparam_high | missed (stretch) |
+| Half the S21 spread from 57 to 64 GHz, low range | stretch | at most 1 dB (tt) | 1.01 |  |  |  | sparam_low | missed (stretch) |
+| The driver's own compression at the chain's OP1dB, long range | project | at most 0.2 dB (slow_hot) |  | 0.17 |  |  | compression_high | met |
+| The driver's own compression at the chain's OP1dB, short range | project | at most 0.2 dB (slow_hot) |  | 0.19 |  |  | compression_low | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, long range, 50 ohm | project | at most 3.8 V | 2.67 | 2.10 | 2.49 | 3.12 | saturation | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.40 at phase=90 (worst of 4) | saturation_vswr | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 57 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.32 at 57 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 64 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.54 at 64 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, short range, 50 ohm | project | at most 3.8 V | 2.40 | 1.66 | 2.09 | 3.16 | saturation_low | met |
+| Larger fall of the two output CB bases from idle, -10 dBm available, long range, 50 ohm | project | at most 100 mV | 50.2 | 25.4 | 37.0 | 54.0 | saturation | met |
+| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 74.4 at phase=90 (worst of 4) | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 57 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 85.8 at 57 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 64 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 65.1 at 64 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 81.7 | 55.1 | 53.3 | 74.4 | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 57 and 64 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 100.6 at 57 GHz phase=90 (worst of 2) | 76.4 at 57 GHz phase=90 (worst of 2) | 73.6 at 57 GHz phase=90 (worst of 2) | 85.8 at 57 GHz phase=90 (worst of 2) | saturation_vswr | missed |
+| Each stage's short-range current over its long-range current | project | at least 0.45, at most 0.55 | 0.503 | 0.504 | 0.504 | 0.501 | range_settle | met |
+| Driver collector current over 4.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.003 | 0.997 | 1.000 | 1.014 | idle_high | met |
+| Output-stage collector current over 16.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.005 | 0.998 | 1.000 | 1.022 | idle_high | met |
+| Driver collector current over 2.4 mA, short range, no drive | project | at least 0.95, at most 1.05 | 1.008 | 1.004 | 1.006 | 1.015 | idle_low | met |
+| Output-stage collector current over 8.4 mA, short range, no drive | project | at least 0.95, at most 1.05 | 1.012 | 1.006 | 1.008 | 1.024 | idle_low | met |
+| Largest Q of a ring after a kick, long range | project | at most 20 | 8.825 | 8.857 | 9.004 | 8.398 | kick_high | met |
+| Largest Q of a ring after a kick, short range | project | at most 20 | 8.576 | 8.867 | 9.031 | 8.261 | kick_low | met |
+| Gain margin of the bias mirror's loop, each range | project | at least 10 dB | 29.23 | 31.56 | 29.04 | 27.84 | loop_gain | met |
+| Amplitude imbalance of the driver collectors at 60 GHz | project | at most 2 dB | 0.06 | 0.04 | 0.05 | 0.10 | imbalance | met |
+| Phase imbalance of the driver collectors at 60 GHz, from 180 degrees | project | at most 30 degrees | 0.2 | 0.1 | 0.1 | 0.3 | imbalance | met |
+| Amplitude imbalance of the output-stage collectors at 60 GHz | project | at most 2 dB | 0.05 | 0.02 | 0.03 | 0.08 | imbalance | met |
+| Phase imbalance of the output-stage collectors at 60 GHz, from 180 degrees | project | at most 20 degrees | 0.1 | 0.2 | 0.2 | 0.0 | imbalance | met |
+| Amplitude imbalance of the driver collectors, over mismatch | project | at most 2 dB | 0.08 to 1.09 (10 samples) |  |  |  | imbalance | met |
+| Phase imbalance of the driver collectors, over mismatch | project | at most 30 degrees | 0.2 to 3.2 (10 samples) |  |  |  | imbalance | met |
+| Amplitude imbalance of the output-stage collectors, over mismatch | project | at most 2 dB | 0.13 to 0.95 (10 samples) |  |  |  | imbalance | met |
+| Phase imbalance of the output-stage collectors, over mismatch | project | at most 20 degrees | 0.3 to 2.5 (10 samples) |  |  |  | imbalance | met |
+| Centre of the model's output-stage band-pass, fitted to its block run | project | at least 55 GHz, at most 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | output_band | met |
 
 (Written by doc/figures.py from the clean-clone CI run of commit e65e68f.)
 <!-- figures.py:end -->
@@ -453,8 +453,9 @@ tt, 44 of 45 rows) stands in signoff/pending; faults 3 of 3. Commits after
 e65e68f change the docs, records and signoff/pending, and one review commit
 changes no figure: the fit window's test as one helper in measure/fit.py,
 each saturation_vswr log read once in doc/figures.py, and make typical
-counting a row held open as a row; pytest (432 passed) ran on it, CI did
-not, and doc/figures.py wrote the same tables from the run. An earlier
+counting a row held open as a row; a later one adds the Bench column to the
+results table. pytest (432 passed) ran on them, CI did not, and
+doc/figures.py wrote the same figures from the run. An earlier
 clean-clone run of e15ece6, the same but for make typical's handling of
 open rows and the plots' markers, gave the same figures in 53.2 minutes and
 280.3 CPU minutes while make band-edges ran two simulations beside it. Both
