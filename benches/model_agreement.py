@@ -329,19 +329,21 @@ def driver_block(corner, output_limiter):
     return shape, fit_levels(*driver_levels(corner, linear(shape), output_limiter))
 
 
-def at_frequency(shape, limiter, frequency, exponent=0.0):
+def at_frequency(shape, limiter, frequency, law=(0.0, 0.0)):
     """A fitted stage moved to another drive frequency: its small-signal gain by the
-    band-pass, its saturation by the power law of the given exponent."""
+    band-pass, its saturation by the law of the given exponent and curvature
+    (fit.saturation_law)."""
     def response(value):
         return float(fit.normalised_band_pass(value, shape.center_frequency, shape.quality_factor))
     return limiter._replace(
         small_signal_gain=limiter.small_signal_gain * response(frequency) / response(FREQUENCY),
-        saturation=limiter.saturation * (frequency / FREQUENCY) ** exponent)
+        saturation=fit.saturation_at(limiter.saturation, frequency, FREQUENCY, *law))
 
 
 def learn_saturation(corner, driver, output, frequencies):
-    """Saturation exponents of both stages, with their misfits (dB), from block runs at other
-    drive frequencies.
+    """The saturation's law of both stages in frequency, from block runs at other drive
+    frequencies: for each stage its exponent, curvature and misfit (dB), and its
+    saturation fitted at each of those frequencies.
 
     Each stage keeps the sharpness and linear share of its fit at FREQUENCY and is
     refitted for its saturation alone. The output block's drive is scaled by its AC
@@ -363,24 +365,25 @@ def learn_saturation(corner, driver, output, frequencies):
         driver_edge = fit_levels(*driver_levels(corner, driver_stage, output_edge, value, own), form=driver[1])
         saturations["output"].append(output_edge.saturation)
         saturations["driver"].append(driver_edge.saturation)
-    return {name: fit.saturation_exponent(edges, saturations[name], FREQUENCY, stage[1].saturation)
+    return {name: (*fit.saturation_law(edges, saturations[name], FREQUENCY, stage[1].saturation),
+                   dict(zip(edges, saturations[name])))
             for name, stage in (("driver", driver), ("output", output))}
 
 
-def write_cards(corner, range_name, driver, output, exponents=(0.0, 0.0), name="model_cards"):
+def write_cards(corner, range_name, driver, output, laws=((0.0, 0.0), (0.0, 0.0)), name="model_cards"):
     """The fitted .model cards of both stages, and the parameters in them.
 
-    exponents holds the driver's and the output stage's saturation exponents.
+    laws holds the driver's and the output stage's saturation exponent and curvature.
     """
     driver_parameters = fit.range_parameters(
         range_name, *driver, FREQUENCY,
         load_share=OUTPUT_PORTS["input_resistance"]
         / (OUTPUT_PORTS["input_resistance"] + DRIVER_PORTS["output_resistance"]),
-        exponent=exponents[0])
+        exponent=laws[0][0], curvature=laws[0][1])
     output_parameters = fit.range_parameters(
         range_name, *output, FREQUENCY,
         load_share=LOAD / (LOAD + OUTPUT_PORTS["output_resistance"]),
-        exponent=exponents[1])
+        exponent=laws[1][0], curvature=laws[1][1])
     common = {"saturation_frequency": FREQUENCY}
     cards = corner.folder / f"{name}.spice"
     cards.write_text(
@@ -391,9 +394,9 @@ def write_cards(corner, range_name, driver, output, exponents=(0.0, 0.0), name="
     return cards, driver_parameters, output_parameters
 
 
-def model_chain(corner, cards, driver, output, frequency=FREQUENCY, exponents=(0.0, 0.0), label=""):
+def model_chain(corner, cards, driver, output, frequency=FREQUENCY, laws=((0.0, 0.0), (0.0, 0.0)), label=""):
     """Compression figures of the model chain at one drive frequency."""
-    stages = [at_frequency(*driver, frequency, exponents[0]), at_frequency(*output, frequency, exponents[1])]
+    stages = [at_frequency(*driver, frequency, laws[0]), at_frequency(*output, frequency, laws[1])]
     point = fit.chain_op1db([1e-6, 10.0], stages)
     centre = available_dbm(2.0 * point.input_amplitude)
     powers = [centre - 30.0] + [centre + offset for offset in MODEL_OFFSETS_DB]
@@ -438,6 +441,17 @@ def band_edge_figures(points):
     return figures
 
 
+def law_figures(learned):
+    """Each stage's saturation law in frequency and the saturations it was fitted to."""
+    figures = {}
+    for stage, (exponent, curvature, _, saturations) in learned.items():
+        figures[f"{stage}_model_saturation_exponent"] = exponent
+        figures[f"{stage}_model_saturation_curvature"] = curvature
+        for frequency, saturation in saturations.items():
+            figures[f"{stage}_model_saturation_{frequency / 1e9:g}ghz_v"] = saturation
+    return figures
+
+
 def stage_figures(prefix, shape, limiter, parameters, range_name):
     return {
         f"{prefix}_model_center_ghz": shape.center_frequency / 1e9,
@@ -473,6 +487,8 @@ def main(argv=None):
     if arguments.band_edges:
         if len(set(arguments.band_edges)) != len(arguments.band_edges):
             parser.error("a band-edge frequency is given twice")
+        if len([ghz for ghz in arguments.band_edges if ghz * 1e9 != FREQUENCY]) < 2:
+            parser.error(f"the saturation's law needs two band edges away from {FREQUENCY / 1e9:g} GHz")
         outside = [ghz for ghz in arguments.band_edges if not BAND[0] <= ghz * 1e9 <= BAND[1]]
         if outside:
             parser.error(f"band edges must lie within the band-pass fit, {BAND[0] / 1e9:g} to "
@@ -504,16 +520,15 @@ def main(argv=None):
         figures.update(stage_figures("output", *output, output_parameters, arguments.range))
 
         if arguments.band_sweep:
-            # the saturation's frequency exponents come from block runs at the band edges
+            # the saturation's law in frequency comes from block runs at the band edges
             learned = learn_saturation(corner, driver, output, [57e9, 64e9])
-            exponents = (learned["driver"][0], learned["output"][0])
-            band_cards, _, _ = write_cards(corner, arguments.range, driver, output, exponents,
+            laws = (learned["driver"][:2], learned["output"][:2])
+            band_cards, _, _ = write_cards(corner, arguments.range, driver, output, laws,
                                            name="model_cards_band")
-            for stage in ("driver", "output"):
-                figures[f"{stage}_model_saturation_exponent"] = learned[stage][0]
+            figures.update(law_figures(learned))
             rows = ["range,corner,frequency_ghz,op1db_dbm"]
             for ghz in arguments.band_sweep:
-                point = model_chain(corner, band_cards, driver, output, ghz * 1e9, exponents, label="_band")
+                point = model_chain(corner, band_cards, driver, output, ghz * 1e9, laws, label="_band")
                 figures[f"model_op1db_{ghz:g}ghz_dbm"] = point["op1db_dbm"]
                 rows.append(f"{arguments.range},{os.environ.get('SIGNOFF_CORNER', '')},{ghz:g},"
                             f"{point['op1db_dbm']:.4f}")
@@ -523,16 +538,16 @@ def main(argv=None):
         elif arguments.band_edges:
             edges = [ghz * 1e9 for ghz in arguments.band_edges]
             learned = learn_saturation(corner, driver, output, edges)
-            exponents = (learned["driver"][0], learned["output"][0])
-            band_cards, _, _ = write_cards(corner, arguments.range, driver, output, exponents,
+            laws = (learned["driver"][:2], learned["output"][:2])
+            band_cards, _, _ = write_cards(corner, arguments.range, driver, output, laws,
                                            name="model_cards_band")
+            figures.update(law_figures(learned))
             for stage in ("driver", "output"):
-                figures[f"{stage}_model_saturation_exponent"] = learned[stage][0]
-                figures[f"{stage}_model_saturation_misfit_db"] = learned[stage][1]
+                figures[f"{stage}_model_saturation_misfit_db"] = learned[stage][2]
             points = []
             for ghz, value in zip(arguments.band_edges, edges):
                 constant = model_chain(corner, cards, driver, output, value)
-                edge = model_chain(corner, band_cards, driver, output, value, exponents, label="_band")
+                edge = model_chain(corner, band_cards, driver, output, value, laws, label="_band")
                 chain = transistor_chain(corner, edge["ip1db_dbm"], value)
                 figures[f"model_gain_ss_{ghz:g}ghz_db"] = edge["gain_ss_db"]
                 figures[f"transistor_gain_ss_{ghz:g}ghz_db"] = chain["gain_ss_db"]

@@ -42,7 +42,8 @@ PARAMETERS = (
     "long_sharpness", "short_sharpness",
     "long_am_pm", "short_am_pm",
     "long_linear_share", "short_linear_share",
-    "long_saturation_exponent", "short_saturation_exponent", "saturation_frequency",
+    "long_saturation_exponent", "short_saturation_exponent",
+    "long_saturation_curvature", "short_saturation_curvature", "saturation_frequency",
     "input_resistance", "output_resistance",
     "envelope_bandwidth", "range_threshold", "range_width", "bias_time_constant",
 )
@@ -258,11 +259,26 @@ def limiter(input_amplitude, output, form=None):
     )
 
 
-def saturation_exponent(frequencies, saturations, reference_frequency, reference_saturation):
-    """Exponent k of saturation = reference_saturation * (f / reference_frequency)^k.
+# chirp_stage limits the saturation law's detune smoothly to this size (its detune_limit)
+DETUNE_LIMIT = 0.4
 
-    k is fitted by least squares in log-log to saturations fitted at other
-    frequencies. Returns k and the rms misfit of the power law in dB.
+
+def law_detune(frequency, reference_frequency):
+    """The saturation law's detune: ln(f / reference), limited smoothly as chirp_stage does."""
+    return DETUNE_LIMIT * np.tanh(np.log(np.asarray(frequency, dtype=float) / reference_frequency)
+                                  / DETUNE_LIMIT)
+
+
+def saturation_law(frequencies, saturations, reference_frequency, reference_saturation):
+    """Exponent k and curvature c of
+    saturation = reference_saturation * exp(k x + c x^2), x the detune of f from the
+    reference frequency (law_detune).
+
+    k and c are fitted by least squares to saturations fitted at other
+    frequencies, at least two of them apart, so that a law through the
+    reference passes both band edges even where the saturation rises or falls
+    to both sides of it (a single power law, c = 0, cannot). Returns k, c and
+    the rms misfit of the law in dB, zero where two frequencies are given.
     """
     frequencies = _vector(frequencies, "frequencies")
     saturations = _vector(saturations, "saturations")
@@ -272,13 +288,22 @@ def saturation_exponent(frequencies, saturations, reference_frequency, reference
         raise FitError("frequencies and saturations must be positive")
     if not (reference_frequency > 0 and reference_saturation > 0):
         raise FitError("the reference frequency and saturation must be positive")
-    detune = np.log(frequencies / reference_frequency)
-    if len(detune) == 0 or np.all(np.abs(detune) < 1e-9):
-        raise FitError("no saturation was fitted away from the reference frequency")
+    offsets = law_detune(frequencies, reference_frequency)
+    distinct = np.unique(np.round(offsets[np.abs(offsets) >= 1e-9], 12))
+    if len(distinct) < 2:
+        raise FitError("the saturation's law needs saturations fitted at two frequencies "
+                       "away from the reference")
     ratio = np.log(saturations / reference_saturation)
-    exponent = float(np.sum(detune * ratio) / np.sum(detune ** 2))
-    misfit_db = 20.0 / math.log(10.0) * (ratio - exponent * detune)
-    return exponent, float(np.sqrt(np.mean(misfit_db ** 2)))
+    basis = np.column_stack([offsets, offsets ** 2])
+    (exponent, curvature), *_ = np.linalg.lstsq(basis, ratio, rcond=None)
+    misfit_db = 20.0 / math.log(10.0) * (ratio - basis @ np.array([exponent, curvature]))
+    return float(exponent), float(curvature), float(np.sqrt(np.mean(misfit_db ** 2)))
+
+
+def saturation_at(saturation, frequency, reference_frequency, exponent=0.0, curvature=0.0):
+    """The saturation moved from the reference frequency to another by the law of saturation_law."""
+    offset = float(law_detune(frequency, reference_frequency))
+    return saturation * math.exp(exponent * offset + curvature * offset ** 2)
 
 
 def chain_output(input_amplitude, stages):
@@ -320,15 +345,15 @@ def chain_op1db(input_amplitudes, stages, points=4001):
                             output_amplitude=float(chain_output(point, stages)))
 
 
-def range_parameters(range_name, band, fitted, frequency, load_share=1.0, exponent=0.0):
+def range_parameters(range_name, band, fitted, frequency, load_share=1.0, exponent=0.0, curvature=0.0):
     """Model parameters of one range from its band-pass and limiter fits.
 
     fitted is the limiter fit at the drive frequency, its input amplitude
     taken across the input resistance. The model's gain is referred to the
     resonator peak, so the band-pass response at that frequency is divided
     out. load_share is the share of the open-circuit output that the fitted
-    run saw across its load (1 for an open-circuit output), and exponent
-    that of the saturation's power law in frequency.
+    run saw across its load (1 for an open-circuit output), and exponent and
+    curvature those of the saturation's law in frequency (saturation_law).
     """
     if range_name not in ("long", "short"):
         raise FitError(f"unknown range {range_name!r}")
@@ -344,6 +369,7 @@ def range_parameters(range_name, band, fitted, frequency, load_share=1.0, expone
         f"{range_name}_am_pm": fitted.am_pm,
         f"{range_name}_linear_share": fitted.linear_share,
         f"{range_name}_saturation_exponent": exponent,
+        f"{range_name}_saturation_curvature": curvature,
     }
 
 

@@ -17,6 +17,7 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
     parameter real long_am_pm = 0.0 from [-90:90];              // degrees/dB
     parameter real long_linear_share = 0.0 from [0:0.95];       // dimensionless
     parameter real long_saturation_exponent = 0.0 from [-20:20]; // dimensionless
+    parameter real long_saturation_curvature = 0.0 from [-1000:1000]; // dimensionless
 
     // short range, range pin high
     parameter real short_center_frequency = 60e9 from (0:inf);  // Hz
@@ -27,9 +28,13 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
     parameter real short_am_pm = 0.0 from [-90:90];             // degrees/dB
     parameter real short_linear_share = 0.0 from [0:0.95];      // dimensionless
     parameter real short_saturation_exponent = 0.0 from [-20:20]; // dimensionless
+    parameter real short_saturation_curvature = 0.0 from [-1000:1000]; // dimensionless
 
-    // The saturation holds at this drive frequency and scales as a power of
-    // the drive frequency with the exponent above.
+    // The saturation holds at this drive frequency. Away from it its logarithm
+    // moves by the exponent times x plus the curvature times x squared, where
+    // x is the detune, the logarithm of the drive frequency over this one
+    // (limited, below): a power law where the curvature is zero, and with it
+    // a law that can rise or fall to both sides, as the driver's does at slow_hot.
     parameter real saturation_frequency = 60e9 from (0:inf);    // Hz
 
     // ports, envelope and range control
@@ -48,8 +53,16 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
     // it and its derivative stay finite when there is no drive.
     localparam real envelope_floor = 1e-9;                      // V
 
+    // The saturation law's detune, the logarithm of the drive frequency over
+    // saturation_frequency, is limited smoothly to this size (0.67 to 1.49
+    // times that frequency). While a drive starts, the frequency estimate is a
+    // ratio of two envelopes near their floors and can read far off the band,
+    // where a curvature would overflow the law; from 57 to 64 GHz the limit
+    // moves the detune by less than 1 %, and the fit uses the same limit.
+    localparam real detune_limit = 0.4;                         // dimensionless
+
     real s, center_frequency, quality_factor, gain, saturation, sharpness, am_pm, linear_share;
-    real saturation_exponent, quadrature, drive_frequency;
+    real quadrature, drive_frequency, detune, long_law, short_law;
     real w0, vin, va, vb, envelope_time;
     real square, amplitude, drive, power, ratio, compression_db, phase, vo, target;
 
@@ -63,8 +76,6 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
         sharpness = long_sharpness + s * (short_sharpness - long_sharpness);
         am_pm = long_am_pm + s * (short_am_pm - long_am_pm);
         linear_share = long_linear_share + s * (short_linear_share - long_linear_share);
-        saturation_exponent = long_saturation_exponent
-            + s * (short_saturation_exponent - long_saturation_exponent);
 
         // input
         vin = V(in_p, in_n);
@@ -99,7 +110,14 @@ module chirp_stage(in_p, in_n, out_p, out_n, range, gnd);
         quadrature = 2.0 * V(quadrature_second, gnd);
         quadrature = 0.5 * (quadrature + sqrt(quadrature * quadrature + pow(envelope_floor, 4)));
         drive_frequency = center_frequency * amplitude / sqrt(quadrature);
-        saturation = saturation * pow(drive_frequency / saturation_frequency, saturation_exponent);
+        // The law's logarithm is blended between the ranges as a whole, as
+        // the range blend above does for each parameter. (Its exponent and
+        // curvature blended in variables of their own made this build give
+        // gains above the small-signal gain: design notes.)
+        detune = detune_limit * tanh(ln(drive_frequency / saturation_frequency) / detune_limit);
+        long_law = (long_saturation_exponent + long_saturation_curvature * detune) * detune;
+        short_law = (short_saturation_exponent + short_saturation_curvature * detune) * detune;
+        saturation = saturation * exp(long_law + s * (short_law - long_law));
 
         // limiter
         // The linear share passes the limiter untouched. It stands for a

@@ -285,46 +285,87 @@ def test_limiter_with_a_held_form_and_too_few_levels_fails():
         fit.limiter(amplitude, output, form=form)
 
 
+def test_law_detune_is_the_log_within_the_band():
+    # the limit that keeps the law finite while a drive starts moves the
+    # detune by less than 1 % from 57 to 64 GHz, and bounds it far off
+    for frequency in np.linspace(57e9, 64e9, 15):
+        exact = np.log(frequency / 60e9)
+        assert fit.law_detune(frequency, 60e9) == pytest.approx(exact, rel=0.01, abs=1e-12)
+    assert abs(fit.law_detune(6e12, 60e9)) <= fit.DETUNE_LIMIT
+    assert fit.law_detune(60e9, 60e9) == 0.0
+
+
 @pytest.mark.parametrize("exponent", [-2.0, 1.5])
-def test_saturation_exponent_of_a_power_law(exponent):
+def test_saturation_law_of_a_power_law(exponent):
     frequencies = np.array([57e9, 64e9])
-    saturations = 1.2 * (frequencies / 60e9) ** exponent
-    fitted, misfit = fit.saturation_exponent(frequencies, saturations, 60e9, 1.2)
+    saturations = 1.2 * np.exp(exponent * fit.law_detune(frequencies, 60e9))
+    fitted, curvature, misfit = fit.saturation_law(frequencies, saturations, 60e9, 1.2)
     assert fitted == pytest.approx(exponent, rel=1e-9)
+    assert curvature == pytest.approx(0.0, abs=1e-6)
     assert misfit < 1e-9
+    # (f / 60 GHz)^exponent itself, read through the limited detune
+    plain = fit.saturation_law(frequencies, 1.2 * (frequencies / 60e9) ** exponent, 60e9, 1.2)
+    assert plain[0] == pytest.approx(exponent, rel=0.02)
     # the same points in the other order
-    assert fit.saturation_exponent(frequencies[::-1], saturations[::-1], 60e9, 1.2)[0] == pytest.approx(exponent)
+    assert fit.saturation_law(frequencies[::-1], saturations[::-1], 60e9, 1.2)[0] == pytest.approx(exponent)
 
 
-def test_saturation_exponent_reports_its_misfit():
-    # 57 GHz 1 dB up, 64 GHz 1 dB up: no power law through 60 GHz passes both
+def test_saturation_law_passes_a_saturation_up_on_both_sides():
+    # 57 GHz 1 dB up and 64 GHz 1 dB up: no power law through 60 GHz passes
+    # both (its best misfit is about 1 dB); the law's curvature does
     frequencies = np.array([57e9, 64e9])
     saturations = 1.2 * 10 ** (np.array([1.0, 1.0]) / 20)
-    fitted, misfit = fit.saturation_exponent(frequencies, saturations, 60e9, 1.2)
-    residual = 20 * np.log10(saturations / 1.2) - 20 * np.log10((frequencies / 60e9) ** fitted)
+    exponent, curvature, misfit = fit.saturation_law(frequencies, saturations, 60e9, 1.2)
+    assert curvature > 0 and misfit < 1e-9
+    for frequency, saturation in zip(frequencies, saturations):
+        assert fit.saturation_at(1.2, frequency, 60e9, exponent, curvature) == pytest.approx(saturation, rel=1e-9)
+
+
+def test_saturation_law_of_three_points_reports_its_misfit():
+    # a cubic in the log of frequency: the law fits it by least squares
+    frequencies = np.array([57e9, 62e9, 64e9])
+    detune = fit.law_detune(frequencies, 60e9)
+    saturations = 1.2 * np.exp(3.0 * detune + 2000.0 * detune ** 3)
+    exponent, curvature, misfit = fit.saturation_law(frequencies, saturations, 60e9, 1.2)
+    basis = np.column_stack([detune, detune ** 2])
+    best, *_ = np.linalg.lstsq(basis, np.log(saturations / 1.2), rcond=None)
+    assert (exponent, curvature) == pytest.approx(tuple(best), rel=1e-9)
+    residual = 20 / np.log(10) * (np.log(saturations / 1.2) - basis @ best)
     assert misfit == pytest.approx(np.sqrt(np.mean(residual ** 2)), rel=1e-9)
-    assert misfit > 0.9
+    assert misfit > 0.01
+
+
+def test_saturation_at_the_reference_is_unmoved():
+    assert fit.saturation_at(0.7, 60e9, 60e9, 5.0, 40.0) == 0.7
+    offset = 0.4 * np.tanh(np.log(1.1) / 0.4)
+    assert fit.saturation_at(0.7, 66e9, 60e9, -2.0, 10.0) == pytest.approx(
+        0.7 * np.exp(-2.0 * offset + 10.0 * offset ** 2), rel=1e-12)
 
 
 @pytest.mark.parametrize("frequencies, saturations, message", [
     ([57e9, 64e9], [1.0], "differ in length"),
     ([57e9, -64e9], [1.0, 1.1], "must be positive"),
     ([57e9, 64e9], [1.0, 0.0], "must be positive"),
-    ([60e9], [1.1], "away from the reference"),
-    ([], [], "away from the reference"),
+    ([60e9], [1.1], "two frequencies"),
+    ([57e9], [1.1], "two frequencies"),
+    ([57e9, 57e9, 60e9], [1.0, 1.0, 1.1], "two frequencies"),
+    ([], [], "two frequencies"),
     ([57e9, float("nan")], [1.0, 1.1], "not finite"),
 ])
-def test_saturation_exponent_with_bad_points_fails(frequencies, saturations, message):
+def test_saturation_law_with_bad_points_fails(frequencies, saturations, message):
     with pytest.raises(fit.FitError, match=message):
-        fit.saturation_exponent(frequencies, saturations, 60e9, 1.2)
+        fit.saturation_law(frequencies, saturations, 60e9, 1.2)
 
 
-def test_range_parameters_carry_the_saturation_exponent():
+def test_range_parameters_carry_the_saturation_law():
     values = fit.range_parameters("long", fit.BandPass(60e9, 2.0, 9.0, 0.0),
-                                  fit.Limiter(4.0, 0, 0.6, 1.5, 0, 0, 5), 60e9, exponent=-2.1)
+                                  fit.Limiter(4.0, 0, 0.6, 1.5, 0, 0, 5), 60e9, exponent=-2.1,
+                                  curvature=35.0)
     assert values["long_saturation_exponent"] == -2.1
+    assert values["long_saturation_curvature"] == 35.0
     card = fit.model_card("chirp_output", {**values, "saturation_frequency": 60e9})
     assert "+ long_saturation_exponent=-2.1" in card.splitlines()
+    assert "+ long_saturation_curvature=35" in card.splitlines()
     assert "+ saturation_frequency=6e+10" in card.splitlines()
 
 

@@ -154,7 +154,16 @@ def test_short_range_gives_the_short_gain_and_limiter(stages):
 
 # saturation over frequency
 
-EXPONENT_STAGE = dict(STAGE, long_saturation_exponent=-2.0, saturation_frequency=60e9)
+EXPONENT_STAGE = dict(STAGE, long_saturation_exponent=-2.0, long_saturation_curvature=0.0,
+                      saturation_frequency=60e9)
+# the same with a curvature: the saturation rises to both sides of 60 GHz
+CURVED_STAGE = dict(EXPONENT_STAGE, long_saturation_curvature=60.0)
+# the short range's law, read with the range pin high
+SHORT_CURVED_STAGE = dict(STAGE, short_saturation_exponent=-2.0, short_saturation_curvature=60.0,
+                          saturation_frequency=60e9)
+LAWS = {"power": EXPONENT_STAGE, "curved": CURVED_STAGE, "short_curved": SHORT_CURVED_STAGE}
+LAW_RANGE = {"power": "long", "curved": "long", "short_curved": "short"}
+PIN = {"long": 0.0, "short": 1.2}
 EXPONENT_CASES = {
     # name: (frequency, EMF peak)
     "low_small": (54e9, 0.002),
@@ -167,36 +176,53 @@ EXPONENT_CASES = {
 @pytest.fixture(scope="module")
 def exponent_stages(osdi, tmp_path_factory):
     folder = tmp_path_factory.mktemp("exponent")
-    lines = [fit.model_card("stage", EXPONENT_STAGE)]
+    lines = [fit.model_card(law, card) for law, card in LAWS.items()]
     saved = []
-    for name, (frequency, emf) in EXPONENT_CASES.items():
-        lines += [
-            f"V{name} emf_{name} 0 sin(0 {emf} {frequency})",
-            f"Rsource_{name} emf_{name} in_{name} 50",
-            f"N{name} in_{name} 0 out_{name} 0 range 0 stage",
-            f"Rload_{name} out_{name} 0 50",
-        ]
-        saved += [f"v(in_{name})", f"v(out_{name})"]
-    lines.append("Vrange range 0 0")
+    for law in LAWS:
+        for case, (frequency, emf) in EXPONENT_CASES.items():
+            name = f"{law}_{case}"
+            lines += [
+                f"V{name} emf_{name} 0 sin(0 {emf} {frequency})",
+                f"Rsource_{name} emf_{name} in_{name} 50",
+                f"N{name} in_{name} 0 out_{name} 0 range_{LAW_RANGE[law]} 0 {law}",
+                f"Rload_{name} out_{name} 0 50",
+            ]
+            saved += [f"v(in_{name})", f"v(out_{name})"]
+    lines += [f"Vrange_{side} range_{side} 0 {pin}" for side, pin in PIN.items()]
     data = simulate(folder, osdi, "exponent", "\n".join(lines), "0.1p", STOP, saved)
-    return {name: 2 * phasor(data, f"out_{name}", frequency, STOP, WINDOW)
-            / phasor(data, f"in_{name}", frequency, STOP, WINDOW)
-            for name, (frequency, _) in EXPONENT_CASES.items()}
+    return {f"{law}_{case}": 2 * phasor(data, f"out_{law}_{case}", frequency, STOP, WINDOW)
+            / phasor(data, f"in_{law}_{case}", frequency, STOP, WINDOW)
+            for law in LAWS for case, (frequency, _) in EXPONENT_CASES.items()}
+
+
+@pytest.mark.parametrize("law", LAWS)
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_saturation_follows_its_law_of_frequency(exponent_stages, law, side):
+    card, prefix = LAWS[law], LAW_RANGE[law]
+    frequency, emf = EXPONENT_CASES[f"{side}_driven"]
+    response = float(fit.normalised_band_pass(frequency, card[f"{prefix}_center_frequency"],
+                                              card[f"{prefix}_quality_factor"]))
+    detune = fit.law_detune(frequency, 60e9)
+    saturation = card[f"{prefix}_saturation"] * np.exp(card[f"{prefix}_saturation_exponent"] * detune
+                                                       + card[f"{prefix}_saturation_curvature"] * detune ** 2)
+    x = card[f"{prefix}_gain"] * response * emf / 2 / saturation
+    share = card.get(f"{prefix}_linear_share", 0.0)
+    expected = -db(share + (1 - share) * closed_form_ratio(x, card[f"{prefix}_sharpness"]))
+    measured = db(exponent_stages[f"{law}_{side}_small"]) - db(exponent_stages[f"{law}_{side}_driven"])
+    assert measured == pytest.approx(expected, abs=0.1)
 
 
 @pytest.mark.parametrize("side", ["low", "high"])
-def test_saturation_follows_its_power_of_frequency(exponent_stages, side):
+def test_each_law_moves_the_compression(exponent_stages, side):
+    """The two laws' losses differ, and the power law's from a saturation held at 60 GHz."""
+    losses = {law: db(exponent_stages[f"{law}_{side}_small"]) - db(exponent_stages[f"{law}_{side}_driven"])
+              for law in LAWS}
     frequency, emf = EXPONENT_CASES[f"{side}_driven"]
-    response = float(fit.normalised_band_pass(frequency, 60e9, EXPONENT_STAGE["long_quality_factor"]))
-    saturation = EXPONENT_STAGE["long_saturation"] * (frequency / 60e9) ** EXPONENT_STAGE["long_saturation_exponent"]
-    x = EXPONENT_STAGE["long_gain"] * response * emf / 2 / saturation
-    expected = -db(closed_form_ratio(x, EXPONENT_STAGE["long_sharpness"]))
-    measured = db(exponent_stages[f"{side}_small"]) - db(exponent_stages[f"{side}_driven"])
-    # with the saturation held at its 60 GHz value the loss would differ by more than 0.4 dB
-    held = -db(closed_form_ratio(x * saturation / EXPONENT_STAGE["long_saturation"],
-                                 EXPONENT_STAGE["long_sharpness"]))
-    assert abs(held - expected) > 0.4
-    assert measured == pytest.approx(expected, abs=0.1)
+    response = float(fit.normalised_band_pass(frequency, 60e9, STAGE["long_quality_factor"]))
+    held = -db(closed_form_ratio(STAGE["long_gain"] * response * emf / 2 / STAGE["long_saturation"],
+                                 STAGE["long_sharpness"]))
+    assert abs(losses["power"] - held) > 0.4
+    assert abs(losses["curved"] - losses["power"]) > 0.2
 
 
 # range pin step

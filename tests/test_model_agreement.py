@@ -160,18 +160,23 @@ def test_at_frequency_scales_the_gain_by_the_resonator():
 
 # band edges
 
-def power_law_stage(saturation, sharpness, share, exponent, gain):
-    """Levels of a limiter whose saturation scales as (f / 60 GHz)^exponent."""
+def power_law_stage(saturation, sharpness, share, exponent, gain, curvature=0.0):
+    """Levels of a limiter whose saturation scales as exp(k x + c x^2), x the law's
+    detune from 60 GHz (fit.law_detune)."""
     def levels(amplitudes, frequency):
         inputs = np.asarray(amplitudes, dtype=float)
-        limit = saturation * (frequency / 60e9) ** exponent
+        detune = fit.law_detune(frequency, 60e9)
+        limit = saturation * np.exp(exponent * detune + curvature * detune ** 2)
         outputs = fit.limited(gain * inputs, limit, sharpness, share).astype(complex)
         return [(value, [output], 0.0) for value, output in zip(inputs, outputs)], inputs, outputs
     return levels
 
 
-def test_learn_saturation_recovers_each_stage_exponent(monkeypatch):
-    driver_levels = power_law_stage(0.1, 3.7, 0.7, 1.0, 7.0)
+@pytest.mark.parametrize("driver_law", [(1.0, 0.0), (8.2, 38.0)])
+def test_learn_saturation_recovers_each_stage_law(monkeypatch, driver_law):
+    # (8.2, 38): a driver whose saturation falls below 60 GHz and rises above
+    # it, near the law fitted to the driver at slow_hot
+    driver_levels = power_law_stage(0.1, 3.7, 0.7, *driver_law[:1], 7.0, curvature=driver_law[1])
     output_levels = power_law_stage(1.2, 1.5, 0.0, -2.0, 8.7)
     ladder = 0.1 / 7.0 * 10 ** (np.arange(-30.0, 12.0, 1.0) / 20)
     base = 1.2 / 8.7 * 10 ** (np.arange(-30.0, 6.0, 0.75) / 20)
@@ -185,9 +190,16 @@ def test_learn_saturation_recovers_each_stage_exponent(monkeypatch):
     driver = (shape, fit.limiter(*driver_levels(ladder, 60e9)[1:]))
     output = (shape, fit.limiter(*output_levels(base, 60e9)[1:]))
     learned = agreement.learn_saturation(None, driver, output, [57e9, 60e9, 64e9])
-    assert learned["driver"][0] == pytest.approx(1.0, abs=0.05)
+    assert learned["driver"][0] == pytest.approx(driver_law[0], abs=0.1)
+    assert learned["driver"][1] == pytest.approx(driver_law[1], abs=2.0)
     assert learned["output"][0] == pytest.approx(-2.0, abs=0.05)
-    assert learned["output"][1] < 0.02
+    assert learned["output"][1] == pytest.approx(0.0, abs=2.0)
+    # two edges: the law passes both, and each stage's fitted saturations are handed back
+    assert learned["output"][2] < 0.02
+    assert sorted(learned["driver"][3]) == [57e9, 64e9]
+    figures = agreement.law_figures(learned)
+    assert figures["driver_model_saturation_curvature"] == learned["driver"][1]
+    assert figures["output_model_saturation_64ghz_v"] == learned["output"][3][64e9]
 
 
 def test_edge_ladder_reaches_the_window_of_a_nearly_linear_driver():
@@ -256,12 +268,18 @@ def test_compression_point_of_a_stage_with_a_high_floor_is_none():
     assert agreement.compression_input_dbm(floor, 1.5) is None
 
 
-def test_at_frequency_moves_the_saturation_by_its_power_law():
+def test_at_frequency_moves_the_saturation_by_its_law():
     shape = fit.BandPass(center_frequency=60e9, quality_factor=4.0, peak_gain=10.0, residual_db=0.0)
     stage = fit.Limiter(small_signal_gain=8.0, small_signal_phase=0.0, saturation=1.2, sharpness=1.5,
                         am_pm=0.0, residual_db=0.0, levels_used=5)
-    assert agreement.at_frequency(shape, stage, 64e9, -2.0).saturation == pytest.approx(1.2 * (64 / 60) ** -2)
-    assert agreement.at_frequency(shape, stage, 57e9, -2.0).saturation == pytest.approx(1.2 * (57 / 60) ** -2)
+    # a power law, read through the law's limited detune (within 0.2 % in the band)
+    assert agreement.at_frequency(shape, stage, 64e9, (-2.0, 0.0)).saturation == pytest.approx(
+        1.2 * (64 / 60) ** -2, rel=2e-3)
+    assert agreement.at_frequency(shape, stage, 57e9, (-2.0, 0.0)).saturation == pytest.approx(
+        1.2 * (57 / 60) ** -2, rel=2e-3)
+    # with a curvature: the saturation rises to both sides
+    curved = [agreement.at_frequency(shape, stage, value, (1.0, 60.0)).saturation for value in (57e9, 64e9)]
+    assert min(curved) > 1.2
     assert agreement.at_frequency(shape, stage, 64e9).saturation == 1.2
 
 
@@ -319,6 +337,8 @@ def test_chain_deck_without_a_frequency_fails():
     ["--band-edges", "57", "57"],
     ["--band-edges", "40"],
     ["--band-edges"],
+    ["--band-edges", "57"],
+    ["--band-edges", "57", "60"],
 ])
 def test_main_refuses_bad_band_edges(arguments, capsys):
     with pytest.raises(SystemExit) as stop:

@@ -669,6 +669,31 @@ saturation gives 6.11 dBm at 57 GHz, 0.38 dB off. Not fixed in this round:
 the next attempt gives the driver a saturation that follows each band edge
 on its own (signoff/pending).
 
+## A saturation law with a curvature (band edges, second attempt)
+The driver's saturation at slow_hot falls below 60 GHz and rises above it
+(fitted 0.074 V at 57, 0.102 V at 60 and 0.203 V at 64 GHz from the block
+runs of the band-edges record of b9c5fad), which no power law through
+60 GHz passes. The law's logarithm now has a curvature term beside the
+exponent, ln(sat / sat60) = k x + c x^2 with x the log of the frequency
+ratio, fitted exactly through both band edges (driver at slow_hot k = 8.3,
+c = 39; at fast_cold -4.7 and 38). Replayed on that record's transistor
+runs, with only the model chains run again, the model then sits 0.52 dB
+under the transistors at 57 GHz at slow_hot and within 0.33 dB elsewhere
+(from 1.08 and 0.11 dB; at fast_cold the exact edge fits cost 0.26 dB over
+the power law's 0.07 dB). A saturation fitted exactly at 57 GHz still
+leaves 0.5 dB: the driver's sharpness and linear share are kept from the
+60 GHz fit, and its 57 GHz compression curve fits them with 0.17 dB rms.
+Two build faults on the way: with the curvature blended by range in a
+variable of its own, the compiled model's output 5 ps into a driven case
+of the model tests was 13 % above the unchanged model's, and that case
+did not converge (the same source
+blended as one law, as now, gives the expected gain; an unused variable
+of that blend was enough to change the result); and with a curvature, the
+law overflowed while a drive starts, when the frequency estimate is a
+ratio of two envelopes near their floors, so the law's detune is now
+limited smoothly to 0.4 (under 1 % from 57 to 64 GHz, and the fit uses the
+same limit).
+
 ## The 3:1 CB base fall was held at the wrong corner
 The 3:1 rows were all bound at fast_cold, where the largest swing and the
 highest supply give the largest collector-base peak. The base fall follows
