@@ -72,6 +72,15 @@ EDGE_SPAN_DB = 16.0
 # levels of the driver block's second run, where its first left the fit window short
 EXTENSION_LEVELS = 8
 
+# No driver block run is driven past the datasheet's maximum rated input (the
+# saturation bench's level): the product is not rated there, and in the short
+# range at 64 GHz at tt the driver block's transient stopped (timestep too
+# small) on its step to 2.6 dB above it. Where the driver does not reach its
+# fit window by then (at 64 GHz in the short range at tt it compressed at
+# most 0.13 dB), its saturation at that band edge is the least one the run
+# allows (edge_saturation).
+RATED_INPUT_DBM = -10.0
+
 # Transistor chain: the model's 1 dB point and 2 dB either side. The
 # crossing then lies near a level, where the interpolation errs least.
 CHAIN_OFFSETS_DB = [-2.0, 0.0, 2.0]
@@ -258,15 +267,18 @@ def driver_ladder(centre, own=None):
     centre is the chain's 1 dB point. Given own, the driver's fit moved to
     another frequency, the ladder also spans the window in which that fit
     compresses, so a driver that hardly compresses at the chain's 1 dB point
-    still puts levels into the fit window.
+    still puts levels into the fit window, up to the rated input.
     """
     if own is None:
-        return [centre + offset for offset in DRIVER_OFFSETS_DB]
+        if centre + DRIVER_OFFSETS_DB[-1] <= RATED_INPUT_DBM:
+            return [centre + offset for offset in DRIVER_OFFSETS_DB]
+        span = DRIVER_OFFSETS_DB[-1] - DRIVER_OFFSETS_DB[0]
+        return list(np.linspace(RATED_INPUT_DBM - span, RATED_INPUT_DBM, len(DRIVER_OFFSETS_DB)))
     low = compression_input_dbm(own, fit.WINDOW_DB[0])
     high = compression_input_dbm(own, fit.WINDOW_DB[1])
     start = centre + DRIVER_OFFSETS_DB[0]
     stop = centre + DRIVER_OFFSETS_DB[-1]
-    if low is not None:
+    if low is not None and low - EDGE_MARGIN_DB < RATED_INPUT_DBM:
         window = (low - EDGE_MARGIN_DB,
                   min((high if high is not None else low + EDGE_SPAN_DB) + EDGE_MARGIN_DB,
                       low - EDGE_MARGIN_DB + EDGE_SPAN_DB))
@@ -276,6 +288,10 @@ def driver_ladder(centre, own=None):
             start, stop = min(start, window[0]), max(stop, window[1])
         else:
             start, stop = window
+    if stop > RATED_INPUT_DBM:
+        # capped at the rated input, the ladder keeps at least its span about the 1 dB point
+        stop = RATED_INPUT_DBM
+        start = min(start, stop - (DRIVER_OFFSETS_DB[-1] - DRIVER_OFFSETS_DB[0]))
     count = max(len(DRIVER_OFFSETS_DB), int(math.ceil((stop - start) / EDGE_STEP_DB)) + 1)
     return list(np.linspace(start, stop, count))
 
@@ -315,9 +331,10 @@ def driver_levels(corner, driver_stage, output_limiter, frequency=FREQUENCY, own
     powers = [SMALL_SIGNAL_DBM] + driver_ladder(centre, own)
     name = "driver_tran" if frequency == FREQUENCY else f"driver_tran_{frequency / 1e9:g}ghz"
     levels, inputs, outputs = driver_run(corner, powers, frequency, name)
-    if in_window(inputs, outputs) >= 3:
+    more = [powers[-1] + EDGE_STEP_DB * (step + 1) for step in range(EXTENSION_LEVELS)]
+    more = [SMALL_SIGNAL_DBM] + [power for power in more if power <= RATED_INPUT_DBM + 1e-9]
+    if in_window(inputs, outputs) >= 3 or len(more) == 1:
         return levels, inputs, outputs
-    more = [SMALL_SIGNAL_DBM] + [powers[-1] + EDGE_STEP_DB * (step + 1) for step in range(EXTENSION_LEVELS)]
     extra, extra_inputs, extra_outputs = driver_run(corner, more, frequency, f"{name}_more")
     return (levels + extra[1:], np.concatenate([inputs, extra_inputs[1:]]),
             np.concatenate([outputs, extra_outputs[1:]]))
@@ -340,10 +357,40 @@ def at_frequency(shape, limiter, frequency, law=(0.0, 0.0)):
         saturation=fit.saturation_at(limiter.saturation, frequency, FREQUENCY, *law))
 
 
+def edge_saturation(levels, inputs, outputs, form):
+    """The driver's saturation at a band edge, and whether it is a bound.
+
+    Where at least three levels land in the fit window, the saturation is fitted
+    with the form of the 60 GHz fit held (fit_levels). Where the driver does not
+    reach its window by the rated input, it is the least saturation that the run
+    allows: the one at which the held form, at the run's small-signal gain,
+    compresses at the top level by what the run measured there, or by the
+    window's floor (0.2 dB) where it measured less. The model's driver then
+    compresses at least as much as the transistors at that edge.
+    """
+    if in_window(inputs, outputs) >= 3:
+        return fit_levels(levels, inputs, outputs, form=form).saturation, False
+    amplitude, _, drift = levels[-1]
+    if abs(drift) > SETTLED_DB:
+        raise AgreementError(f"the level of amplitude {amplitude:.4g} did not settle "
+                             f"({drift:+.3f} dB in {GAP * 1e9:g} ns)")
+    loss_db = max(float(fit.compression_db(inputs, outputs)[-1]), fit.WINDOW_DB[0])
+    floor_db = -20.0 * math.log10(form.linear_share) if form.linear_share > 0 else math.inf
+    if loss_db >= floor_db:
+        raise AgreementError(f"the driver's form cannot compress {loss_db:.2f} dB "
+                             f"(its linear share holds it within {floor_db:.2f} dB)")
+    drive = np.geomspace(1e-4, 1e3, 7001)
+    loss = -20.0 * np.log10(fit.stage_ratio(drive, form.sharpness, form.linear_share))
+    point = float(np.interp(loss_db, loss, drive))
+    gain = abs(outputs[0]) / inputs[0]
+    return gain * inputs[-1] / point, True
+
+
 def learn_saturation(corner, driver, output, frequencies):
     """The saturation's law of both stages in frequency, from block runs at other drive
-    frequencies: for each stage its exponent, curvature and misfit (dB), and its
-    saturation fitted at each of those frequencies.
+    frequencies: for each stage its exponent, curvature and misfit (dB), its
+    saturation at each of those frequencies, and the frequencies at which that
+    saturation is a bound (edge_saturation).
 
     Each stage keeps the sharpness and linear share of its fit at FREQUENCY and is
     refitted for its saturation alone. The output block's drive is scaled by its AC
@@ -356,17 +403,21 @@ def learn_saturation(corner, driver, output, frequencies):
 
     edges = [value for value in frequencies if value != FREQUENCY]
     saturations = {"driver": [], "output": []}
+    bounded = {"driver": [], "output": []}
     for value in edges:
         scale = transimpedance(FREQUENCY) / transimpedance(value)
         currents = [OUTPUT_LEVELS[0]] + [current * scale for current in OUTPUT_LEVELS[1:]]
         output_edge = fit_levels(*output_levels(corner, currents, value), form=output[1])
         driver_stage = at_frequency(driver[0], linear(driver[0]), value)
         own = at_frequency(driver[0], driver[1], value)
-        driver_edge = fit_levels(*driver_levels(corner, driver_stage, output_edge, value, own), form=driver[1])
+        driver_edge, bound = edge_saturation(*driver_levels(corner, driver_stage, output_edge, value, own),
+                                             driver[1])
         saturations["output"].append(output_edge.saturation)
-        saturations["driver"].append(driver_edge.saturation)
+        saturations["driver"].append(driver_edge)
+        if bound:
+            bounded["driver"].append(value)
     return {name: (*fit.saturation_law(edges, saturations[name], FREQUENCY, stage[1].saturation),
-                   dict(zip(edges, saturations[name])))
+                   dict(zip(edges, saturations[name])), bounded[name])
             for name, stage in (("driver", driver), ("output", output))}
 
 
@@ -442,11 +493,13 @@ def band_edge_figures(points):
 
 
 def law_figures(learned):
-    """Each stage's saturation law in frequency and the saturations it was fitted to."""
+    """Each stage's saturation law in frequency, the saturations it was fitted to, and
+    how many of them are bounds."""
     figures = {}
-    for stage, (exponent, curvature, _, saturations) in learned.items():
+    for stage, (exponent, curvature, _, saturations, bounded) in learned.items():
         figures[f"{stage}_model_saturation_exponent"] = exponent
         figures[f"{stage}_model_saturation_curvature"] = curvature
+        figures[f"{stage}_model_edges_bounded"] = len(bounded)
         for frequency, saturation in saturations.items():
             figures[f"{stage}_model_saturation_{frequency / 1e9:g}ghz_v"] = saturation
     return figures

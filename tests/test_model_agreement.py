@@ -197,6 +197,7 @@ def test_learn_saturation_recovers_each_stage_law(monkeypatch, driver_law):
     # two edges: the law passes both, and each stage's fitted saturations are handed back
     assert learned["output"][2] < 0.02
     assert sorted(learned["driver"][3]) == [57e9, 64e9]
+    assert learned["driver"][4] == [] and learned["output"][4] == []
     figures = agreement.law_figures(learned)
     assert figures["driver_model_saturation_curvature"] == learned["driver"][1]
     assert figures["output_model_saturation_64ghz_v"] == learned["output"][3][64e9]
@@ -224,6 +225,22 @@ def test_edge_ladder_keeps_the_chain_ladder_where_the_window_lies_inside_it():
     powers = agreement.driver_ladder(centre, own)
     assert powers[0] == pytest.approx(min(centre - 3.0, agreement.compression_input_dbm(own, 0.2) - 1.0))
     assert agreement.driver_ladder(centre) == [centre + offset for offset in agreement.DRIVER_OFFSETS_DB]
+    # at 60 GHz too the ladder ends at the rated input
+    high = agreement.driver_ladder(agreement.RATED_INPUT_DBM)
+    assert high[-1] == pytest.approx(agreement.RATED_INPUT_DBM) and len(high) == len(agreement.DRIVER_OFFSETS_DB)
+
+
+def test_edge_ladder_stops_at_the_rated_input():
+    # a driver whose own window lies above the rated input, as in the short
+    # range at 64 GHz at tt: the ladder ends at the rated input and keeps its span
+    own = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=3.0, sharpness=3.7,
+                      am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.69)
+    assert agreement.compression_input_dbm(own, 0.2) > agreement.RATED_INPUT_DBM
+    centre = agreement.RATED_INPUT_DBM - 2.0
+    powers = agreement.driver_ladder(centre, own)
+    assert powers[-1] == pytest.approx(agreement.RATED_INPUT_DBM)
+    assert powers[-1] - powers[0] >= agreement.DRIVER_OFFSETS_DB[-1] - agreement.DRIVER_OFFSETS_DB[0] - 1e-9
+    assert len(powers) >= len(agreement.DRIVER_OFFSETS_DB)
 
 
 def limiter_driver_run(stage):
@@ -259,6 +276,66 @@ def test_driver_block_steps_on_where_its_window_is_short(monkeypatch, offset_db,
     if runs == 2:
         assert calls[1][1] == "driver_tran_more"
         assert calls[1][0][1] == pytest.approx(calls[0][0][-1] + agreement.EDGE_STEP_DB)
+
+
+def test_driver_block_steps_on_no_further_than_the_rated_input(monkeypatch):
+    # a driver that hardly compresses below the rated input: the second run
+    # stops there, and the levels left short of the window are handed back
+    stage = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=3.0, sharpness=2.0,
+                        am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.5)
+    run, calls = limiter_driver_run(stage)
+    monkeypatch.setattr(agreement, "driver_run", run)
+    linear = stage._replace(saturation=1e12)
+    centre_amplitude = agreement.emf(agreement.RATED_INPUT_DBM - 8.0) / 2.0
+    output = fit.Limiter(small_signal_gain=1.0, small_signal_phase=0.0,
+                         saturation=linear.small_signal_gain * centre_amplitude * 1.9, sharpness=2.0, am_pm=0.0,
+                         residual_db=0.0, levels_used=5)
+    levels, inputs, outputs = agreement.driver_levels(None, linear, output)
+    assert agreement.in_window(inputs, outputs) < 3
+    assert all(power <= agreement.RATED_INPUT_DBM + 1e-9 for powers, _ in calls for power in powers)
+
+
+def edge_levels(saturation, top_dbm):
+    """Held levels of the driver's form at a band edge, up to top_dbm available."""
+    form = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=0.1, sharpness=2.0,
+                       am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.5)
+    powers = [agreement.SMALL_SIGNAL_DBM] + list(np.arange(top_dbm - 10.5, top_dbm + 0.01, 1.5))
+    inputs = np.array([agreement.emf(power) / 2.0 for power in powers])
+    outputs = fit.limited(7.0 * inputs, saturation, form.sharpness, form.linear_share).astype(complex)
+    return [(2 * value, [output], 0.0) for value, output in zip(inputs, outputs)], inputs, outputs, form
+
+
+def test_edge_saturation_is_fitted_where_the_window_is_reached():
+    levels, inputs, outputs, form = edge_levels(0.1, -24.0)
+    assert agreement.in_window(inputs, outputs) >= 3
+    saturation, bound = agreement.edge_saturation(levels, inputs, outputs, form)
+    assert not bound
+    assert saturation == pytest.approx(0.1, rel=0.02)
+
+
+def test_edge_saturation_short_of_the_window_is_the_least_the_run_allows():
+    # at the rated input the driver compresses under 0.2 dB: the saturation is
+    # the one at which the form compresses 0.2 dB at the top level, under the true one
+    levels, inputs, outputs, form = edge_levels(2.0, agreement.RATED_INPUT_DBM)
+    top_loss = fit.compression_db(inputs, outputs)[-1]
+    assert top_loss < fit.WINDOW_DB[0]
+    saturation, bound = agreement.edge_saturation(levels, inputs, outputs, form)
+    assert bound and saturation < 2.0
+    model = fit.limited(7.0 * inputs[-1], saturation, form.sharpness, form.linear_share)
+    assert 20 * np.log10(7.0 * inputs[-1] / model) == pytest.approx(fit.WINDOW_DB[0], abs=0.01)
+
+
+def test_edge_saturation_with_two_levels_in_the_window_takes_the_top_level():
+    form = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=0.1, sharpness=2.0,
+                       am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.5)
+    powers = [agreement.SMALL_SIGNAL_DBM] + [agreement.compression_input_dbm(form, loss)
+                                             for loss in (0.05, 0.1, 0.4, 0.8)]
+    inputs = np.array([agreement.emf(power) / 2.0 for power in powers])
+    outputs = fit.limited(7.0 * inputs, 0.1, form.sharpness, form.linear_share).astype(complex)
+    levels = [(2 * value, [output], 0.0) for value, output in zip(inputs, outputs)]
+    assert agreement.in_window(inputs, outputs) == 2
+    saturation, bound = agreement.edge_saturation(levels, inputs, outputs, form)
+    assert bound and saturation == pytest.approx(0.1, rel=0.01)
 
 
 def test_compression_point_of_a_stage_with_a_high_floor_is_none():

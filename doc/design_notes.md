@@ -694,6 +694,22 @@ ratio of two envelopes near their floors, so the law's detune is now
 limited smoothly to 0.4 (under 1 % from 57 to 64 GHz, and the fit uses the
 same limit).
 
+## Block runs past the rated input
+With the law in place, make band-sweep (commit c1121e6) stopped in the
+short range at tt: the driver's block run at 64 GHz stepped its ladder up to
+-7.45 dBm available, because the driver's 60 GHz fit, moved to 64 GHz,
+puts its fit window there, and the transient stopped (timestep too small,
+in an output CB device) on the step from -8.9 dBm. Up to -8.9 dBm the
+driver compressed at most 0.13 dB, after up to 0.2 dB of expansion. At
+slow_hot the long-range ladders went to -6.5 dBm (57 GHz) and -4.1 dBm
+(64 GHz). No driver block run now steps past the rated input of -10 dBm,
+at 60 GHz too. Where the driver does not reach its fit window by then, its
+saturation at that band edge is the least that the run allows: the one at
+which its 60 GHz form compresses at the top level by what the run measured
+there, or by 0.2 dB where it measured less, so the model's driver
+compresses at least as much as the transistors there. The runs stopped
+with it (band-sweep and band-edges of c1121e6) were not recorded.
+
 ## The 3:1 CB base fall was held at the wrong corner
 The 3:1 rows were all bound at fast_cold, where the largest swing and the
 highest supply give the largest collector-base peak. The base fall follows
