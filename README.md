@@ -35,7 +35,7 @@ schematic, and the transformers are models. The model row compares the
 Verilog-A model, fitted at each corner from block runs of the extracted
 stages, with a separate transistor run. The benches and corners are those of
 signoff/aubade_chirp.toml, and the table is written by doc/figures.py from
-the clean-clone CI run of commit e65e68f (see the end of this README), with
+the clean-clone CI run of commit 0754be6 (see the end of this README), with
 each row's status as signoff gave it. signoff marks every row "on the
 schematic" because the bias mirror, a cell of every bench, is not drawn; the
 stages are extracted. doc/datasheet.md gives the electrical characteristics
@@ -101,7 +101,7 @@ with their curves.
 | Phase imbalance of the output-stage collectors, over mismatch | project | at most 20 degrees | 0.3 to 2.5 (10 samples) |  |  |  | imbalance | met |
 | Centre of the model's output-stage band-pass, fitted to its block run | project | at least 55 GHz, at most 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | output_band | met |
 
-(Written by doc/figures.py from the clean-clone CI run of commit e65e68f.)
+(Written by doc/figures.py from the clean-clone CI run of commit 0754be6.)
 <!-- figures.py:end -->
 
 Every binding row of the specification holds at its corners. One project row
@@ -169,26 +169,30 @@ model chain then predicts the long-range OP1dB at 60 GHz, and a separate
 transistor run steps three levels 2 dB apart around that prediction
 (model_agreement, the row in the Results table).
 
-The saturation of each stage may scale as a power of the drive frequency.
-Fitted at 60 GHz alone, the model missed the transistors by up to 1.6 dB at
-57 GHz at fast_cold, so `make band-edges` and `make band-sweep` fit each
-stage's exponent from block runs at 57 and 64 GHz. On the second cut that
-brought the misses to at most 0.43 dB. Where the output stage compresses
-first, the driver hardly compresses at the chain's 1 dB point (0.16 dB at
-4 dB over it at 64 GHz at slow_hot), so the driver's block run at a band
-edge also spans the window that its 60 GHz fit predicts there, and any
-driver block run whose levels leave the fit window short steps on with a
-second run (doc/design_notes.md). With that, the short-range fit agrees
-with its transistors within 0.52 dB at every corner (make low-range-fit),
-and make band-edges reaches its comparison: at fast_cold the model is
-within 0.07 dB at both edges, at slow_hot within 0.11 dB at 64 GHz but
-1.08 dB low at 57 GHz, over the record's 1 dB row. There the driver's two
-band-edge fits disagree with any single power law by 1.08 dB rms, and a
-saturation held constant over the band would have been 0.38 dB off, so the
-power law is the next thing to change (signoff/pending). The transistors
-give at least 5.34 dBm at the band edges (64 GHz, slow_hot). The band sweep
-has not been run on this fit, so the datasheet's band-sweep curve still
-describes the second cut (signoff/pending).
+The saturation of each stage follows a law of the drive frequency: its
+logarithm moves by an exponent times x plus a curvature times x squared,
+where x is the logarithm of the drive frequency over 60 GHz (limited
+smoothly to 0.4, which moves it by under 1 % in the band). Fitted at
+60 GHz alone, the model missed the transistors by up to 1.6 dB at 57 GHz
+at fast_cold, so `make band-edges` and `make band-sweep` fit each stage's
+law through its saturations fitted from block runs at 57 and 64 GHz. A
+power law alone (no curvature) could not follow the driver, whose
+saturation at slow_hot falls below 60 GHz and rises above it, and left the
+model 1.08 dB low at 57 GHz there. Where the output stage compresses first,
+the driver hardly compresses at the chain's 1 dB point, so the driver's
+block run at a band edge also spans the window that its 60 GHz fit
+predicts there, up to the rated input of -10 dBm and no further; where
+the driver stays short of its window by then (64 GHz at slow_hot, 0.38 dB
+at the rated input), its saturation there is the least that the run
+allows, so the model's driver compresses at least as much as the
+transistors (doc/design_notes.md). make band-edges (commit 0754be6,
+passed) then holds the model within 0.82 dB of the transistors at both
+edges at slow_hot and fast_cold, the largest miss at 57 GHz at slow_hot
+(5.75 against 6.57 dBm, the model low); the transistors give at least
+5.31 dBm at the band edges (64 GHz, slow_hot). The short-range fit at
+60 GHz agreed with its transistors within 0.52 dB at every corner on
+commit b9c5fad (make low-range-fit), before the rated-input limit on the
+driver's block runs.
 
 The model follows the transistors in a planted fault too. output_tune makes
 the output balun's tuning capacitor 5.7 um square instead of 7.5 um, and the
@@ -221,7 +225,7 @@ the bypass cells, so their Vcb is the figure to hold under BVcbo.
 | mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
 | mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
 
-(Written by doc/figures.py from the clean-clone CI run of commit e65e68f.)
+(Written by doc/figures.py from the clean-clone CI run of commit 0754be6.)
 <!-- figures.py:end -->
 
 Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.54 V (64 GHz, 90
@@ -443,26 +447,25 @@ user would, and calls `make test`. It runs the narrowed job and not the
 whole one because the whole run is already far over its CPU budget, and
 make test runs every bench at every corner anyway.
 
-The last whole clean-clone run, of commit e65e68f on this project's 8-core
-machine (`nproc` 8) with ../shared beside the clone and an empty HOME,
-exited 0 in 48.6 minutes of wall time and 303.8 CPU minutes (user plus
-system), with the machine otherwise idle after its first three minutes:
-pytest 431 passed, the lock check PASS, six configurations SIGNOFF PASS,
-and aubade_chirp SIGNOFF OPEN, because its only miss (the 3:1 base fall at
-tt, 44 of 45 rows) stands in signoff/pending; faults 3 of 3. Commits after
-e65e68f change the docs, records and signoff/pending, and one review commit
-changes no figure: the fit window's test as one helper in measure/fit.py,
-each saturation_vswr log read once in doc/figures.py, and make typical
-counting a row held open as a row; a later one adds the Bench column to the
-results table. pytest (432 passed) ran on them, CI did not, and
-doc/figures.py wrote the same figures from the run. An earlier
-clean-clone run of e15ece6, the same but for make typical's handling of
-open rows and the plots' markers, gave the same figures in 53.2 minutes and
-280.3 CPU minutes while make band-edges ran two simulations beside it. Both
-miss the targets of 30 minutes and 150 CPU minutes by far
-(signoff/pending): the four model agreement runs take about half an hour
-each and a compression run 10 to 15 minutes with eight runs sharing the
-machine, about twice their time alone.
+The last whole clean-clone run, of commit 0754be6 on this project's 8-core
+machine (`nproc` 8) with ../shared beside the clone and an empty HOME, ran
+to its end under `set -e` in 55.3 minutes of wall time and 285.7 CPU
+minutes (user plus system; `time` around `.ci/run`), while make band-edges
+ran two simulations beside it throughout and make band-sweep six in its
+last five minutes: make typical (narrowed) exited 0, pytest 451
+passed, the lock check PASS, six configurations SIGNOFF PASS, and
+aubade_chirp SIGNOFF OPEN, because its only miss (the 3:1 base fall at tt,
+44 of 45 rows) stands in signoff/pending; faults 3 of 3. Its values.csv is
+identical to that of the clean-clone run of e65e68f (48.6 minutes, 303.8
+CPU minutes, the machine otherwise idle): the commits between change the
+model's saturation law across the band and its block runs' ladders at the
+band edges, neither of which moves a 60 GHz figure. Commits after 0754be6
+change the docs, records and signoff/pending only. Both runs miss the
+targets of 30 minutes and 150 CPU minutes by far (signoff/pending): the
+four model agreement runs take about half an hour each and a compression
+run 10 to 15 minutes with eight runs sharing the machine, about twice their
+time alone. At 286 CPU minutes a 2-core machine would need about 2.4
+hours, over CI's 120 minutes (an estimate, not a run).
 
 A fresh clone's whole `make typical` (commit e65e68f, JOBS=6, an empty
 HOME, with two record simulations beside it on the 8-core machine) exited 0

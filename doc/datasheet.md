@@ -103,10 +103,10 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 2.79 | | 3.54 | V | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 23.1 | | 85.8 | mV | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
-| OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.49, slow_hot 64 GHz 5.34, fast_cold 57 GHz 10.18, fast_cold 64 GHz 8.56 dBm) | 5.34 | | 10.18 | dBm | make band-edges, extracted |
-| Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.02 | | 1.08 | dB | make band-edges, model and extracted |
+| OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.57, slow_hot 64 GHz 5.31, fast_cold 57 GHz 10.16, fast_cold 64 GHz 8.49 dBm) | 5.31 | | 10.16 | dBm | make band-edges, extracted |
+| Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.25 | | 0.82 | dB | make band-edges, model and extracted |
 
-(Written by doc/figures.py from the clean-clone CI run of commit e65e68f.)
+(Written by doc/figures.py from the clean-clone CI run of commit 0754be6.)
 <!-- figures.py:end -->
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
@@ -124,8 +124,8 @@ corner.
 
 The mirror loop's margins are the least of the two ranges at each corner,
 and its range is over the corners of those least values. The table is
-written by doc/figures.py from the clean-clone CI run of commit e65e68f and,
-for the band edges, from make band-edges (commit b9c5fad); the band-sweep
+written by doc/figures.py from the clean-clone CI run of commit 0754be6 and,
+for the band edges, from make band-edges (commit 0754be6); the band-sweep
 record describes the second cut and is left out (signoff/pending). The
 flatness rows are specified at tt only, and both stretch figures miss there
 (half the S21 spread 1.14 dB long and 1.01 dB short). The short range has
@@ -194,9 +194,10 @@ model_cards.spice. The fitted values at tt are:
 | linear_share | | 0.64 | 0.00 | 0.00 | 0.51 |
 
 (Typed from model_cards.spice of the long-range model_agreement run at tt of
-the clean-clone CI run of commit e65e68f and of the short-range run at tt of
+the clean-clone CI run of commit e65e68f, whose cards the run of 0754be6
+repeats with a zero curvature added, and of the short-range run at tt of
 make low-range-fit, commit b9c5fad; both fitted to the extracted stages at
-60 GHz, with no frequency exponent.) The driver's input
+60 GHz, with no frequency exponent or curvature.) The driver's input
 resistance is 50 ohm and its output resistance 1 ohm, the output stage's
 1 Mohm and 50 ohm.
 

@@ -707,8 +707,14 @@ at 60 GHz too. Where the driver does not reach its fit window by then, its
 saturation at that band edge is the least that the run allows: the one at
 which its 60 GHz form compresses at the top level by what the run measured
 there, or by 0.2 dB where it measured less, so the model's driver
-compresses at least as much as the transistors there. The runs stopped
-with it (band-sweep and band-edges of c1121e6) were not recorded.
+compresses at least as much as the transistors there. The band-sweep and
+band-edges runs of c1121e6 were stopped and not recorded. make band-edges
+of 0754be6, with the law and the limit, passes: the model is 0.82 dB low
+at 57 GHz at slow_hot (5.75 against 6.57 dBm) and within 0.35 dB at the
+other three points; the driver's 64 GHz saturation at slow_hot is the
+bound (0.38 dB at the rated input), and its 57 GHz fit, now from levels up
+to -10 dBm, came out 0.070 V against 0.074 V from levels up to -6.5 dBm,
+which is most of the step from the replay's 0.52 dB.
 
 ## The 3:1 CB base fall was held at the wrong corner
 The 3:1 rows were all bound at fast_cold, where the largest swing and the
