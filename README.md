@@ -190,9 +190,8 @@ passed) then holds the model within 0.82 dB of the transistors at both
 edges at slow_hot and fast_cold, the largest miss at 57 GHz at slow_hot
 (5.75 against 6.57 dBm, the model low); the transistors give at least
 5.31 dBm at the band edges (64 GHz, slow_hot). The short-range fit at
-60 GHz agreed with its transistors within 0.52 dB at every corner on
-commit b9c5fad (make low-range-fit), before the rated-input limit on the
-driver's block runs.
+60 GHz agrees with its transistors within 0.52 dB at every corner (make
+low-range-fit, commit 0754be6, passed).
 
 The model follows the transistors in a planted fault too. output_tune makes
 the output balun's tuning capacitor 5.7 um square instead of 7.5 um, and the
@@ -419,9 +418,15 @@ OP1dB is 7.28 dBm. The other three stand in signoff/pending: one of 100 mismatch
 ten schematic samples (mismatch-schematic) draw more than 70 mW at no drive
 in the long range; at slow_hot over the worst-seed samples OP1dB holds but
 the driver compresses up to 0.24 dB and two samples find no operating point
-(worst-seed). The strip sweep's records are those of the previous round on
-the same circuits and benches. The band-edges and band-sweep records are
-not yet of this version (signoff/pending).
+(worst-seed). On commit 0754be6 the model's band-edge fit holds within
+0.82 dB of the transistors at 57 and 64 GHz at slow_hot and fast_cold
+(band-edges, passed), the model's least OP1dB from 57 to 64 GHz is
+5.56 dBm long and -0.57 dBm short, both at 64 GHz at slow_hot
+(band-sweep, passed), and the short-range model agrees with its
+transistors within 0.52 dB at every corner (low-range-fit, passed). The
+strip sweep's records are those of an earlier round on the same circuits
+and benches, written before the records named their commit, and were not
+run again (signoff/pending).
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and

@@ -103,6 +103,8 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 2.79 | | 3.54 | V | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 23.1 | | 85.8 | mV | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
+| Least OP1dB from 57 to 64 GHz | long range, behavioural model | 5.56 | 7.70 | 8.81 | dBm | make band-sweep, model fitted to the extracted stages |
+| Least OP1dB from 57 to 64 GHz | short range, behavioural model | -0.57 | 2.49 | 7.66 | dBm | make band-sweep, model fitted to the extracted stages |
 | OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.57, slow_hot 64 GHz 5.31, fast_cold 57 GHz 10.16, fast_cold 64 GHz 8.49 dBm) | 5.31 | | 10.16 | dBm | make band-edges, extracted |
 | Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.25 | | 0.82 | dB | make band-edges, model and extracted |
 
@@ -125,8 +127,8 @@ corner.
 The mirror loop's margins are the least of the two ranges at each corner,
 and its range is over the corners of those least values. The table is
 written by doc/figures.py from the clean-clone CI run of commit 0754be6 and,
-for the band edges, from make band-edges (commit 0754be6); the band-sweep
-record describes the second cut and is left out (signoff/pending). The
+for the band, from make band-edges and make band-sweep (both commit
+0754be6, both passed). The
 flatness rows are specified at tt only, and both stretch figures miss there
 (half the S21 spread 1.14 dB long and 1.01 dB short). The short range has
 no switched CB leg, so its bases fall up to 150 mV at the rated input into
@@ -154,11 +156,11 @@ saturation and saturation_low):
 ![Compression](compression.png)
 
 OP1dB across the band from the behavioural model, fitted at each corner
-(make band-sweep). This curve was drawn from the second cut's record and was
-not made again on this version; the transistor OP1dB of this version at 57
-and 64 GHz at slow_hot and fast_cold is in the table above (make
-band-edges), and doc/plots.py draws those points beside the model's curve
-once the band sweep is rerun:
+with its saturation law from block runs at 57 and 64 GHz (make band-sweep,
+commit 0754be6), with the transistor OP1dB of the long range at 57 and
+64 GHz at slow_hot and fast_cold (make band-edges, same commit), where the
+model lies within 0.82 dB of the transistors (at 57 GHz at slow_hot, the
+model low):
 
 ![Band sweep](band_sweep.png)
 

@@ -714,7 +714,11 @@ at 57 GHz at slow_hot (5.75 against 6.57 dBm) and within 0.35 dB at the
 other three points; the driver's 64 GHz saturation at slow_hot is the
 bound (0.38 dB at the rated input), and its 57 GHz fit, now from levels up
 to -10 dBm, came out 0.070 V against 0.074 V from levels up to -6.5 dBm,
-which is most of the step from the replay's 0.52 dB.
+which is most of the step from the replay's 0.52 dB. make band-sweep of
+0754be6 then ran at every corner in both ranges and passes (least model
+OP1dB 5.56 dBm long and -0.57 dBm short, both at 64 GHz at slow_hot); the
+driver's saturation at one band edge is the bound in three of the eight
+runs (long range at slow_hot and slow_cold, short range at tt).
 
 ## The 3:1 CB base fall was held at the wrong corner
 The 3:1 rows were all bound at fast_cold, where the largest swing and the

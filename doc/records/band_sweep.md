@@ -4,19 +4,21 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 The points are also in doc/records/band_sweep.csv, written by sweeps/band_csv.py from the same run.
 
-Command: `signoff sim sweeps/model.toml band_sweep_long band_sweep_short --corner tt,slow_hot,slow_cold,fast_cold --samples 0 --out build/band_sweep`
+Run on commit 0754be6.
 
-Exit status: 0. Rows not met or not measured: 0.
+Command: `signoff sim sweeps/model.toml band_sweep_long band_sweep_short --corner tt,slow_hot,slow_cold,fast_cold --samples 0 -j 8 --out build/band_sweep`
+
+Result: passed. Exit status: 0. Rows not met or not measured: 0.
 
 ```
-band_sweep_long tt: model_gain_ss_db=35.807, model_op1db_dbm=8.6231, model_ip1db_dbm=-26.184, driver_model_center_ghz=59.748, driver_model_quality_factor=5.1819, driver_model_band_residual_db=0.3391, driver_model_gain_db=16.945, driver_model_saturation_v=0.1008, driver_model_sharpness=3.7441, driver_model_linear_share=0.6901, driver_model_am_pm_deg_per_db=0.8364, driver_model_compression_residual_db=0.0015, driver_model_levels_fitted=6, output_model_center_ghz=61.307, output_model_quality_factor=3.8835, output_model_band_residual_db=0.0085, output_model_gain_db=18.862, output_model_saturation_v=2.5021, output_model_sharpness=1.5067, output_model_linear_share=0, output_model_am_pm_deg_per_db=-9.8126, output_model_compression_residual_db=0.038, output_model_levels_fitted=7, model_op1db_57ghz_dbm=8.1625, model_op1db_58ghz_dbm=8.3767, model_op1db_59ghz_dbm=8.5299, model_op1db_60ghz_dbm=8.6231, model_op1db_61ghz_dbm=8.6599, model_op1db_62ghz_dbm=8.644, model_op1db_63ghz_dbm=8.5787 and 2 more
-band_sweep_long slow_hot: model_gain_ss_db=28.941, model_op1db_dbm=6.7527, model_ip1db_dbm=-21.189, driver_model_center_ghz=57.015, driver_model_quality_factor=4.0339, driver_model_band_residual_db=0.3158, driver_model_gain_db=11.758, driver_model_saturation_v=0.1209, driver_model_sharpness=1.8636, driver_model_linear_share=0.8086, driver_model_am_pm_deg_per_db=7.0963, driver_model_compression_residual_db=0.0015, driver_model_levels_fitted=5, output_model_center_ghz=58.686, output_model_quality_factor=4.0606, output_model_band_residual_db=0.0176, output_model_gain_db=17.188, output_model_saturation_v=2.3019, output_model_sharpness=1.1793, output_model_linear_share=0, output_model_am_pm_deg_per_db=-4.5307, output_model_compression_residual_db=0.0127, output_model_levels_fitted=7, model_op1db_57ghz_dbm=6.7441, model_op1db_58ghz_dbm=6.7756, model_op1db_59ghz_dbm=6.7779, model_op1db_60ghz_dbm=6.7527, model_op1db_61ghz_dbm=6.7012, model_op1db_62ghz_dbm=6.6243, model_op1db_63ghz_dbm=6.5234 and 2 more
-band_sweep_long slow_cold: model_gain_ss_db=33.615, model_op1db_dbm=8.2823, model_ip1db_dbm=-24.333, driver_model_center_ghz=57.856, driver_model_quality_factor=4.6733, driver_model_band_residual_db=0.3511, driver_model_gain_db=15.102, driver_model_saturation_v=0.099, driver_model_sharpness=4.0171, driver_model_linear_share=0.7954, driver_model_am_pm_deg_per_db=4.3948, driver_model_compression_residual_db=0.0083, driver_model_levels_fitted=6, output_model_center_ghz=59.225, output_model_quality_factor=3.9333, output_model_band_residual_db=0.0176, output_model_gain_db=18.516, output_model_saturation_v=2.4026, output_model_sharpness=1.4396, output_model_linear_share=0, output_model_am_pm_deg_per_db=-5.7796, output_model_compression_residual_db=0.0334, output_model_levels_fitted=7, model_op1db_57ghz_dbm=8.1912, model_op1db_58ghz_dbm=8.2679, model_op1db_59ghz_dbm=8.2973, model_op1db_60ghz_dbm=8.2823, model_op1db_61ghz_dbm=8.2251, model_op1db_62ghz_dbm=8.1278, model_op1db_63ghz_dbm=7.9933 and 2 more
-band_sweep_long fast_cold: model_gain_ss_db=39.382, model_op1db_dbm=10.65, model_ip1db_dbm=-27.732, driver_model_center_ghz=62.657, driver_model_quality_factor=6.054, driver_model_band_residual_db=0.3834, driver_model_gain_db=19.904, driver_model_saturation_v=0.1168, driver_model_sharpness=4.0594, driver_model_linear_share=0.5676, driver_model_am_pm_deg_per_db=-6.2369, driver_model_compression_residual_db=0.0021, driver_model_levels_fitted=4, output_model_center_ghz=63.893, output_model_quality_factor=3.6421, output_model_band_residual_db=0.0193, output_model_gain_db=19.47, output_model_saturation_v=2.6601, output_model_sharpness=2.2392, output_model_linear_share=0, output_model_am_pm_deg_per_db=-23.708, output_model_compression_residual_db=0.0762, output_model_levels_fitted=8, model_op1db_57ghz_dbm=9.8905, model_op1db_58ghz_dbm=10.203, model_op1db_59ghz_dbm=10.458, model_op1db_60ghz_dbm=10.65, model_op1db_61ghz_dbm=10.782, model_op1db_62ghz_dbm=10.857, model_op1db_63ghz_dbm=10.886 and 2 more
-band_sweep_short tt: model_gain_ss_db=29.344, model_op1db_dbm=4.0176, model_ip1db_dbm=-24.326, driver_model_center_ghz=60.547, driver_model_quality_factor=5.4729, driver_model_band_residual_db=0.4328, driver_model_gain_db=13.698, driver_model_saturation_v=0.8426, driver_model_sharpness=0.7488, driver_model_linear_share=0, driver_model_am_pm_deg_per_db=20.085, driver_model_compression_residual_db=0.0182, driver_model_levels_fitted=5, output_model_center_ghz=61.254, output_model_quality_factor=3.935, output_model_band_residual_db=0.0276, output_model_gain_db=15.645, output_model_saturation_v=1.205, output_model_sharpness=1.0661, output_model_linear_share=0.522, output_model_am_pm_deg_per_db=-1.6447, output_model_compression_residual_db=0.0006, output_model_levels_fitted=6, model_op1db_57ghz_dbm=3.8999, model_op1db_58ghz_dbm=3.9536, model_op1db_59ghz_dbm=3.9931, model_op1db_60ghz_dbm=4.0176, model_op1db_61ghz_dbm=4.027, model_op1db_62ghz_dbm=4.0214, model_op1db_63ghz_dbm=4.0014 and 2 more
-band_sweep_short slow_hot: model_gain_ss_db=22.239, model_op1db_dbm=0.4624, model_ip1db_dbm=-20.777, driver_model_center_ghz=58.35, driver_model_quality_factor=4.3057, driver_model_band_residual_db=0.3045, driver_model_gain_db=8.8564, driver_model_saturation_v=0.1148, driver_model_sharpness=1.0375, driver_model_linear_share=0.7774, driver_model_am_pm_deg_per_db=8.5956, driver_model_compression_residual_db=0.0002, driver_model_levels_fitted=7, output_model_center_ghz=58.484, output_model_quality_factor=4.0242, output_model_band_residual_db=0.0258, output_model_gain_db=13.387, output_model_saturation_v=1.0815, output_model_sharpness=1.0422, output_model_linear_share=0.3062, output_model_am_pm_deg_per_db=-0.7156, output_model_compression_residual_db=0.0003, output_model_levels_fitted=5, model_op1db_57ghz_dbm=0.4656, model_op1db_58ghz_dbm=0.4984, model_op1db_59ghz_dbm=0.4968, model_op1db_60ghz_dbm=0.4624, model_op1db_61ghz_dbm=0.3977, model_op1db_62ghz_dbm=0.3062, model_op1db_63ghz_dbm=0.1916 and 2 more
-band_sweep_short slow_cold: model_gain_ss_db=28.078, model_op1db_dbm=2.637, model_ip1db_dbm=-24.441, driver_model_center_ghz=58.529, driver_model_quality_factor=4.7807, driver_model_band_residual_db=0.3656, driver_model_gain_db=12.361, driver_model_saturation_v=1.7121, driver_model_sharpness=0.5446, driver_model_linear_share=0, driver_model_am_pm_deg_per_db=12.405, driver_model_compression_residual_db=0.0014, driver_model_levels_fitted=5, output_model_center_ghz=59.167, output_model_quality_factor=3.9528, output_model_band_residual_db=0.0343, output_model_gain_db=15.725, output_model_saturation_v=1.2595, output_model_sharpness=1.0886, output_model_linear_share=0.3309, output_model_am_pm_deg_per_db=-1.5858, output_model_compression_residual_db=0.0004, output_model_levels_fitted=4, model_op1db_57ghz_dbm=2.6123, model_op1db_58ghz_dbm=2.6349, model_op1db_59ghz_dbm=2.6431, model_op1db_60ghz_dbm=2.637, model_op1db_61ghz_dbm=2.6174, model_op1db_62ghz_dbm=2.5856, model_op1db_63ghz_dbm=2.5433 and 2 more
-band_sweep_short fast_cold: model_gain_ss_db=33.302, model_op1db_dbm=8.5702, model_ip1db_dbm=-23.732, driver_model_center_ghz=63.076, driver_model_quality_factor=6.7122, driver_model_band_residual_db=0.5358, driver_model_gain_db=16.654, driver_model_saturation_v=0.2005, driver_model_sharpness=1.9365, driver_model_linear_share=0.3973, driver_model_am_pm_deg_per_db=2.9405, driver_model_compression_residual_db=0.0158, driver_model_levels_fitted=6, output_model_center_ghz=64.009, output_model_quality_factor=3.786, output_model_band_residual_db=0.0159, output_model_gain_db=16.645, output_model_saturation_v=4.1706, output_model_sharpness=0.707, output_model_linear_share=0.327, output_model_am_pm_deg_per_db=-4.6293, output_model_compression_residual_db=0.01, output_model_levels_fitted=9, model_op1db_57ghz_dbm=7.8717, model_op1db_58ghz_dbm=8.1446, model_op1db_59ghz_dbm=8.3786, model_op1db_60ghz_dbm=8.5702, model_op1db_61ghz_dbm=8.7173, model_op1db_62ghz_dbm=8.8197, model_op1db_63ghz_dbm=8.8784 and 2 more
-row model_op1db_band_long, met on the schematic: 6.4005 dBm (at least 5) at slow_hot; 4 values from 6.4005 to 9.8905
-row model_op1db_band_short, met on the schematic: 0.0577 dBm (at least -1) at slow_hot; 4 values from 0.0577 to 7.8717
+band_sweep_long tt: model_gain_ss_db=34.544, model_op1db_dbm=7.7858, model_ip1db_dbm=-25.758, driver_model_center_ghz=59.482, driver_model_quality_factor=4.1061, driver_model_band_residual_db=0.1335, driver_model_gain_db=15.673, driver_model_saturation_v=0.0911, driver_model_sharpness=4.0057, driver_model_linear_share=0.6419, driver_model_am_pm_deg_per_db=-1.1458, driver_model_compression_residual_db=0.0023, driver_model_levels_fitted=5, output_model_center_ghz=60.914, output_model_quality_factor=3.9642, output_model_band_residual_db=0.0081, output_model_gain_db=18.87, output_model_saturation_v=2.016, output_model_sharpness=1.9107, output_model_linear_share=0, output_model_am_pm_deg_per_db=-11.973, output_model_compression_residual_db=0.051, output_model_levels_fitted=12, driver_model_saturation_exponent=0.7515, driver_model_saturation_curvature=84.372, driver_model_edges_bounded=0, driver_model_saturation_57ghz_v=0.1093, driver_model_saturation_64ghz_v=0.1351, output_model_saturation_exponent=-1.5841, output_model_saturation_curvature=4.56 and 12 more
+band_sweep_long slow_hot: model_gain_ss_db=28.057, model_op1db_dbm=6.0765, model_ip1db_dbm=-20.98, driver_model_center_ghz=56.803, driver_model_quality_factor=3.5194, driver_model_band_residual_db=0.186, driver_model_gain_db=11.059, driver_model_saturation_v=0.1021, driver_model_sharpness=2.0969, driver_model_linear_share=0.8139, driver_model_am_pm_deg_per_db=5.5337, driver_model_compression_residual_db=0.0031, driver_model_levels_fitted=5, output_model_center_ghz=58.275, output_model_quality_factor=4.116, output_model_band_residual_db=0.0173, output_model_gain_db=17.002, output_model_saturation_v=2.0072, output_model_sharpness=1.2889, output_model_linear_share=0, output_model_am_pm_deg_per_db=-5.5332, output_model_compression_residual_db=0.0178, output_model_levels_fitted=13, driver_model_saturation_exponent=9.8885, driver_model_saturation_curvature=47.188, driver_model_edges_bounded=1, driver_model_saturation_57ghz_v=0.0697, driver_model_saturation_64ghz_v=0.2331, output_model_saturation_exponent=-2.0488, output_model_saturation_curvature=1.989 and 12 more
+band_sweep_long slow_cold: model_gain_ss_db=32.545, model_op1db_dbm=7.6176, model_ip1db_dbm=-23.928, driver_model_center_ghz=57.683, driver_model_quality_factor=3.9024, driver_model_band_residual_db=0.1886, driver_model_gain_db=14.179, driver_model_saturation_v=0.0944, driver_model_sharpness=4.2446, driver_model_linear_share=0.7465, driver_model_am_pm_deg_per_db=2.8103, driver_model_compression_residual_db=0.0035, driver_model_levels_fitted=5, output_model_center_ghz=58.852, output_model_quality_factor=3.9891, output_model_band_residual_db=0.0168, output_model_gain_db=18.369, output_model_saturation_v=2.0741, output_model_sharpness=1.6405, output_model_linear_share=0, output_model_am_pm_deg_per_db=-6.6639, output_model_compression_residual_db=0.0455, output_model_levels_fitted=13, driver_model_saturation_exponent=10.068, driver_model_saturation_curvature=151.78, driver_model_edges_bounded=1, driver_model_saturation_57ghz_v=0.0838, driver_model_saturation_64ghz_v=0.3347, output_model_saturation_exponent=-1.427, output_model_saturation_curvature=0.7853 and 12 more
+band_sweep_long fast_cold: model_gain_ss_db=37.753, model_op1db_dbm=9.575, model_ip1db_dbm=-27.178, driver_model_center_ghz=62.505, driver_model_quality_factor=4.2021, driver_model_band_residual_db=0.1458, driver_model_gain_db=18.158, driver_model_saturation_v=0.1026, driver_model_sharpness=4.0071, driver_model_linear_share=0.5677, driver_model_am_pm_deg_per_db=-8.3269, driver_model_compression_residual_db=0.0042, driver_model_levels_fitted=4, output_model_center_ghz=63.51, output_model_quality_factor=3.7514, output_model_band_residual_db=0.0147, output_model_gain_db=19.59, output_model_saturation_v=1.8713, output_model_sharpness=5.552, output_model_linear_share=0.2515, output_model_am_pm_deg_per_db=-27.087, output_model_compression_residual_db=0.0021, output_model_levels_fitted=5, driver_model_saturation_exponent=-4.6558, driver_model_saturation_curvature=38.015, driver_model_edges_bounded=0, driver_model_saturation_57ghz_v=0.1436, driver_model_saturation_64ghz_v=0.089, output_model_saturation_exponent=-1.2518, output_model_saturation_curvature=-2.0283 and 12 more
+band_sweep_short tt: model_gain_ss_db=28.532, model_op1db_dbm=3.7221, model_ip1db_dbm=-23.81, driver_model_center_ghz=60.253, driver_model_quality_factor=4.4379, driver_model_band_residual_db=0.0843, driver_model_gain_db=12.875, driver_model_saturation_v=1.3422, driver_model_sharpness=0.595, driver_model_linear_share=0, driver_model_am_pm_deg_per_db=16.159, driver_model_compression_residual_db=0.0096, driver_model_levels_fitted=5, output_model_center_ghz=60.889, output_model_quality_factor=3.9913, output_model_band_residual_db=0.03, output_model_gain_db=15.659, output_model_saturation_v=1.2199, output_model_sharpness=1.0702, output_model_linear_share=0.5059, output_model_am_pm_deg_per_db=-1.9447, output_model_compression_residual_db=0.0008, output_model_levels_fitted=13, driver_model_saturation_exponent=16.438, driver_model_saturation_curvature=82.285, driver_model_edges_bounded=1, driver_model_saturation_57ghz_v=0.7188, driver_model_saturation_64ghz_v=5.3814, output_model_saturation_exponent=-0.6221, output_model_saturation_curvature=-16.267 and 12 more
+band_sweep_short slow_hot: model_gain_ss_db=21.667, model_op1db_dbm=0.6251, model_ip1db_dbm=-20.042, driver_model_center_ghz=58.062, driver_model_quality_factor=3.8042, driver_model_band_residual_db=0.1147, driver_model_gain_db=8.4505, driver_model_saturation_v=0.1361, driver_model_sharpness=0.9847, driver_model_linear_share=0.7926, driver_model_am_pm_deg_per_db=10.196, driver_model_compression_residual_db=0.0001, driver_model_levels_fitted=5, output_model_center_ghz=58.125, output_model_quality_factor=4.054, output_model_band_residual_db=0.0258, output_model_gain_db=13.222, output_model_saturation_v=1.078, output_model_sharpness=1.0358, output_model_linear_share=0.3051, output_model_am_pm_deg_per_db=-0.6195, output_model_compression_residual_db=0.0004, output_model_levels_fitted=12, driver_model_saturation_exponent=6.6666, driver_model_saturation_curvature=-94.458, driver_model_edges_bounded=0, driver_model_saturation_57ghz_v=0.0758, driver_model_saturation_64ghz_v=0.1416, output_model_saturation_exponent=-1.3539, output_model_saturation_curvature=-11.871 and 12 more
+band_sweep_short slow_cold: model_gain_ss_db=27.348, model_op1db_dbm=3.2111, model_ip1db_dbm=-23.137, driver_model_center_ghz=58.308, driver_model_quality_factor=4.1041, driver_model_band_residual_db=0.1361, driver_model_gain_db=11.763, driver_model_saturation_v=0.1714, driver_model_sharpness=1.9876, driver_model_linear_share=0.7178, driver_model_am_pm_deg_per_db=11.884, driver_model_compression_residual_db=0.0353, driver_model_levels_fitted=7, output_model_center_ghz=58.819, output_model_quality_factor=3.9885, output_model_band_residual_db=0.0344, output_model_gain_db=15.589, output_model_saturation_v=1.1822, output_model_sharpness=1.1052, output_model_linear_share=0.3806, output_model_am_pm_deg_per_db=-1.4567, output_model_compression_residual_db=0.0009, output_model_levels_fitted=10, driver_model_saturation_exponent=8.0905, driver_model_saturation_curvature=-12.136, driver_model_edges_bounded=0, driver_model_saturation_57ghz_v=0.1099, driver_model_saturation_64ghz_v=0.2736, output_model_saturation_exponent=-1.3044, output_model_saturation_curvature=-12.315 and 12 more
+band_sweep_short fast_cold: model_gain_ss_db=32.252, model_op1db_dbm=8.3451, model_ip1db_dbm=-22.907, driver_model_center_ghz=62.883, driver_model_quality_factor=4.8318, driver_model_band_residual_db=0.0846, driver_model_gain_db=15.462, driver_model_saturation_v=0.1512, driver_model_sharpness=2.3002, driver_model_linear_share=0.6032, driver_model_am_pm_deg_per_db=-0.9377, driver_model_compression_residual_db=0.0395, driver_model_levels_fitted=7, output_model_center_ghz=63.641, output_model_quality_factor=3.876, output_model_band_residual_db=0.0208, output_model_gain_db=16.784, output_model_saturation_v=1.0277, output_model_sharpness=1.1571, output_model_linear_share=0.8146, output_model_am_pm_deg_per_db=-7.2835, output_model_compression_residual_db=0.0141, output_model_levels_fitted=15, driver_model_saturation_exponent=-5.0037, driver_model_saturation_curvature=72.065, driver_model_edges_bounded=0, driver_model_saturation_57ghz_v=0.2354, driver_model_saturation_64ghz_v=0.1475, output_model_saturation_exponent=-2.4503, output_model_saturation_curvature=-11.676 and 12 more
+row model_op1db_band_long, met on the schematic: 5.561 dBm (at least 5) at slow_hot; 4 values from 5.561 to 8.8078
+row model_op1db_band_short, met on the schematic: -0.574 dBm (at least -1) at slow_hot; 4 values from -0.574 to 7.6569
 ```

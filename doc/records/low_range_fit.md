@@ -2,7 +2,7 @@
 
 Written by sweeps/record.py from the run below; rerun the make target to renew it.
 
-Run on commit b9c5fad.
+Run on commit 0754be6.
 
 Command: `signoff sim sweeps/model.toml model_agreement_short --corner tt,slow_hot,slow_cold,fast_cold --samples 0 -j 4 --out build/low_range_fit`
 
