@@ -316,13 +316,13 @@ belong to parts that are not built yet and stand in signoff/pending.
    * - L4
      - major
      - The model's band sweep uses limiters fitted at 60 GHz only.
-     - The model's saturation may scale as a power of frequency, with the
-       exponent of each stage learnt from block runs at 57 and 64 GHz. The
-       band sweep learns it too.
+     - The model's saturation follows a law of frequency, an exponent and a
+       curvature of each stage learnt from block runs at 57 and 64 GHz,
+       which stop at the rated input. The band sweep learns it too.
      - make band-edges: the model against transistor chains at 57 and
-       64 GHz at slow_hot and fast_cold (doc/records/band_edges.md). Its run
-       on this version failed before any comparison and stands in
-       signoff/pending.
+       64 GHz at slow_hot and fast_cold (doc/records/band_edges.md, commit
+       0754be6, passed: within 0.82 dB). make band-sweep on the same fit
+       (doc/records/band_sweep.md, passed).
    * - L5
      - minor
      - No bench prints PAE, and the band is a few pixels wide on the
