@@ -423,10 +423,11 @@ the driver compresses up to 0.24 dB and two samples find no operating point
 (band-edges, passed), the model's least OP1dB from 57 to 64 GHz is
 5.56 dBm long and -0.57 dBm short, both at 64 GHz at slow_hot
 (band-sweep, passed), and the short-range model agrees with its
-transistors within 0.52 dB at every corner (low-range-fit, passed). The
-strip sweep's records are those of an earlier round on the same circuits
-and benches, written before the records named their commit, and were not
-run again (signoff/pending).
+transistors within 0.52 dB at every corner (low-range-fit, passed). make
+strip-sweep ran again on 0754be6 with the same figures as its earlier
+round: mu and the kick Q hold in all six cases, and the driver-compression
+row fails with the emitter returns at twice their drawn inductance, alone
+or with the strips (signoff/pending).
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and

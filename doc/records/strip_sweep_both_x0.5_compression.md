@@ -4,9 +4,11 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every strip and emitter-return inductance of circuits/interconnect.spice is multiplied by 0.5 in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages).
 
+Run on commit 0754be6.
+
 Command (in build/strip_sweep/both_x0.5): `signoff sim signoff/aubade_chirp.toml compression_high compression_low --corner slow_hot --samples 0 -j 2 --out build/strip_compression`
 
-Exit status: 0. Rows not met or not measured: 0.
+Result: passed. Exit status: 0. Rows not met or not measured: 0.
 
 ```
 compression_high slow_hot: gain_ss_db=29.265, op1db_dbm=6.0874, ip1db_dbm=-22.178, supply_mw=60.188, pae_percent=6.7387, driver_swing_vpk=0.2199, output_drive_vpk=0.0931, driver_compression_db=0.0363, drv_ce_vce_peak_v=0.8897, drv_ce_vcb_peak_v=0.0956, drv_cb_vce_peak_v=1.5896, drv_cb_vcb_peak_v=0.8018, out_ce_vce_peak_v=1.0869, out_ce_vcb_peak_v=0.3192, out_cb_vce_peak_v=2.248, out_cb_vcb_peak_v=1.4848, mirror_helper_vce_peak_v=0.7333, mirror_cascode_vce_peak_v=0.875, mirror_cascode_vcb_peak_v=0.0578, mirror_reference_vce_peak_v=0.8097, drv_cb_device_ib_ua=16.765, out_cb_device_ib_ua=47.919, drv_cbp_shift_mv=-0.2238, drv_cbn_shift_mv=-0.224, out_cbp_shift_mv=4.1157, out_cbn_shift_mv=4.1166

@@ -4,9 +4,11 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every strip and emitter-return inductance of circuits/interconnect.spice is multiplied by 2 in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages).
 
+Run on commit 0754be6.
+
 Command (in build/strip_sweep/both_x2): `signoff sim signoff/aubade_chirp.toml compression_high compression_low --corner slow_hot --samples 0 -j 2 --out build/strip_compression`
 
-Exit status: 1. Rows not met or not measured: 2.
+Result: failed. Exit status: 1. Rows not met or not measured: 2.
 
 ```
 compression_high slow_hot: gain_ss_db=25.586, op1db_dbm=5.8402, ip1db_dbm=-18.746, supply_mw=60.172, pae_percent=6.355, driver_swing_vpk=0.3067, output_drive_vpk=0.1156, driver_compression_db=0.3913, drv_ce_vce_peak_v=0.9017, drv_ce_vcb_peak_v=0.1221, drv_cb_vce_peak_v=1.6214, drv_cb_vcb_peak_v=0.849, out_ce_vce_peak_v=1.0872, out_ce_vcb_peak_v=0.319, out_cb_vce_peak_v=2.2724, out_cb_vcb_peak_v=1.5099, mirror_helper_vce_peak_v=0.733, mirror_cascode_vce_peak_v=0.8751, mirror_cascode_vcb_peak_v=0.0578, mirror_reference_vce_peak_v=0.8097, drv_cb_device_ib_ua=17.023, out_cb_device_ib_ua=47.457, drv_cbp_shift_mv=-0.6506, drv_cbn_shift_mv=-0.6504, out_cbp_shift_mv=4.2567, out_cbn_shift_mv=4.2575

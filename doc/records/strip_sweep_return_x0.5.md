@@ -4,9 +4,11 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every emitter-return inductance of circuits/interconnect.spice is multiplied by 0.5 in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges (extracted stages).
 
+Run on commit 0754be6.
+
 Command (in build/strip_sweep/return_x0.5): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 -j 2 --out build/strip`
 
-Exit status: 0. Rows not met or not measured: 2.
+Result: passed. Exit status: 0. Rows not met or not measured: 2.
 
 ```
 sparam_high fast_cold: s21_60g_db=41.638, mu_min=1.0489, s11_band_max_db=-11.287, s21_flatness_db=2.4787

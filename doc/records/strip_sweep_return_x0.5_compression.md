@@ -4,9 +4,11 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every emitter-return inductance of circuits/interconnect.spice is multiplied by 0.5 in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages).
 
+Run on commit 0754be6.
+
 Command (in build/strip_sweep/return_x0.5): `signoff sim signoff/aubade_chirp.toml compression_high compression_low --corner slow_hot --samples 0 -j 2 --out build/strip_compression`
 
-Exit status: 0. Rows not met or not measured: 0.
+Result: passed. Exit status: 0. Rows not met or not measured: 0.
 
 ```
 compression_high slow_hot: gain_ss_db=29.361, op1db_dbm=6.0864, ip1db_dbm=-22.275, supply_mw=60.192, pae_percent=6.737, driver_swing_vpk=0.2196, output_drive_vpk=0.093, driver_compression_db=0.0322, drv_ce_vce_peak_v=0.8916, drv_ce_vcb_peak_v=0.0975, drv_cb_vce_peak_v=1.591, drv_cb_vcb_peak_v=0.8036, out_ce_vce_peak_v=1.0869, out_ce_vcb_peak_v=0.32, out_cb_vce_peak_v=2.2555, out_cb_vcb_peak_v=1.493, mirror_helper_vce_peak_v=0.7332, mirror_cascode_vce_peak_v=0.875, mirror_cascode_vcb_peak_v=0.0578, mirror_reference_vce_peak_v=0.8097, drv_cb_device_ib_ua=16.772, out_cb_device_ib_ua=47.715, drv_cbp_shift_mv=-0.2371, drv_cbn_shift_mv=-0.2365, out_cbp_shift_mv=4.1362, out_cbn_shift_mv=4.1371

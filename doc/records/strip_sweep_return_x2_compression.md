@@ -4,9 +4,11 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every emitter-return inductance of circuits/interconnect.spice is multiplied by 2 in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages).
 
+Run on commit 0754be6.
+
 Command (in build/strip_sweep/return_x2): `signoff sim signoff/aubade_chirp.toml compression_high compression_low --corner slow_hot --samples 0 -j 2 --out build/strip_compression`
 
-Exit status: 1. Rows not met or not measured: 2.
+Result: failed. Exit status: 1. Rows not met or not measured: 2.
 
 ```
 compression_high slow_hot: gain_ss_db=25.845, op1db_dbm=5.8149, ip1db_dbm=-19.03, supply_mw=60.166, pae_percent=6.32, driver_swing_vpk=0.3062, output_drive_vpk=0.1154, driver_compression_db=0.3851, drv_ce_vce_peak_v=0.9032, drv_ce_vcb_peak_v=0.1246, drv_cb_vce_peak_v=1.6242, drv_cb_vcb_peak_v=0.8538, out_ce_vce_peak_v=1.0879, out_ce_vcb_peak_v=0.3223, out_cb_vce_peak_v=2.2881, out_cb_vcb_peak_v=1.5274, mirror_helper_vce_peak_v=0.7324, mirror_cascode_vce_peak_v=0.8751, mirror_cascode_vcb_peak_v=0.0578, mirror_reference_vce_peak_v=0.8097, drv_cb_device_ib_ua=17.055, out_cb_device_ib_ua=47.269, drv_cbp_shift_mv=-0.7237, drv_cbn_shift_mv=-0.7234, out_cbp_shift_mv=4.2542, out_cbn_shift_mv=4.255

@@ -4,9 +4,11 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every CB strip inductance of circuits/interconnect.spice is multiplied by 0.5 in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages).
 
+Run on commit 0754be6.
+
 Command (in build/strip_sweep/strip_x0.5): `signoff sim signoff/aubade_chirp.toml compression_high compression_low --corner slow_hot --samples 0 -j 2 --out build/strip_compression`
 
-Exit status: 0. Rows not met or not measured: 0.
+Result: passed. Exit status: 0. Rows not met or not measured: 0.
 
 ```
 compression_high slow_hot: gain_ss_db=27.911, op1db_dbm=5.9658, ip1db_dbm=-20.945, supply_mw=60.179, pae_percent=6.5501, driver_swing_vpk=0.2439, output_drive_vpk=0.0981, driver_compression_db=0.1685, drv_ce_vce_peak_v=0.8953, drv_ce_vcb_peak_v=0.1077, drv_cb_vce_peak_v=1.6038, drv_cb_vcb_peak_v=0.824, out_ce_vce_peak_v=1.0896, out_ce_vcb_peak_v=0.3267, out_cb_vce_peak_v=2.2935, out_cb_vcb_peak_v=1.5357, mirror_helper_vce_peak_v=0.7316, mirror_cascode_vce_peak_v=0.8751, mirror_cascode_vcb_peak_v=0.0578, mirror_reference_vce_peak_v=0.8097, drv_cb_device_ib_ua=16.875, out_cb_device_ib_ua=47.342, drv_cbp_shift_mv=-0.4143, drv_cbn_shift_mv=-0.4145, out_cbp_shift_mv=4.3105, out_cbn_shift_mv=4.3114

@@ -4,9 +4,11 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every CB strip inductance of circuits/interconnect.spice is multiplied by 2 in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages).
 
+Run on commit 0754be6.
+
 Command (in build/strip_sweep/strip_x2): `signoff sim signoff/aubade_chirp.toml compression_high compression_low --corner slow_hot --samples 0 -j 2 --out build/strip_compression`
 
-Exit status: 0. Rows not met or not measured: 0.
+Result: passed. Exit status: 0. Rows not met or not measured: 0.
 
 ```
 compression_high slow_hot: gain_ss_db=27.872, op1db_dbm=5.9595, ip1db_dbm=-20.912, supply_mw=60.183, pae_percent=6.54, driver_swing_vpk=0.2427, output_drive_vpk=0.0977, driver_compression_db=0.1776, drv_ce_vce_peak_v=0.8959, drv_ce_vcb_peak_v=0.1079, drv_cb_vce_peak_v=1.6042, drv_cb_vcb_peak_v=0.8241, out_ce_vce_peak_v=1.0862, out_ce_vcb_peak_v=0.3245, out_cb_vce_peak_v=2.2933, out_cb_vcb_peak_v=1.5349, mirror_helper_vce_peak_v=0.7319, mirror_cascode_vce_peak_v=0.8751, mirror_cascode_vcb_peak_v=0.0578, mirror_reference_vce_peak_v=0.8097, drv_cb_device_ib_ua=16.877, out_cb_device_ib_ua=47.277, drv_cbp_shift_mv=-0.4095, drv_cbn_shift_mv=-0.4094, out_cbp_shift_mv=4.3305, out_cbn_shift_mv=4.3313
