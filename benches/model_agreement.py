@@ -269,10 +269,10 @@ def driver_ladder(centre, own=None):
     compresses, so a driver that hardly compresses at the chain's 1 dB point
     still puts levels into the fit window, up to the rated input.
     """
+    span = DRIVER_OFFSETS_DB[-1] - DRIVER_OFFSETS_DB[0]
     if own is None:
         if centre + DRIVER_OFFSETS_DB[-1] <= RATED_INPUT_DBM:
             return [centre + offset for offset in DRIVER_OFFSETS_DB]
-        span = DRIVER_OFFSETS_DB[-1] - DRIVER_OFFSETS_DB[0]
         return list(np.linspace(RATED_INPUT_DBM - span, RATED_INPUT_DBM, len(DRIVER_OFFSETS_DB)))
     low = compression_input_dbm(own, fit.WINDOW_DB[0])
     high = compression_input_dbm(own, fit.WINDOW_DB[1])
@@ -291,7 +291,7 @@ def driver_ladder(centre, own=None):
     if stop > RATED_INPUT_DBM:
         # capped at the rated input, the ladder keeps at least its span about the 1 dB point
         stop = RATED_INPUT_DBM
-        start = min(start, stop - (DRIVER_OFFSETS_DB[-1] - DRIVER_OFFSETS_DB[0]))
+        start = min(start, stop - span)
     count = max(len(DRIVER_OFFSETS_DB), int(math.ceil((stop - start) / EDGE_STEP_DB)) + 1)
     return list(np.linspace(start, stop, count))
 
