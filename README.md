@@ -466,7 +466,10 @@ identical to that of the clean-clone run of e65e68f (48.6 minutes, 303.8
 CPU minutes, the machine otherwise idle): the commits between change the
 model's saturation law across the band and its block runs' ladders at the
 band edges, neither of which moves a 60 GHz figure. Commits after 0754be6
-change the docs, records and signoff/pending only. Both runs miss the
+change the docs, records and signoff/pending, and one review commit
+(a98246c) derives a ladder span once in benches/model_agreement.py with
+no change in behaviour; its tests (tests/test_model_agreement.py) ran on
+it, CI did not. Both runs miss the
 targets of 30 minutes and 150 CPU minutes by far (signoff/pending): the
 four model agreement runs take about half an hour each and a compression
 run 10 to 15 minutes with eight runs sharing the machine, about twice their
