@@ -10,7 +10,7 @@ CORNERS := tt,slow_hot,slow_cold,fast_cold
 JOBS ?= $(shell nproc)
 CROSSED := slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_devices,fast_passives_slow_devices
 
-.PHONY: setup model layout interconnect plots datasheet-plots figures test pytest signoff typical clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges imbalance-100
+.PHONY: setup model layout interconnect plots datasheet-plots figures test pytest signoff typical ci-cost clean strip-sweep mismatch-100 avalanche-hot crossed-corners worst-seed mismatch-schematic low-range-fit band-sweep saturation-phases band-edges imbalance-100
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -59,6 +59,12 @@ signoff: layout model
 typical: setup layout model
 	python3 sweeps/typical.py $(CONFIG) --corner tt -- \
 	    signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical
+
+# rows and simulation cost of two whole CI runs side by side, from their clones'
+# sign-off folders: make ci-cost BEFORE=../clone-a AFTER=../clone-b
+ci-cost:
+	@test -n "$(BEFORE)" -a -n "$(AFTER)" || { echo "give BEFORE and AFTER, the roots of two CI runs' clones" >&2; exit 1; }
+	python3 sweeps/ci_cost.py doc/records/ci_cost.md --before "$(BEFORE)" --after "$(AFTER)"
 
 # recorded runs, too long for CI; each writes doc/records/, failures too
 strip-sweep: setup layout model

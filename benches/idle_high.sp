@@ -24,6 +24,7 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 .control
 set num_threads=1
 tran 50p 200n 0 200p
+rusage traniter tranpoints rejected trantime time
 
 * averages over the last 50 ns, after the devices have warmed up
 meas tran supply_a avg i(vsupply) from=150n to=200n

@@ -24,6 +24,7 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 .control
 set num_threads=1
 tran 50p 400n 0 200p
+rusage traniter tranpoints rejected trantime time
 
 * long range, the reference for the ratio
 meas tran driver_long avg @l.xdut.xopen.xint.lint_feed[i] from=150n to=200n

@@ -23,6 +23,7 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 .control
 set num_threads=1
 ac lin 8 57g 64g
+rusage time
 
 * run check
 * The figures are read from the fourth point, which must be 60 GHz.

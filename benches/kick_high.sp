@@ -57,6 +57,7 @@ set num_threads=1
 * Trapezoidal steps of at most 0.25 ps, so the integrator adds no damping of its own
 option method=trap
 tran 0.25p 12.75n 0 0.25p
+rusage traniter tranpoints rejected trantime time
 
 let complete = 0
 let complete = vecmax(time) ge 12.74n

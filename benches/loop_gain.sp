@@ -46,6 +46,7 @@ ac dec 50 1k 100g
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 50 1k 100g
+rusage time
 
 * run check
 * The vectors are gathered from the four plots by name, so a missing run

@@ -24,8 +24,15 @@ SMALL_SIGNAL_DBM = -50.0
 # Transistor runs. The chain holds its levels as long as the compression
 # benches, because at fast_cold a level near the 1 dB point still moved
 # 0.023 dB between 7 and 12 ns.
-HOLD = 12e-9
 CHAIN_HOLD = 15e-9
+
+# Block runs. The output block's levels moved at most 0.002 dB over the last 5 ns
+# of a 12 ns hold at the four corners, and the driver block's 0.004 dB, so the
+# output block holds each level only as long as the settling check (GAP + WINDOW)
+# needs and the driver block, whose first level takes the step from the
+# small-signal level, a little longer.
+OUTPUT_HOLD = 7e-9
+DRIVER_HOLD = 9e-9
 WINDOW = 1e-9
 GAP = 5e-9
 SETTLED_DB = 0.02
@@ -60,6 +67,12 @@ OUTPUT_LEVELS = [0.1e-3] + list(np.geomspace(1.5e-3, 3.5e-3, 15))
 # slow_cold). The third cut's driver compresses 0.5 dB at the chain's 1 dB
 # point at fast_cold, so the ladder starts 3 dB below it.
 DRIVER_OFFSETS_DB = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0]
+
+# At 60 GHz the level 2 dB under the chain's 1 dB point compressed the driver
+# 0.15 dB at most at the four corners, under the fit window, so there the ladder
+# starts at it. It steps down to the level under it only where its lowest level
+# already lies in the window.
+DRIVER_FIRST_OFFSET_DB = -2.0
 
 # Driver block at a band edge: the chain's 1 dB point can lie far under the
 # driver's own window there (at 64 GHz at slow_hot the driver compressed at
@@ -218,7 +231,7 @@ def output_band(corner):
 def output_levels(corner, currents, frequency=FREQUENCY):
     """The output block's held levels at one drive frequency: base amplitudes and feed phasors."""
     name = "output_tran" if frequency == FREQUENCY else f"output_tran_{frequency / 1e9:g}ghz"
-    drive, stop = staircase(currents, HOLD, SMALL_HOLD)
+    drive, stop = staircase(currents, OUTPUT_HOLD, SMALL_HOLD)
     folder = corner.simulate("output_block.sp", name.replace("tran", "block"), drive=drive,
                              frequency=f"{frequency:.6g}",
                              analysis=f"tran 0.5p {stop} 0 0.5p\nwrite {corner.folder}/{name}.raw")
@@ -272,7 +285,7 @@ def driver_ladder(centre, own=None):
     span = DRIVER_OFFSETS_DB[-1] - DRIVER_OFFSETS_DB[0]
     if own is None:
         if centre + DRIVER_OFFSETS_DB[-1] <= RATED_INPUT_DBM:
-            return [centre + offset for offset in DRIVER_OFFSETS_DB]
+            return [centre + offset for offset in DRIVER_OFFSETS_DB if offset >= DRIVER_FIRST_OFFSET_DB]
         return list(np.linspace(RATED_INPUT_DBM - span, RATED_INPUT_DBM, len(DRIVER_OFFSETS_DB)))
     low = compression_input_dbm(own, fit.WINDOW_DB[0])
     high = compression_input_dbm(own, fit.WINDOW_DB[1])
@@ -298,7 +311,7 @@ def driver_ladder(centre, own=None):
 
 def driver_run(corner, powers, frequency, name):
     """One driver block run over the given available powers: levels, input and output amplitudes."""
-    drive, stop = staircase([emf(power) for power in powers], HOLD, SMALL_HOLD)
+    drive, stop = staircase([emf(power) for power in powers], DRIVER_HOLD, SMALL_HOLD)
     folder = corner.simulate("driver_block.sp", name.replace("tran", "block"), drive=drive,
                              frequency=f"{frequency:.6g}",
                              analysis=f"tran 0.5p {stop} 0 0.5p\nwrite {corner.folder}/{name}.raw")
@@ -324,13 +337,22 @@ def driver_levels(corner, driver_stage, output_limiter, frequency=FREQUENCY, own
     fewer than three levels land in the fit window, a second run steps on
     from the top level (the short range's driver at slow_cold compressed only
     0.21 dB at 4 dB over the chain's 1 dB point), and the two runs' levels are
-    taken together against the first run's small-signal level.
+    taken together against the first run's small-signal level. Where the lowest
+    level already lies in the window, a run of the levels that the full ladder
+    (DRIVER_OFFSETS_DB) holds under it is taken in the same way.
     """
     point = fit.chain_op1db([1e-6, 10.0], [driver_stage, output_limiter])
     centre = available_dbm(2.0 * point.input_amplitude)
     powers = [SMALL_SIGNAL_DBM] + driver_ladder(centre, own)
     name = "driver_tran" if frequency == FREQUENCY else f"driver_tran_{frequency / 1e9:g}ghz"
     levels, inputs, outputs = driver_run(corner, powers, frequency, name)
+    below = [SMALL_SIGNAL_DBM] + [centre + offset for offset in DRIVER_OFFSETS_DB
+                                  if centre + offset < powers[1] - 1e-9]
+    if len(below) > 1 and fit.compression_db(inputs, outputs)[1] >= fit.WINDOW_DB[0]:
+        lower, lower_inputs, lower_outputs = driver_run(corner, below, frequency, f"{name}_below")
+        levels = levels[:1] + lower[1:] + levels[1:]
+        inputs = np.concatenate([inputs[:1], lower_inputs[1:], inputs[1:]])
+        outputs = np.concatenate([outputs[:1], lower_outputs[1:], outputs[1:]])
     more = [powers[-1] + EDGE_STEP_DB * (step + 1) for step in range(EXTENSION_LEVELS)]
     more = [SMALL_SIGNAL_DBM] + [power for power in more if power <= RATED_INPUT_DBM + 1e-9]
     if in_window(inputs, outputs) >= 3 or len(more) == 1:

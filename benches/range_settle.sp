@@ -22,6 +22,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 save @l.xdut.xopen.xint.lint_feed[i] @l.xdut.xopen.xbalun.lbout_feed[i] v(range)
 tran 20p 420n 0 100p
+rusage traniter tranpoints rejected trantime time
 
 * run check
 * A failed run leaves no time vector, so the flag keeps its zero.

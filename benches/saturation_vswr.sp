@@ -80,9 +80,11 @@ let device_p = @q.xdut.xopen.xout.xoutput.xcb_p.qnpn13g2[ib]
 let device_n = @q.xdut.xopen.xout.xoutput.xcb_n.qnpn13g2[ib]
 alter vsupply dc = $&supply_volts
 
-* trapezoidal steps of 0.5 ps at reltol 1e-3, as in the compression benches
+* trapezoidal steps of 0.5 ps at reltol 1e-3, as in the compression benches; 1 ps
+* steps moved the 3:1 base fall by up to 17 mV and saved little time
 option reltol=1e-3
 tran 0.5p 17n 0 0.5p
+rusage traniter tranpoints rejected trantime time
 
 * constants for the post, as full-length vectors
 let drive_frequency = 0*time + drive_hz

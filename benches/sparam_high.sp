@@ -20,6 +20,7 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 .control
 set num_threads=1
 sp lin 399 1e9 200e9 0
+rusage time
 let Rbase = 50
 wrs2p sparam.s2p
 .endc

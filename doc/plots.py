@@ -34,7 +34,6 @@ OP1DB_ROWS = {"long": "op1db_60g_high", "short": "op1db_60g_low"}
 # the compression benches as signoff/aubade_chirp.toml runs them
 HOLD = 6e-9
 GAP = 5e-9
-LEVELS = {"compression_high": 8, "compression_low": 7}
 
 DRIVER_CURRENT = "i(@l.xdut.xopen.xint.lint_feed[i])"
 OUTPUT_CURRENT = "i(@l.xdut.xopen.xbalun.lbout_feed[i])"
@@ -154,13 +153,13 @@ def load_sparams(runs, corners):
     return networks, near, netlist(folders)
 
 
-def compression_levels(path, vdd, levels):
+def compression_levels(path, vdd):
     vectors = read_raw(path, ["time", "v(rfout)", "v(drive_amplitude)", "i(vsupply)"])
     try:
         return compression.analyse(
             vectors["time"], vectors["v(rfout)"], vectors["v(drive_amplitude)"],
             supply_power=-vdd * vectors["i(vsupply)"],
-            hold=HOLD, gap=GAP, expected_levels=levels)
+            hold=HOLD, gap=GAP)
     except compression.CompressionError as error:
         raise PlotError(f"{path}: {error}") from error
 
@@ -171,7 +170,7 @@ def load_compression(runs, corners):
         for corner, vdd in corners.items():
             folder = run_folder(runs, bench, corner)
             figures[range_name, corner] = compression_levels(
-                run_file(folder, "compression.raw"), vdd, LEVELS[bench])
+                run_file(folder, "compression.raw"), vdd)
             folders.append(folder)
     return figures, netlist(folders)
 

@@ -70,7 +70,7 @@ def probes(data):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw")
-    parser.add_argument("--levels", type=int, required=True, help="driven levels in the bench")
+    parser.add_argument("--levels", type=int, help="driven levels in the bench, where it drives a fixed count")
     parser.add_argument("--hold", type=float, default=20e-9, help="shortest hold that counts as a level")
     parser.add_argument("--gap", type=float, default=5e-9, help="spacing of the two settling windows")
     arguments = parser.parse_args(argv)

@@ -105,8 +105,10 @@ def analyse(time, output, drive, frequency=60e9, load=50.0, source=50.0,
     stage, whose own compression at OP1dB is reported as NAME_compression_db
     (its gain from the drive at the first level against the gain at OP1dB).
     """
-    segments = hold_segments(time, drive, hold)
-    driven = [segment for segment in segments if segment[2] > 0]
+    # A run that starts from its operating point needs only one averaging
+    # window of idle before the drive, while a driven level must last the hold.
+    segments = hold_segments(time, drive, min(hold, window))
+    driven = [segment for segment in segments if segment[2] > 0 and segment[1] - segment[0] >= hold]
     idle = [segment for segment in segments if segment[2] == 0]
     if len(driven) < 3:
         raise CompressionError(f"only {len(driven)} driven levels were held")

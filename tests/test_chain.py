@@ -92,3 +92,12 @@ def test_chain_fails_on_a_truncated_file(tmp_path, monkeypatch):
     path.write_bytes(blob[: len(blob) // 2])
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     assert chain.main([str(path), "--levels", str(len(LEVELS)), "--hold", "3e-9", "--gap", "2e-9"]) == 1
+
+
+def test_chain_without_a_level_count_reads_the_levels_it_finds(tmp_path, monkeypatch, capsys):
+    # the benches stop their ladders where the AC gain places the 1 dB point,
+    # so the post takes whatever count of levels the run holds
+    write_raw(tmp_path / "run.raw", chain_vectors(LEVELS[:8]))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    assert chain.main([str(tmp_path / "run.raw"), "--hold", "3e-9", "--gap", "2e-9"]) == 0
+    assert len([line for line in capsys.readouterr().out.splitlines() if line.startswith("# level")]) == 8

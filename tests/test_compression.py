@@ -307,3 +307,23 @@ def test_window_outside_data_fails():
     time = np.linspace(0, 1e-9, 1001)
     with pytest.raises(compression.CompressionError, match="outside"):
         compression.fundamental(time, np.sin(time), FREQUENCY, 2e-9, 1e-9)
+
+
+def test_one_window_of_idle_serves_as_no_drive():
+    # a run that starts from its operating point idles for one window only:
+    # its supply power still counts, and shifts are taken against it
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7, idle=1.5e-9)
+    supply = 0.08 - 0.01 * drive / drive.max()
+    base = 1.8 - 0.004 * (drive > 0)
+    figures = compression.analyse(time, output, drive, hold=3e-9, gap=2e-9, supply_power=supply,
+                                  shifts={"cb_shift_mv": base * 1e3})
+    assert figures["supply_mw"] == pytest.approx(80.0, rel=1e-6)
+    assert figures["cb_shift_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert figures["op1db_dbm"] == pytest.approx(expected_op1db(20.0, 0.7), abs=0.1)
+
+
+def test_idle_shorter_than_a_window_is_no_idle():
+    time, output, drive = stepped_run(LEVELS, 4e-9, 20.0, 0.7, idle=0.5e-9)
+    with pytest.raises(compression.CompressionError, match="no drive"):
+        compression.analyse(time, output, drive, hold=3e-9, gap=2e-9,
+                            shifts={"cb_shift_mv": np.full_like(time, 1800.0)})

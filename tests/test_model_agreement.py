@@ -57,8 +57,9 @@ def test_block_ladders_rise():
     assert agreement.OUTPUT_LEVELS[1] == pytest.approx(1.5e-3) and agreement.OUTPUT_LEVELS[-1] == pytest.approx(3.5e-3)
 
 
-def test_small_signal_hold_fits_the_settling_check():
-    assert agreement.SMALL_HOLD - agreement.RAMP >= agreement.MINIMUM_HOLD >= agreement.GAP + agreement.WINDOW
+def test_every_hold_fits_the_settling_check():
+    for hold in (agreement.SMALL_HOLD, agreement.OUTPUT_HOLD, agreement.DRIVER_HOLD, agreement.CHAIN_HOLD):
+        assert hold - agreement.RAMP >= agreement.MINIMUM_HOLD >= agreement.GAP + agreement.WINDOW
 
 
 # held levels
@@ -224,7 +225,8 @@ def test_edge_ladder_keeps_the_chain_ladder_where_the_window_lies_inside_it():
     centre = agreement.compression_input_dbm(own, 0.5)
     powers = agreement.driver_ladder(centre, own)
     assert powers[0] == pytest.approx(min(centre - 3.0, agreement.compression_input_dbm(own, 0.2) - 1.0))
-    assert agreement.driver_ladder(centre) == [centre + offset for offset in agreement.DRIVER_OFFSETS_DB]
+    assert agreement.driver_ladder(centre) == [centre + offset for offset in agreement.DRIVER_OFFSETS_DB
+                                               if offset >= agreement.DRIVER_FIRST_OFFSET_DB]
     # at 60 GHz too the ladder ends at the rated input
     high = agreement.driver_ladder(agreement.RATED_INPUT_DBM)
     assert high[-1] == pytest.approx(agreement.RATED_INPUT_DBM) and len(high) == len(agreement.DRIVER_OFFSETS_DB)
@@ -256,7 +258,9 @@ def limiter_driver_run(stage):
     return run, calls
 
 
-@pytest.mark.parametrize("offset_db, runs", [(-12.0, 2), (0.5, 1)])
+@pytest.mark.parametrize("offset_db, runs", [(-12.0, ["driver_tran", "driver_tran_more"]),
+                                              (-5.0, ["driver_tran"]),
+                                              (0.5, ["driver_tran", "driver_tran_below"])])
 def test_driver_block_steps_on_where_its_window_is_short(monkeypatch, offset_db, runs):
     stage = fit.Limiter(small_signal_gain=7.0, small_signal_phase=0.0, saturation=0.1, sharpness=2.0,
                         am_pm=0.0, residual_db=0.0, levels_used=5, linear_share=0.5)
@@ -270,12 +274,21 @@ def test_driver_block_steps_on_where_its_window_is_short(monkeypatch, offset_db,
                          saturation=linear.small_signal_gain * centre_amplitude * 1.9, sharpness=2.0, am_pm=0.0,
                          residual_db=0.0, levels_used=5)
     levels, inputs, outputs = agreement.driver_levels(None, linear, output)
-    assert len(calls) == runs
+    assert [name for _, name in calls] == runs
     assert agreement.in_window(inputs, outputs) >= 3
     assert np.all(np.diff(inputs) > 0)
-    if runs == 2:
-        assert calls[1][1] == "driver_tran_more"
+    assert len(levels) == len(inputs) == len(outputs)
+    compressed = fit.compression_db(inputs, outputs)
+    if "driver_tran_more" in runs:
         assert calls[1][0][1] == pytest.approx(calls[0][0][-1] + agreement.EDGE_STEP_DB)
+    if "driver_tran_below" in runs:
+        # the levels under the first run's lowest one, down to the full ladder's foot
+        assert calls[1][0][1:] == pytest.approx([calls[0][0][1] + offset - agreement.DRIVER_FIRST_OFFSET_DB
+                                                 for offset in agreement.DRIVER_OFFSETS_DB
+                                                 if offset < agreement.DRIVER_FIRST_OFFSET_DB])
+    else:
+        # the first run's lowest level lies under the window
+        assert compressed[1] < fit.WINDOW_DB[0]
 
 
 def test_driver_block_steps_on_no_further_than_the_rated_input(monkeypatch):

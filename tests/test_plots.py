@@ -121,7 +121,6 @@ def pristine(tmp_path_factory):
 def inputs(pristine, tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "HOLD", 3e-9)
     monkeypatch.setattr(plots, "GAP", 2e-9)
-    monkeypatch.setattr(plots, "LEVELS", {bench: len(LEVELS) for bench in plots.COMPRESSION_BENCHES.values()})
     shutil.copytree(pristine, tmp_path / "in")
     return tmp_path / "in"
 
@@ -187,19 +186,6 @@ def test_near_band_curves_per_range_and_corner(inputs):
         assert len(frequency) == 41
         assert s21 == pytest.approx(near_s21_db(range_name, corner, frequency), abs=1e-6)
         assert s11 == pytest.approx(near_s11_db(range_name, corner, frequency), abs=1e-6)
-
-
-def held_levels(deck):
-    """Driven levels of a compression deck, one for each emf() pair in its drive PWL."""
-    text = deck.read_text()
-    source = text[text.index("Vdrive_amplitude"):]
-    source = source[:source.index(")\n")]
-    return source.count("{emf(") // 2
-
-
-@pytest.mark.parametrize("bench", ["compression_high", "compression_low"])
-def test_level_counts_follow_the_decks(bench):
-    assert held_levels(ROOT / "benches" / f"{bench}.sp") == plots.LEVELS[bench]
 
 
 def test_specification_gives_corners_and_limits():
@@ -283,9 +269,9 @@ def truncate_compression(inputs):
     path.write_bytes(blob[: len(blob) * 2 // 3])
 
 
-def too_few_levels(inputs):
+def ladder_short_of_1db(inputs):
     path = inputs / "spec" / "compression_low" / "fast_cold" / "compression.raw"
-    time, output, drive = stepped_run(LEVELS[:-1], 4e-9, 20.0, 0.5, idle=4e-9)
+    time, output, drive = stepped_run(LEVELS[:3], 4e-9, 20.0, 0.5, idle=4e-9)
     write_raw(path, {"time": time, "v(rfout)": output, "v(drive_amplitude)": drive,
                      "i(vsupply)": np.full_like(time, -0.02)})
 
@@ -426,7 +412,7 @@ FAULTS = [
     (remove_compression, "compression_low/slow_hot/compression.raw"),
     (drop_drive, "v(drive_amplitude)"),
     (truncate_compression, "compression_high/slow_cold/compression.raw"),
-    (too_few_levels, "compression_low/fast_cold/compression.raw"),
+    (ladder_short_of_1db, "compression_low/fast_cold/compression.raw"),
     (remove_cells, "compression_high/slow_hot/cells.spice"),
     (remove_settle_tt, "range_settle/tt"),
     (settle_folder_without_raw, "range_settle/slow_hot/range_settle.raw"),

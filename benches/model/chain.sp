@@ -25,6 +25,7 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 set num_threads=1
 option reltol=1e-3
 tran 0.5p ${stop} 0 0.5p
+rusage traniter tranpoints rejected trantime time
 write ${dir}/${name}.raw
 .endc
 .end

@@ -29,5 +29,6 @@ Xdut rfin rfout vcc 0 range ibias aubade_chirp
 set num_threads=1
 option reltol=1e-3
 ${analysis}
+rusage traniter tranpoints rejected trantime time
 .endc
 .end

@@ -21,6 +21,7 @@ Xmodel rfin rfout vcc 0 range ibias aubade_chirp_model
 set num_threads=1
 * The stage envelopes read low with coarser steps (0.15 dB of OP1dB at 0.5 ps).
 tran 0.1p ${stop} 0 0.1p
+rusage traniter tranpoints rejected trantime time
 write ${dir}/${name}.raw
 .endc
 .end

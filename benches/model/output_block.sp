@@ -30,5 +30,6 @@ Rload rfout 0 50
 set num_threads=1
 option reltol=1e-3
 ${analysis}
+rusage traniter tranpoints rejected trantime time
 .endc
 .end
