@@ -479,3 +479,38 @@ drive) belongs to the power-down mode and stands in signoff/pending.
        extracted cbn carried 44.1 fF to ground against 22.9 fF on cbp.
      - Two 2 pF halves in anti-parallel, mirrored about the axis.
      - Extracted 32.9 and 33.0 fF on cbp and cbn; the imbalance rows.
+
+Review of the finished third cut
+--------------------------------
+
+The landed version with the switched long-range divider legs (4637377) was
+reviewed by reading its netlists and a clean-clone CI run and by runs that CI
+does not make, and the plan's new sections (one regulated CB base network for
+both ranges, CI at the cost of its physics) were then read by hand
+arithmetic. Cases N1 to N10 belong to the regulated CB base and the
+power-down mode, which are not built yet, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - N11
+     - major
+     - CI could not land on a 2-core machine: 285 CPU minutes on the machine
+       that measured them, and the new rows of the regulated CB base add
+       about 84 more, while running work side by side saves wall time and
+       no CPU.
+     - Each run's cost is tabled before it is committed. Compression starts
+       from its operating point and holds only the grid levels around the
+       1 dB point that its AC gain predicts; the model's block runs hold
+       each level as long as its settling check needs and start the
+       driver's ladder under its fit window. The budget is the wall time of
+       `.ci/run` on 2 cores.
+     - The cost table in the design notes (CI at the cost of its physics),
+       doc/records/ci_cost.md (make ci-cost) and the clean-clone CI on
+       2 cores, timed in the README.

@@ -35,7 +35,7 @@ schematic, and the transformers are models. The model row compares the
 Verilog-A model, fitted at each corner from block runs of the extracted
 stages, with a separate transistor run. The benches and corners are those of
 signoff/aubade_chirp.toml, and the table is written by doc/figures.py from
-the clean-clone CI run of commit 0754be6 (see the end of this README), with
+the clean-clone CI run of commit b89f29d (see the end of this README), with
 each row's status as signoff gave it. signoff marks every row "on the
 schematic" because the bias mirror, a cell of every bench, is not drawn; the
 stages are extracted. doc/datasheet.md gives the electrical characteristics
@@ -65,7 +65,7 @@ with their curves.
 | S21 at 60 GHz, high range, over mismatch | specification | at least 12 dB | 33.89 to 34.56 (10 samples) |  |  |  | sparam_high | met |
 | Supply power, high range, no drive, over mismatch | specification | at most 70 mW | 62.0 to 68.7 (10 samples) |  |  |  | idle_high | met |
 | Supply power, low range, no drive, over mismatch | specification | at most 37 mW | 31.9 to 36.2 (10 samples) |  |  |  | idle_low | met |
-| Model against transistors, high-range OP1dB, absolute difference | specification | at most 1 dB | 0.11 | 0.03 | 0.11 | 0.05 | model_agreement | met |
+| Model against transistors, high-range OP1dB, absolute difference | specification | at most 1 dB | 0.11 | 0.04 | 0.11 | 0.05 | model_agreement | met |
 | Largest S11 from 57 to 64 GHz, high range | stretch | at most -10 dB | -12.94 | -13.61 | -13.29 | -12.29 | sparam_high | met (stretch) |
 | Largest S11 from 57 to 64 GHz, low range | stretch | at most -10 dB | -14.69 | -19.07 | -16.87 | -11.06 | sparam_low | met (stretch) |
 | Half the S21 spread from 57 to 64 GHz, high range | stretch | at most 1 dB (tt) | 1.14 |  |  |  | sparam_high | missed (stretch) |
@@ -101,7 +101,7 @@ with their curves.
 | Phase imbalance of the output-stage collectors, over mismatch | project | at most 20 degrees | 0.3 to 2.5 (10 samples) |  |  |  | imbalance | met |
 | Centre of the model's output-stage band-pass, fitted to its block run | project | at least 55 GHz, at most 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | output_band | met |
 
-(Written by doc/figures.py from the clean-clone CI run of commit 0754be6.)
+(Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
 <!-- figures.py:end -->
 
 Every binding row of the specification holds at its corners. One project row
@@ -224,7 +224,7 @@ the bypass cells, so their Vcb is the figure to hold under BVcbo.
 | mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
 | mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
 
-(Written by doc/figures.py from the clean-clone CI run of commit 0754be6.)
+(Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
 <!-- figures.py:end -->
 
 Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.54 V (64 GHz, 90
@@ -376,7 +376,7 @@ at slow_hot or fast_cold and a stretch row are printed with their tt figure
 and gate nothing; the job fails when a run fails or a row that applies at tt
 misses, unless signoff/pending holds that row open, which it prints as
 open (as `signoff run` gives SIGNOFF OPEN). `make typical BENCHES="sparam_high idle_high"` narrows it, and
-`make typical BENCHES=model_agreement` adds the model's half-hour run. Then
+`make typical BENCHES=model_agreement` adds the model's run (about 7 CPU minutes at tt). Then
 `make test` is the whole check.
 
 | Command | What it does |
@@ -389,6 +389,7 @@ open (as `signoff run` gives SIGNOFF OPEN). `make typical BENCHES="sparam_high i
 | `make figures RUN_NAME="..."` | rewrites the figure tables of this README and of the datasheet from the last `make signoff` and the band records (doc/figures.py), naming the run |
 | `make typical` | runs the driver's transistor benches (all, or those in BENCHES) at the typical corner on JOBS cores, prints their figures and judges each row where it applies |
 | `make test` | runs the measurement tests, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/ |
+| `make ci-cost BEFORE=DIR AFTER=DIR` | writes doc/records/ci_cost.md from the sign-off folders of two whole CI runs (their clones' roots): each bench's simulation cost per corner and every row of every configuration side by side |
 | `make strip-sweep` | the strip and the emitter-return inductances at half and twice their values, alone and together: mu and kick at fast_cold, compression at slow_hot |
 | `make mismatch-100` | the no-drive supply power over 100 mismatch samples at tt |
 | `make avalanche-hot` | long-range compression at 2.625 V and 85 C, with peak voltages and CB base shift |
@@ -405,7 +406,10 @@ The recorded runs keep their output in doc/records, failures too, each with
 the commit it ran on and whether it passed; every record target takes
 JOBS=N cores (the machine's by default), so records run side by side should
 share the cores between them. doc/design_notes.md (Recorded runs) gives
-what each says. In short, on this version: into 3:1 at eight phases and at
+what each says. The records that run the compression benches or the model
+bench (avalanche-hot, worst-seed, strip-sweep, low-range-fit, band-edges and
+band-sweep) ran before commit 7003d57 placed the compression ladders by the
+AC gain and shortened the block runs, and were not rerun. In short: into 3:1 at eight phases and at
 57, 60 and 64 GHz the output CB Vcb stays at or under 3.54 V and the CB
 bases fall at most 85.8 mV (saturation-phases, passed); the imbalance over
 100 samples of another seed stays within every row (imbalance-100, passed);
@@ -449,36 +453,31 @@ ngspice's raw files through spicelib, which is licensed under the GPL 3.0.
 CI runs `.ci/run`, which installs make (and KLayout's Python module where
 $PYTHON_EXE lacks it), runs `make typical` narrowed to its short benches
 (`BENCHES="sparam_high idle_high idle_low range_settle loop_gain"`) as a new
-user would, and calls `make test`. It runs the narrowed job and not the
-whole one because the whole run is already far over its CPU budget, and
-make test runs every bench at every corner anyway.
+user would, and calls `make test`. The whole make typical would only run
+the typical corner's long benches a second time, since make test runs
+every bench at every corner.
 
-The last whole clean-clone run, of commit 0754be6 on this project's 8-core
-machine (`nproc` 8) with ../shared beside the clone and an empty HOME, ran
-to its end under `set -e` in 55.3 minutes of wall time and 285.7 CPU
-minutes (user plus system; `time` around `.ci/run`), while make band-edges
-ran two simulations beside it throughout and make band-sweep six in its
-last five minutes: make typical (narrowed) exited 0, pytest 451
-passed, the lock check PASS, six configurations SIGNOFF PASS, and
-aubade_chirp SIGNOFF OPEN, because its only miss (the 3:1 base fall at tt,
-44 of 45 rows) stands in signoff/pending; faults 3 of 3. Its values.csv is
-identical to that of the clean-clone run of e65e68f (48.6 minutes, 303.8
-CPU minutes, the machine otherwise idle): the commits between change the
-model's saturation law across the band and its block runs' ladders at the
-band edges, neither of which moves a 60 GHz figure. Commits after 0754be6
-change the docs, records and signoff/pending, and one review commit
-(a98246c) derives a ladder span once in benches/model_agreement.py with
-no change in behaviour; its tests (tests/test_model_agreement.py) ran on
-it, CI did not. Both runs miss the
-targets of 30 minutes and 150 CPU minutes by far (signoff/pending): the
-four model agreement runs take about half an hour each and a compression
-run 10 to 15 minutes with eight runs sharing the machine, about twice their
-time alone. At 286 CPU minutes a 2-core machine would need about 2.4
-hours, over CI's 120 minutes (an estimate, not a run).
+CI is budgeted by the wall time of `.ci/run` on two cores, because a later
+machine may have only two and CI has 120 minutes. The last whole
+clean-clone run, of commit b89f29d on this project's 8-core machine pinned
+to two cores (`taskset -c 0,1 bash .ci/run`, ../shared beside the clone, an
+empty HOME, the rest of the machine idle), exited 0 in 49.1 minutes of wall
+time and 94.9 CPU minutes (user plus system, `time` around `.ci/run`):
+make typical (narrowed) exited 0, pytest 476 passed, the lock check PASS,
+six configurations SIGNOFF PASS, and aubade_chirp SIGNOFF OPEN, because its
+only miss (the 3:1 base fall at tt, 44 of 45 rows) stands in
+signoff/pending; faults 3 of 3. The same run of commit 4637377, before the
+compression ladders and the model's block runs were cut, took 127.9 CPU
+minutes (28.4 minutes on five cores). Every row of every configuration in
+the two runs agrees within 0.0031 dB, and no row moved outside the
+tolerances of doc/records/ci_cost.md (make ci-cost), which also tables each
+bench's cost at each corner; doc/design_notes.md (CI at the cost of its
+physics) says what was cut and what was tried and not kept. The run misses
+the specification's aim of 30 minutes on two cores (signoff/pending); its
+time on eight cores is that of the CI run that lands this version.
 
-A fresh clone's whole `make typical` (commit e65e68f, JOBS=6, an empty
-HOME, with two record simulations beside it on the 8-core machine) exited 0
-in 10.6 minutes of wall time and 51.3 CPU minutes: 28 rows met where they
-apply, twelve rows bound at slow_hot or fast_cold, or stretch rows, printed
-only, and the 3:1 base fall at tt printed as missed and open in
-signoff/pending.
+A fresh clone's whole `make typical` (commit b89f29d, an empty HOME, the
+machine's 8 cores and nothing else running) exited 0 in 2.9 minutes of wall
+time and 19.2 CPU minutes: 28 rows met where they apply, the rows bound at
+slow_hot or fast_cold and the stretch rows printed only, and the 3:1 base
+fall at tt printed as missed and open in signoff/pending.

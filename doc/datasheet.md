@@ -99,7 +99,7 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | Output CB base fall | -10 dBm available, 50 ohm, long range | 25.4 | 50.2 | 54.0 | mV | saturation, extracted |
 | Output CB base fall | -10 dBm available, 50 ohm, short range | 10.8 | 102.9 | 150.4 | mV | saturation_low, extracted |
 | Centre of the output stage's fitted band-pass | its block run | 58.27 | 60.91 | 63.51 | GHz | output_band, extracted |
-| Model against transistors, OP1dB | 60 GHz, long range | 0.03 | 0.11 | 0.11 | dB | model_agreement, model and extracted |
+| Model against transistors, OP1dB | 60 GHz, long range | 0.04 | 0.11 | 0.11 | dB | model_agreement, model and extracted |
 | Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 2.79 | | 3.54 | V | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 23.1 | | 85.8 | mV | saturation_vswr, extracted, 12 runs |
 | Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
@@ -108,7 +108,7 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.57, slow_hot 64 GHz 5.31, fast_cold 57 GHz 10.16, fast_cold 64 GHz 8.49 dBm) | 5.31 | | 10.16 | dBm | make band-edges, extracted |
 | Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.25 | | 0.82 | dB | make band-edges, model and extracted |
 
-(Written by doc/figures.py from the clean-clone CI run of commit 0754be6.)
+(Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
 <!-- figures.py:end -->
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
@@ -126,9 +126,10 @@ corner.
 
 The mirror loop's margins are the least of the two ranges at each corner,
 and its range is over the corners of those least values. The table is
-written by doc/figures.py from the clean-clone CI run of commit 0754be6 and,
+written by doc/figures.py from the clean-clone CI run of commit b89f29d and,
 for the band, from make band-edges and make band-sweep (both commit
-0754be6, both passed). The
+0754be6, both passed, run before the model bench's block runs were
+shortened and not rerun). The
 flatness rows are specified at tt only, and both stretch figures miss there
 (half the S21 spread 1.14 dB long and 1.01 dB short). The short range has
 no switched CB leg, so its bases fall up to 150 mV at the rated input into
@@ -149,7 +150,9 @@ and sparam_low, extracted stages):
 ![S-parameters](s_parameters.png)
 
 Output power, gain and power-added efficiency against available input power
-at 60 GHz (compression_high and compression_low, extracted stages), with
+at 60 GHz (compression_high and compression_low, extracted stages; each
+corner holds the small-signal level and the three or four levels 2 dB apart
+around its own 1 dB point), with
 the output power and PAE held at the rated input of -10 dBm (crosses,
 saturation and saturation_low):
 
@@ -191,13 +194,14 @@ model_cards.spice. The fitted values at tt are:
 | quality_factor | | 4.11 | 4.44 | 3.96 | 3.99 |
 | gain | V/V | 6.09 | 4.41 | 17.69 | 12.22 |
 | saturation | V | 0.091 | 1.342 | 2.02 | 1.22 |
-| sharpness | | 4.01 | 0.60 | 1.91 | 1.07 |
-| am_pm | degrees/dB | -1.15 | 16.16 | -11.97 | -1.94 |
+| sharpness | | 3.98 | 0.60 | 1.91 | 1.07 |
+| am_pm | degrees/dB | -1.15 | 16.16 | -11.98 | -1.94 |
 | linear_share | | 0.64 | 0.00 | 0.00 | 0.51 |
 
 (Typed from model_cards.spice of the long-range model_agreement run at tt of
-the clean-clone CI run of commit e65e68f, whose cards the run of 0754be6
-repeats with a zero curvature added, and of the short-range run at tt of
+the clean-clone CI run of commit b89f29d, whose block runs hold their levels
+for less time than those of e65e68f, which moved the driver's sharpness from
+4.01 to 3.98 and no other value by more than 0.01, and of the short-range run at tt of
 make low-range-fit, commit b9c5fad; both fitted to the extracted stages at
 60 GHz, with no frequency exponent or curvature.) The driver's input
 resistance is 50 ohm and its output resistance 1 ohm, the output stage's

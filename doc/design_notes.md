@@ -753,11 +753,81 @@ radar that runs its chirp saturated therefore saves power in the short
 range but hardly any output power. No change was made in this version
 (signoff/pending).
 
+## CI at the cost of its physics
+A clean clone of 4637377 ran `.ci/run` in 28.4 minutes and 127.9 CPU
+minutes on this 8-core machine, pinned to five cores (`taskset -c 3-7`, an
+empty HOME, ../shared beside it), with ngspice behind a wrapper that
+appended `rusage all` to each analysis of each deck and timed each process.
+ngspice took 121.8 of those minutes, spent as below (analysis CPU seconds
+summed over each bench's runs). The 285 CPU minutes quoted for the same
+commit were measured on another machine.
+
+| Bench | Runs | Simulated ns a run | CPU s before | CPU s after |
+|---|---|---|---|---|
+| model_agreement | 4 | 360 before (output block 187, driver block 103, chain 52, model chain 18), 252 after (112, 70, 52, 18) | 2899 | 2053 |
+| saturation_vswr | 21 | 17 | 1307 | 1243 |
+| compression_high | 4 | 128 before, 59.5 or 74.5 after | 1242 | 712 |
+| compression_low | 4 | 118 before, 59.5 or 74.5 after | 1025 | 585 |
+| saturation, saturation_low | 8 | 17 | 464 | 434 |
+| kick_high, kick_low | 8 | 12.75 at 0.25 ps | 303 | 260 |
+| the rest | 90 | | 68 | 62 |
+| all | | | 7309 | 5349 |
+
+The after column comes from the clean-clone CI run of commit b89f29d on two
+cores (`taskset -c 0,1`), whose ngspice took 89 CPU minutes of its 94.9;
+make ci-cost wrote both columns per corner, with timepoints and Newton
+iterations, into doc/records/ci_cost.md. Runs that did not change cost 5% to
+15% less there than in the run before, which shared five cores. The rows of
+both runs agree within 0.0031 dB (the model agreement) and are otherwise
+equal to the fourth digit; no row is outside its tolerance.
+
+What changed:
+- Compression starts from the operating point with one 1.5 ns idle window
+  (the measurement now takes an idle span of one averaging window). The
+  control block runs a 60 GHz AC analysis first, predicts the input 1 dB
+  point from the gain (long range -24.5 dBm at 33.3 dB, falling 0.67 dB a
+  dB of gain, the four corners within 0.34 dB; short range -22.8 dBm at
+  27.5 dB, 0.37 dB a dB, within 0.94 dB), and steps the even-dBm grid from
+  1.5 dB under that point to 1.5 dB over it. The levels are those of the old
+  ladder, so every figure read at them is the same: OP1dB moved at most
+  0.0007 dB (short range, fast_cold) and every other row less. A ladder
+  that misses the 1 dB point fails the post as before.
+- The output block holds its levels 7 ns instead of 12; they moved at most
+  0.002 dB over the last 5 ns of the longer hold, and 0.006 dB at 7 ns
+  (slow_hot, first level), against the 0.02 dB check. The driver block
+  holds 9 ns and starts 2 dB under the chain's 1 dB point instead of 3
+  (the dropped level compressed the driver at most 0.10 dB at the four
+  corners, under the fit window); where its lowest level lies in the
+  window it runs the levels under it as a second run. The model's OP1dB
+  error moved by at most 0.0031 dB at the four corners.
+- First attempt, not kept: the compression run stopped by `stop when` at
+  the end of each level and resumed only while the gain read in the
+  control block was short of 1.1 dB of compression, which would hold three
+  levels at most corners. After `resume` in runs of 60 ns or more, ngspice
+  45 wrote two or three of the 32 saved vectors under garbled names
+  (freed memory), though `delete` removed only the stop points by number and
+  a 10 ns run of the same deck wrote every name. The ladder's end is
+  therefore predicted too.
+- Second attempt, not kept: the saturation runs at 1 ps steps. At fast_cold
+  into 3:1 the output CB base fall changed by up to 17.4 mV (85.8 against
+  68.5 mV at 57 GHz, 90 degrees) and the CB Vcb peak by up to 24 mV, while
+  each run saved only 3% to 16% of its time, since the step is set by the
+  truncation error there (3600 rejected timepoints at 0.5 ps). They stay
+  at 0.5 ps.
+- Kept as they were: the saturation hold (three self-heating time constants,
+  read at its end), the kick runs at 0.25 ps (the ring Q), the chain's
+  15 ns holds (a level near the 1 dB point at fast_cold still moved 0.023 dB
+  between 7 and 12 ns) and the sample counts.
+
 ## Recorded runs
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages unless it says otherwise). Each record
 names the commit it ran on and whether it passed; the circuits, layout and
-benches are the same at every commit named below.
+benches are the same at every commit named below. Commit 7003d57 changed the
+compression benches' ladders and the model bench's block runs (CI at the cost
+of its physics); the records below that run them (avalanche-hot,
+worst-seed, strip-sweep, low-range-fit, band-edges, band-sweep) ran before
+it and were not rerun.
 - mismatch-100 (dc2101a, failed): the no-drive supply power over 100 samples
   at tt reaches 71.0 mW in the long range (one sample over 70 mW) and
   36.2 mW in the short range.
