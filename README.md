@@ -474,7 +474,8 @@ tolerances of doc/records/ci_cost.md (make ci-cost), which also tables each
 bench's cost at each corner; doc/design_notes.md (CI at the cost of its
 physics) says what was cut and what was tried and not kept. The run misses
 the specification's aim of 30 minutes on two cores (signoff/pending); its
-time on eight cores is that of the CI run that lands this version.
+time on eight cores is that of the CI run that lands this version. Commits
+after b89f29d change only docs, records and signoff/pending.
 
 A fresh clone's whole `make typical` (commit b89f29d, an empty HOME, the
 machine's 8 cores and nothing else running) exited 0 in 2.9 minutes of wall
