@@ -185,13 +185,13 @@ predicts there, up to the rated input of -10 dBm and no further; where
 the driver stays short of its window by then (64 GHz at slow_hot, 0.38 dB
 at the rated input), its saturation there is the least that the run
 allows, so the model's driver compresses at least as much as the
-transistors (doc/design_notes.md). make band-edges (commit 0754be6,
-passed) then holds the model within 0.82 dB of the transistors at both
+transistors (doc/design_notes.md). make band-edges (commit 00abd16,
+passed) then holds the model within 0.68 dB of the transistors at both
 edges at slow_hot and fast_cold, the largest miss at 57 GHz at slow_hot
-(5.75 against 6.57 dBm, the model low); the transistors give at least
+(5.94 against 6.62 dBm, the model low); the transistors give at least
 5.31 dBm at the band edges (64 GHz, slow_hot). The short-range fit at
 60 GHz agrees with its transistors within 0.52 dB at every corner (make
-low-range-fit, commit 0754be6, passed).
+low-range-fit, commit 00abd16, passed).
 
 The model follows the transistors in a planted fault too. output_tune makes
 the output balun's tuning capacitor 5.7 um square instead of 7.5 um, and the
@@ -406,32 +406,32 @@ The recorded runs keep their output in doc/records, failures too, each with
 the commit it ran on and whether it passed; every record target takes
 JOBS=N cores (the machine's by default), so records run side by side should
 share the cores between them. doc/design_notes.md (Recorded runs) gives
-what each says. The records that run the compression benches or the model
-bench (avalanche-hot, worst-seed, strip-sweep, low-range-fit, band-edges and
-band-sweep) ran before commit 7003d57 placed the compression ladders by the
-AC gain and shortened the block runs, and were not rerun. In short: into 3:1 at eight phases and at
-57, 60 and 64 GHz the output CB Vcb stays at or under 3.54 V and the CB
-bases fall at most 85.8 mV (saturation-phases, passed); the imbalance over
-100 samples of another seed stays within every row (imbalance-100, passed);
-the short-range model agrees with its transistors within 0.52 dB at every
-corner (low-range-fit, passed); every binding row holds at the crossed
-corners (crossed-corners, passed). Four records fail. avalanche-hot fails
-only on the driver-compression row, which binds at slow_hot and reads
-0.31 dB at 2.625 V and 85 C, while the output CB bases there move 6.2 mV and
-OP1dB is 7.28 dBm. The other three stand in signoff/pending: one of 100 mismatch samples (mismatch-100) and one of the
-ten schematic samples (mismatch-schematic) draw more than 70 mW at no drive
-in the long range; at slow_hot over the worst-seed samples OP1dB holds but
-the driver compresses up to 0.24 dB and two samples find no operating point
-(worst-seed). On commit 0754be6 the model's band-edge fit holds within
-0.82 dB of the transistors at 57 and 64 GHz at slow_hot and fast_cold
-(band-edges, passed), the model's least OP1dB from 57 to 64 GHz is
-5.56 dBm long and -0.57 dBm short, both at 64 GHz at slow_hot
-(band-sweep, passed), and the short-range model agrees with its
-transistors within 0.52 dB at every corner (low-range-fit, passed). make
-strip-sweep ran again on 0754be6 with the same figures as its earlier
-round: mu and the kick Q hold in all six cases, and the driver-compression
-row fails with the emitter returns at twice their drawn inductance, alone
-or with the strips (signoff/pending).
+what each says. Commit 7003d57 placed the compression ladders by the AC gain
+and shortened the model's block runs; avalanche-hot, worst-seed,
+low-range-fit, strip-sweep and band-edges ran again on 00abd16, whose
+circuits and benches are those of b89f29d, and band-sweep did not. In
+short: into 3:1 at eight phases and at 57, 60 and 64 GHz the output CB Vcb
+stays at or under 3.54 V and the CB bases fall at most 85.8 mV
+(saturation-phases, passed); the imbalance over 100 samples of another seed
+stays within every row (imbalance-100, passed); the short-range model
+agrees with its transistors within 0.52 dB at every corner (low-range-fit,
+passed); every binding row holds at the crossed corners (crossed-corners,
+passed); the model's least OP1dB from 57 to 64 GHz is 5.56 dBm long and
+-0.57 dBm short, both at 64 GHz at slow_hot (band-sweep, commit 0754be6,
+passed); the model holds within 0.68 dB of the transistors at 57 and
+64 GHz at slow_hot and fast_cold (band-edges, passed). Five records fail. avalanche-hot fails only on
+the driver-compression row, which binds at slow_hot and reads 0.31 dB at
+2.625 V and 85 C, while the output CB bases there move 6.2 mV and OP1dB is
+7.28 dBm, the same figures as with the old fixed ladder. The other four
+stand in signoff/pending: one of 100 mismatch samples (mismatch-100) and one
+of the ten schematic samples (mismatch-schematic) draw more than 70 mW at no
+drive in the long range; at slow_hot over the worst-seed samples OP1dB holds
+but the driver compresses up to 0.24 dB and three samples find no operating
+point, one more than before the compression decks gained their AC run
+(worst-seed); with the emitter returns at twice their drawn inductance,
+alone or with the strips, the driver compresses 0.39 and 0.45 dB at the
+chain's OP1dB at slow_hot (strip-sweep, whose mu and kick Q hold in all six
+cases and whose compression figures equal those of 0754be6).
 
 `signoff` is a tool this project needs and does not contain. It runs the
 benches at the typical, slow and fast corners of process, supply and

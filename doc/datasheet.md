@@ -105,8 +105,8 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
 | Least OP1dB from 57 to 64 GHz | long range, behavioural model | 5.56 | 7.70 | 8.81 | dBm | make band-sweep, model fitted to the extracted stages |
 | Least OP1dB from 57 to 64 GHz | short range, behavioural model | -0.57 | 2.49 | 7.66 | dBm | make band-sweep, model fitted to the extracted stages |
-| OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.57, slow_hot 64 GHz 5.31, fast_cold 57 GHz 10.16, fast_cold 64 GHz 8.49 dBm) | 5.31 | | 10.16 | dBm | make band-edges, extracted |
-| Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.25 | | 0.82 | dB | make band-edges, model and extracted |
+| OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.62, slow_hot 64 GHz 5.31, fast_cold 57 GHz 10.16, fast_cold 64 GHz 8.50 dBm) | 5.31 | | 10.16 | dBm | make band-edges, extracted |
+| Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.24 | | 0.68 | dB | make band-edges, model and extracted |
 
 (Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
 <!-- figures.py:end -->
@@ -127,9 +127,9 @@ corner.
 The mirror loop's margins are the least of the two ranges at each corner,
 and its range is over the corners of those least values. The table is
 written by doc/figures.py from the clean-clone CI run of commit b89f29d and,
-for the band, from make band-edges and make band-sweep (both commit
-0754be6, both passed, run before the model bench's block runs were
-shortened and not rerun). The
+for the band, from make band-edges (commit 00abd16, passed) and make
+band-sweep (commit 0754be6, passed, run before the model bench's block runs
+were shortened and not rerun). The
 flatness rows are specified at tt only, and both stretch figures miss there
 (half the S21 spread 1.14 dB long and 1.01 dB short). The short range has
 no switched CB leg, so its bases fall up to 150 mV at the rated input into
@@ -161,9 +161,9 @@ saturation and saturation_low):
 OP1dB across the band from the behavioural model, fitted at each corner
 with its saturation law from block runs at 57 and 64 GHz (make band-sweep,
 commit 0754be6), with the transistor OP1dB of the long range at 57 and
-64 GHz at slow_hot and fast_cold (make band-edges, same commit), where the
-model lies within 0.82 dB of the transistors (at 57 GHz at slow_hot, the
-model low):
+64 GHz at slow_hot and fast_cold (make band-edges, commit 00abd16, whose
+model bench holds shorter block runs), where the model lies within 0.68 dB
+of the transistors (at 57 GHz at slow_hot, the model low):
 
 ![Band sweep](band_sweep.png)
 

@@ -823,11 +823,11 @@ What changed:
 The long runs are make targets, and their output is kept in doc/records
 (every one on the extracted stages unless it says otherwise). Each record
 names the commit it ran on and whether it passed; the circuits, layout and
-benches are the same at every commit named below. Commit 7003d57 changed the
-compression benches' ladders and the model bench's block runs (CI at the cost
-of its physics); the records below that run them (avalanche-hot,
-worst-seed, strip-sweep, low-range-fit, band-edges, band-sweep) ran before
-it and were not rerun.
+benches are the same at every commit named below, except that commit 7003d57
+changed the compression benches' ladders and the model bench's block runs
+(CI at the cost of its physics). avalanche-hot, worst-seed, low-range-fit,
+strip-sweep and band-edges ran again on 00abd16, whose circuits and benches
+are those of b89f29d; band-sweep ran only before 7003d57.
 - mismatch-100 (dc2101a, failed): the no-drive supply power over 100 samples
   at tt reaches 71.0 mW in the long range (one sample over 70 mW) and
   36.2 mW in the short range.
@@ -838,29 +838,45 @@ it and were not rerun.
   stages are tuned on their extraction.
 - crossed-corners (dc2101a, passed): every binding row holds at the four
   crossed corners; only the flatness stretch rows miss.
-- avalanche-hot (dc2101a): at 2.625 V and 85 C the long-range OP1dB is
-  7.28 dBm on 69.1 mW, the output CB bases move 6.2 mV and their Vcb peaks
-  at 1.70 V; the record fails only on the driver-compression row, which is
-  bound at slow_hot (0.31 dB here).
-- worst-seed (dc2101a, failed): at slow_hot over mismatch samples 1 to 3
-  (long) and 1 to 10 (short) OP1dB holds (at least 6.05 and 0.05 dBm), but
-  the driver compresses up to 0.20 and 0.24 dB, and samples 2 (long) and 7
-  (short) found no operating point (signoff/pending).
+- avalanche-hot (00abd16, failed): at 2.625 V and 85 C the long-range OP1dB
+  is 7.28 dBm on 69.1 mW, the output CB bases move 6.2 mV and their Vcb
+  peaks at 1.70 V; the record fails only on the driver-compression row,
+  which is bound at slow_hot (0.31 dB here). Every figure equals that of
+  dc2101a, whose bench stepped the old fixed ladder.
+- worst-seed (00abd16, failed): at slow_hot over mismatch samples 1 to 3
+  (long) and 1 to 10 (short) OP1dB holds (at least 6.05 and 0.05 dBm, the
+  same figures as on dc2101a), but the driver compresses up to 0.20 and
+  0.24 dB, and samples 2 (long), 2 and 7 (short) found no operating point
+  (signoff/pending). Short-range sample 2 converged on dc2101a: the
+  compression decks' AC run added a 0 V source in series with the drive,
+  and with that node the operating point of this draw no longer converges.
+  In a diagnosis copy that injects the AC drive as a 20 mA Norton source at
+  rfin instead (no new node), the sample converged (OP1dB 0.40 dBm, driver
+  0.197 dB) and the nominal and sample 1 figures did not move. The change
+  waits for the next whole CI run.
 - saturation-phases (f56ccb6, passed): 24 cases into 3:1 at fast_cold, Vcb
   at most 3.54 V, base fall at most 85.8 mV, spurs at most -43.4 dBc,
   settling within 2.0 mV.
 - imbalance-100 (b9c5fad, passed): 100 samples on seed 23, driver within
   1.10 dB and 4.0 degrees, output stage within 1.05 dB and 2.7 degrees.
-- low-range-fit (b9c5fad, passed): the short-range model within 0.04 dB of
+- low-range-fit (00abd16, passed): the short-range model within 0.03 dB of
   the transistors at tt, slow_hot and fast_cold and 0.52 dB at slow_cold.
-- strip-sweep: run in the previous round (recorded in commits 9e3d85c and
-  0c8ec7b), before the records named their commit, on the same circuits,
-  layout and benches: mu 1.049 and kick Q at most 8.9
-  in all six cases; with the emitter returns at twice their value the
-  driver compresses 0.39 and 0.45 dB at slow_hot (signoff/pending). Its
-  rerun in this round was stopped to free the machine for CI.
-- band-edges (b9c5fad, failed): the model within 0.07 dB of the
-  transistors at both edges at fast_cold and 0.11 dB at 64 GHz at slow_hot,
-  1.08 dB at 57 GHz at slow_hot; the transistors give 5.34 to 10.18 dBm
-  (doc/records/band_edges.csv).
-- band-sweep: not rerun in this round (signoff/pending).
+- strip-sweep (00abd16, with docs and signoff/pending uncommitted): mu
+  1.049 and kick Q at most 8.9 in all six cases; with the emitter returns at
+  twice their value, alone or with the strips, the driver compresses 0.39
+  and 0.45 dB at slow_hot against the 0.2 dB row (signoff/pending), while
+  OP1dB holds (5.81 and -0.05 dBm). The compression figures equal those of
+  0754be6 within 0.0001 dB, so the AC-placed ladders bracket the 1 dB point
+  with the inductances at half and at twice their drawn values too.
+- band-edges (00abd16, passed): the model within 0.36 dB of the transistors
+  at both edges at fast_cold and 0.68 dB at slow_hot, the largest miss at
+  57 GHz (5.94 against 6.62 dBm, the model low); on 0754be6 it was 0.82 dB
+  there (5.75 against 6.57 dBm). At 57 GHz at slow_hot the driver's block
+  run at the band edge found its lowest level in the fit window and stepped
+  down (design notes, CI at the cost of its physics), which moved the
+  model's driver and with it the transistor chain's ladder; the transistor
+  OP1dB moved 0.05 dB with it. The other three points moved at most
+  0.004 dB (doc/records/band_edges.csv).
+- band-sweep (0754be6, passed): the model's least OP1dB from 57 to 64 GHz
+  is 5.56 dBm long and -0.57 dBm short, both at 64 GHz at slow_hot; not
+  rerun after 7003d57 (about eight CPU hours).

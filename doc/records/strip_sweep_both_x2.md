@@ -4,7 +4,7 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every strip and emitter-return inductance of circuits/interconnect.spice is multiplied by 2 in a copy of the project, and mu and the kick Q are read at fast_cold in both ranges (extracted stages).
 
-Run on commit 0754be6.
+Run on commit 00abd16, with uncommitted changes.
 
 Command (in build/strip_sweep/both_x2): `signoff sim signoff/aubade_chirp.toml sparam_high sparam_low kick_high kick_low --corner fast_cold --samples 0 -j 2 --out build/strip`
 

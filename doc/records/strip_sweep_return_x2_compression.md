@@ -4,7 +4,7 @@ Written by sweeps/record.py from the run below; rerun the make target to renew i
 
 Every emitter-return inductance of circuits/interconnect.spice is multiplied by 2 in a copy of the project, and OP1dB and the driver's own compression at the chain's OP1dB are read at slow_hot in both ranges (extracted stages).
 
-Run on commit 0754be6.
+Run on commit 00abd16, with uncommitted changes.
 
 Command (in build/strip_sweep/return_x2): `signoff sim signoff/aubade_chirp.toml compression_high compression_low --corner slow_hot --samples 0 -j 2 --out build/strip_compression`
 
