@@ -160,7 +160,7 @@ def compare(before, after):
     for key in sorted(set(before) | set(after), key=lambda key: (key[0], key[1], key[2])):
         row, where, _ = key
         if key not in before or key not in after:
-            value, unit = before.get(key) or after.get(key)
+            unit = (before.get(key) or after.get(key))[1]
             rows.append((row, where, before.get(key, (None,))[0], after.get(key, (None,))[0], unit, None, False))
             continue
         (first, unit), (second, _) = before[key], after[key]
