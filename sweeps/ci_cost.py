@@ -13,11 +13,12 @@ import json
 import math
 import re
 import struct
-import subprocess
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
+
+from record import version
 
 STATISTICS = {
     "iterations": re.compile(r"^Transient iterations = (\d+)", re.M),
@@ -62,10 +63,7 @@ def last_time(path):
         raise CostError(f"{path}: raw file is shorter or longer than its header says")
     with open(path, "rb") as handle:
         handle.seek(start + (points - 1) * count * 8)
-        data = handle.read(8)
-    if len(data) != 8:
-        raise CostError(f"{path}: raw file is shorter than its header says")
-    return struct.unpack("<d", data)[0]
+        return struct.unpack("<d", handle.read(8))[0]
 
 
 def log_statistics(text):
@@ -169,14 +167,6 @@ def compare(before, after):
     return rows
 
 
-def commit(folder):
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "not a git checkout"
-
-
 def verdict(folder):
     report = Path(folder) / "report.json"
     if not report.exists():
@@ -198,7 +188,7 @@ def write_record(path, before_root, after_root, config):
     lines = ["# Rows and simulation cost of two CI runs", "",
              "Written by sweeps/ci_cost.py (make ci-cost) from the sign-off folders of two whole CI runs; "
              "rerun the make target to renew it.", "",
-             f"Before: commit {commit(before_root)}. After: commit {commit(after_root)}.", ""]
+             f"Before: {version(before_root)}. After: {version(after_root)}.", ""]
 
     lines += ["## Verdicts", "", "| Configuration | Before | After |", "|---|---|---|"]
     for name in names:
