@@ -475,9 +475,9 @@ bench's cost at each corner; doc/design_notes.md (CI at the cost of its
 physics) says what was cut and what was tried and not kept. The run misses
 the specification's aim of 30 minutes on two cores (signoff/pending); its
 time on eight cores is that of the CI run that lands this version. Commits
-after b89f29d change only docs, records and signoff/pending, and one review
-commit (2398b07) drops an unused name in sweeps/ci_cost.py with no change in
-behaviour; its tests ran on it, CI did not.
+after b89f29d change only docs, records and signoff/pending, and two review
+commits (2398b07, db3f588) tidy sweeps/ci_cost.py with no change in
+behaviour or in doc/records/ci_cost.md; its tests ran on them, CI did not.
 
 A fresh clone's whole `make typical` (commit b89f29d, an empty HOME, the
 machine's 8 cores and nothing else running) exited 0 in 2.9 minutes of wall
