@@ -514,3 +514,9 @@ power-down mode, which are not built yet, and stand in signoff/pending.
      - The cost table in the design notes (CI at the cost of its physics),
        doc/records/ci_cost.md (make ci-cost) and the clean-clone CI on
        2 cores, timed in the README.
+   * - N12
+     - minor
+     - The rating covered the short range into 3:1, past BVcbo; its 0.5 ps
+       figures do not converge; the settling row gave one time of four.
+     - Long range named, steps stated, slowest time given.
+     - tests/test_figures.py

@@ -144,6 +144,13 @@ def statuses_of(runs):
     return statuses
 
 
+# Rows whose bench prints the figure once for each case it runs: the results
+# table gives the worst printed at each corner, as the datasheet does, with
+# signoff's status. range_settle prints the settling time of each stage in both
+# directions.
+PRINTED_WORST = {"range_settling": ("range_settle", "settle_ns", max)}
+
+
 def results_table(runs):
     """Every row of the configuration with its worst value at each corner where it is bound, and signoff's status."""
     values = values_of(runs)
@@ -154,6 +161,11 @@ def results_table(runs):
         name, digits = row["name"], digits_for(row)
         cells = []
         for corner in CORNERS:
+            if name in PRINTED_WORST:
+                bench, printed_name, reduce = PRINTED_WORST[name]
+                bound = corner in (row.get("corners") or CORNERS)
+                cells.append(number(figure(runs, bench, corner, printed_name, reduce), digits) if bound else "")
+                continue
             found = [(where, value) for (row_name, where), value in values.items()
                      if row_name == name and (where == corner or where.startswith(corner + " "))]
             if not found:
@@ -178,6 +190,10 @@ def results_table(runs):
     return lines
 
 
+# The saturation benches step 0.5 ps, and their figures do not converge: finer
+# steps and tighter tolerances raise the CB base fall and the Vcb peak.
+RATED = "0.5 ps steps, not converged"
+
 # (parameter, conditions, [(bench, name)], reduce within a run and across benches, unit, digits)
 DATASHEET = [
     ("Small-signal gain S21", "60 GHz, long range", [("sparam_high", "s21_60g_db")], min, "dB", 2),
@@ -191,12 +207,12 @@ DATASHEET = [
     ("Output power at 1 dB compression", "60 GHz, short range", [("compression_low", "op1db_dbm")], min, "dBm", 2),
     ("Power-added efficiency at OP1dB", "60 GHz, long range", [("compression_high", "pae_percent")], min, "%", 1),
     ("Power-added efficiency at OP1dB", "60 GHz, short range", [("compression_low", "pae_percent")], min, "%", 1),
-    ("Output power at the rated input", "-10 dBm available, 60 GHz, long range", [("saturation", "pout_dbm")], min, "dBm", 2),
-    ("Output power at the rated input", "-10 dBm available, 60 GHz, short range", [("saturation_low", "pout_dbm")], min, "dBm", 2),
-    ("DC power at the rated input", "-10 dBm available, 60 GHz, long range", [("saturation", "dc_power_mw")], max, "mW", 1),
-    ("DC power at the rated input", "-10 dBm available, 60 GHz, short range", [("saturation_low", "dc_power_mw")], max, "mW", 1),
-    ("Power-added efficiency at the rated input", "-10 dBm available, 60 GHz, long range", [("saturation", "pae_percent")], min, "%", 1),
-    ("Power-added efficiency at the rated input", "-10 dBm available, 60 GHz, short range", [("saturation_low", "pae_percent")], min, "%", 1),
+    ("Output power at the rated input", "-10 dBm available, 60 GHz, long range, " + RATED, [("saturation", "pout_dbm")], min, "dBm", 2),
+    ("Output power at the rated input", "-10 dBm available, 60 GHz, short range, " + RATED, [("saturation_low", "pout_dbm")], min, "dBm", 2),
+    ("DC power at the rated input", "-10 dBm available, 60 GHz, long range, " + RATED, [("saturation", "dc_power_mw")], max, "mW", 1),
+    ("DC power at the rated input", "-10 dBm available, 60 GHz, short range, " + RATED, [("saturation_low", "dc_power_mw")], max, "mW", 1),
+    ("Power-added efficiency at the rated input", "-10 dBm available, 60 GHz, long range, " + RATED, [("saturation", "pae_percent")], min, "%", 1),
+    ("Power-added efficiency at the rated input", "-10 dBm available, 60 GHz, short range, " + RATED, [("saturation_low", "pae_percent")], min, "%", 1),
     ("Transient small-signal gain", "60 GHz, long range", [("compression_high", "gain_ss_db")], min, "dB", 2),
     ("Driver compression at the chain's OP1dB", "60 GHz, long range", [("compression_high", "driver_compression_db")], max, "dB", 2),
     ("Driver compression at the chain's OP1dB", "60 GHz, short range", [("compression_low", "driver_compression_db")], max, "dB", 2),
@@ -217,10 +233,10 @@ DATASHEET = [
     ("Output-stage amplitude imbalance", "60 GHz, long range", [("imbalance", "output_amplitude_db")], max, "dB", 2),
     ("Output-stage phase imbalance", "60 GHz, long range", [("imbalance", "output_phase_deg")], max, "degrees", 2),
     ("Peak output CB collector-base voltage", "first level past OP1dB, long range", [("compression_high", "out_cb_vcb_peak_v")], max, "V", 2),
-    ("Peak output CB collector-base voltage", "-10 dBm available, 50 ohm, long range", [("saturation", "out_cb_vcb_peak_v")], max, "V", 2),
-    ("Peak output CB collector-base voltage", "-10 dBm available, 50 ohm, short range", [("saturation_low", "out_cb_vcb_peak_v")], max, "V", 2),
-    ("Output CB base fall", "-10 dBm available, 50 ohm, long range", [("saturation", "out_cb_sag_mv")], max, "mV", 1),
-    ("Output CB base fall", "-10 dBm available, 50 ohm, short range", [("saturation_low", "out_cb_sag_mv")], max, "mV", 1),
+    ("Peak output CB collector-base voltage", "-10 dBm available, 50 ohm, long range, " + RATED, [("saturation", "out_cb_vcb_peak_v")], max, "V", 2),
+    ("Peak output CB collector-base voltage", "-10 dBm available, 50 ohm, short range, " + RATED, [("saturation_low", "out_cb_vcb_peak_v")], max, "V", 2),
+    ("Output CB base fall", "-10 dBm available, 50 ohm, long range, " + RATED, [("saturation", "out_cb_sag_mv")], max, "mV", 1),
+    ("Output CB base fall", "-10 dBm available, 50 ohm, short range, " + RATED, [("saturation_low", "out_cb_sag_mv")], max, "mV", 1),
     ("Centre of the output stage's fitted band-pass", "its block run", [("output_band", "output_model_center_ghz")], max, "GHz", 2),
     ("Model against transistors, OP1dB", "60 GHz, long range", [("model_agreement", "op1db_error_db")], max, "dB", 2),
 ]
@@ -252,12 +268,12 @@ def datasheet_table(runs, band, edges):
             raise FiguresError(f"no saturation_vswr run at 90 degrees at {corner} in {runs}")
         worst[corner] = max(max(vswr[name]["out_cb_sag_mv"]) for name in found)
     lines.append(f"| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 "
-                 f"and 64 GHz, long range, fast_cold | {number(min(peaks), 2)} | | {number(max(peaks), 2)} | V | "
+                 f"and 64 GHz, long range, fast_cold, {RATED} | {number(min(peaks), 2)} | | {number(max(peaks), 2)} | V | "
                  f"saturation_vswr, extracted, {len(folders)} runs |")
     lines.append(f"| Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, "
-                 f"long range, fast_cold | {number(min(falls), 1)} | | {number(max(falls), 1)} | mV | "
+                 f"long range, fast_cold, {RATED} | {number(min(falls), 1)} | | {number(max(falls), 1)} | mV | "
                  f"saturation_vswr, extracted, {len(folders)} runs |")
-    lines.append(f"| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | "
+    lines.append(f"| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range, {RATED} | "
                  f"{number(min(worst.values()), 1)} | {number(worst['tt'], 1)} | {number(max(worst.values()), 1)} | mV | "
                  f"saturation_vswr, extracted |")
 

@@ -78,7 +78,7 @@ def test_tables_are_written_between_the_markers(run):
     assert "old table" not in readme and readme.count("text after") == 2
     assert "(Written by doc/figures.py from the run of commit nokit01.)" in readme
     sheet = (run / "datasheet.md").read_text()
-    assert "| Output power at the rated input | -10 dBm available, 60 GHz, long range |" in sheet
+    assert "| Output power at the rated input | -10 dBm available, 60 GHz, long range, 0.5 ps steps, not converged |" in sheet
 
 
 def test_datasheet_takes_min_typ_max_over_the_corners(run):
@@ -149,4 +149,32 @@ def test_results_carry_signoff_status(run):
 def test_every_corner_fall_row(run):
     assert main(run) == 0
     sheet = (run / "datasheet.md").read_text()
-    assert "| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 60.0 | 60.0 | 140.0 |" in sheet
+    assert ("| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range, "
+            "0.5 ps steps, not converged | 60.0 | 60.0 | 140.0 |") in sheet
+
+
+def test_every_rated_input_row_says_its_steps(run):
+    assert main(run) == 0
+    sheet = (run / "datasheet.md").read_text()
+    rated = [line for line in sheet.splitlines() if "-10 dBm available" in line]
+    assert len(rated) == 13
+    assert all(line.split("|")[2].strip().endswith("0.5 ps steps, not converged") for line in rated)
+
+
+def test_results_settling_row_gives_the_slowest_printed(run):
+    # signoff's value (values.csv) differs from the printed ones, and run.log
+    # holds a faster one: the row takes the slowest printed at each corner
+    assert main(run) == 0
+    readme = (run / "README.md").read_text()
+    line = next(line for line in readme.splitlines() if line.startswith("| Each stage's collector current within 2%"))
+    cells = [float(cell) for cell in line.split("|")[4:8]]
+    assert cells == [pytest.approx(value(corner, "settle_ns"), abs=0.06) for corner in CORNERS]
+    assert all(abs(cell - value(corner, "range_settling")) > 0.06 for cell, corner in zip(cells, CORNERS))
+    assert line.rstrip().endswith("| met |")
+
+
+def test_results_settling_row_fails_without_its_printed_figure(run, capsys):
+    (run / "spec" / "range_settle" / "slow_hot" / "post.log").write_text("short_to_long_ratio = 0.5\n")
+    (run / "spec" / "range_settle" / "slow_hot" / "run.log").write_text("\n")
+    assert main(run) == 1
+    assert "range_settle/slow_hot printed no settle_ns" in capsys.readouterr().err

@@ -36,9 +36,11 @@ Verilog-A model, fitted at each corner from block runs of the extracted
 stages, with a separate transistor run. The benches and corners are those of
 signoff/aubade_chirp.toml, and the table is written by doc/figures.py from
 the clean-clone CI run of commit b89f29d (see the end of this README), with
-each row's status as signoff gave it. signoff marks every row "on the
-schematic" because the bias mirror, a cell of every bench, is not drawn; the
-stages are extracted. doc/datasheet.md gives the electrical characteristics
+each row's status as signoff gave it. The range-toggle row gives at each
+corner the slowest of the four settling times that range_settle prints (each
+stage in both directions), as the datasheet's row does. signoff marks every
+row "on the schematic" because the bias mirror, a cell of every bench, is
+not drawn; the stages are extracted. doc/datasheet.md gives the electrical characteristics
 with their curves.
 
 | Corner | Process | res, cap, hbt | vcc | Temperature | Range pin high |
@@ -59,7 +61,7 @@ with their curves.
 | Least mu from 1 to 200 GHz, high range | specification | at least 1 | 1.049 | 1.043 | 1.042 | 1.049 | sparam_high | met |
 | Least mu from 1 to 200 GHz, low range | specification | at least 1 | 1.049 | 1.044 | 1.043 | 1.049 | sparam_low | met |
 | Phase margin of the bias mirror's loop, each range | specification | at least 45 degrees | 71.3 | 86.0 | 75.7 | 60.0 | loop_gain | met |
-| Each stage's collector current within 2% of final after a range toggle, both directions | specification | at most 100 ns | 6.1 | 7.5 | 6.8 | 5.4 | range_settle | met |
+| Each stage's collector current within 2% of final after a range toggle, both directions | specification | at most 100 ns | 8.5 | 9.1 | 8.3 | 11.4 | range_settle | met |
 | Transient small-signal gain at 60 GHz, high range, typical corner | specification | at least 12 dB (tt) | 34.54 |  |  |  | compression_high | met |
 | Transient small-signal gain at 60 GHz, high range | specification | at least 12 dB | 34.54 | 28.06 | 32.55 | 37.75 | compression_high | met |
 | S21 at 60 GHz, high range, over mismatch | specification | at least 12 dB | 33.89 to 34.56 (10 samples) |  |  |  | sparam_high | met |
@@ -73,16 +75,16 @@ with their curves.
 | The driver's own compression at the chain's OP1dB, long range | project | at most 0.2 dB (slow_hot) |  | 0.17 |  |  | compression_high | met |
 | The driver's own compression at the chain's OP1dB, short range | project | at most 0.2 dB (slow_hot) |  | 0.19 |  |  | compression_low | met |
 | Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, long range, 50 ohm | project | at most 3.8 V | 2.67 | 2.10 | 2.49 | 3.12 | saturation | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.40 at phase=90 (worst of 4) | saturation_vswr | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 57 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.32 at 57 GHz phase=90 (worst of 4) | saturation_vswr | met |
-| Peak Vcb of the output CB devices, -10 dBm available at 64 GHz into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.54 at 64 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, long range, into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.40 at phase=90 (worst of 4) | saturation_vswr | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 57 GHz, long range, into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.32 at 57 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Peak Vcb of the output CB devices, -10 dBm available at 64 GHz, long range, into a 3:1 load | project | at most 3.8 V (fast_cold) |  |  |  | 3.54 at 64 GHz phase=90 (worst of 4) | saturation_vswr | met |
 | Peak Vcb of the output CB devices, -10 dBm available at 60 GHz, short range, 50 ohm | project | at most 3.8 V | 2.40 | 1.66 | 2.09 | 3.16 | saturation_low | met |
 | Larger fall of the two output CB bases from idle, -10 dBm available, long range, 50 ohm | project | at most 100 mV | 50.2 | 25.4 | 37.0 | 54.0 | saturation | met |
-| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 74.4 at phase=90 (worst of 4) | saturation_vswr | met |
-| Larger fall of the two output CB bases, -10 dBm available at 57 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 85.8 at 57 GHz phase=90 (worst of 4) | saturation_vswr | met |
-| Larger fall of the two output CB bases, -10 dBm available at 64 GHz into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 65.1 at 64 GHz phase=90 (worst of 4) | saturation_vswr | met |
-| Larger fall of the two output CB bases, -10 dBm available at 60 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 81.7 | 55.1 | 53.3 | 74.4 | saturation_vswr | met |
-| Larger fall of the two output CB bases, -10 dBm available at 57 and 64 GHz into a 3:1 load at 90 degrees | project | at most 100 mV | 100.6 at 57 GHz phase=90 (worst of 2) | 76.4 at 57 GHz phase=90 (worst of 2) | 73.6 at 57 GHz phase=90 (worst of 2) | 85.8 at 57 GHz phase=90 (worst of 2) | saturation_vswr | missed |
+| Larger fall of the two output CB bases, -10 dBm available at 60 GHz, long range, into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 74.4 at phase=90 (worst of 4) | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 57 GHz, long range, into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 85.8 at 57 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 64 GHz, long range, into a 3:1 load | project | at most 100 mV (fast_cold) |  |  |  | 65.1 at 64 GHz phase=90 (worst of 4) | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 60 GHz, long range, into a 3:1 load at 90 degrees | project | at most 100 mV | 81.7 | 55.1 | 53.3 | 74.4 | saturation_vswr | met |
+| Larger fall of the two output CB bases, -10 dBm available at 57 and 64 GHz, long range, into a 3:1 load at 90 degrees | project | at most 100 mV | 100.6 at 57 GHz phase=90 (worst of 2) | 76.4 at 57 GHz phase=90 (worst of 2) | 73.6 at 57 GHz phase=90 (worst of 2) | 85.8 at 57 GHz phase=90 (worst of 2) | saturation_vswr | missed |
 | Each stage's short-range current over its long-range current | project | at least 0.45, at most 0.55 | 0.503 | 0.504 | 0.504 | 0.501 | range_settle | met |
 | Driver collector current over 4.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.003 | 0.997 | 1.000 | 1.014 | idle_high | met |
 | Output-stage collector current over 16.8 mA, long range, no drive | project | at least 0.95, at most 1.05 | 1.005 | 0.998 | 1.000 | 1.022 | idle_high | met |
@@ -103,6 +105,13 @@ with their curves.
 
 (Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
 <!-- figures.py:end -->
+
+The rated-input figures of this README (the rows at -10 dBm available, the
+breakdown table and the text that quotes them, from saturation,
+saturation_low, saturation_vswr and make saturation-phases) come from
+trapezoidal steps of 0.5 ps and do not converge: finer steps and tighter
+tolerances raise the CB base fall and the Vcb peak, so the margin under
+BVcbo at the rated input is not shown.
 
 Every binding row of the specification holds at its corners. One project row
 misses: into a 3:1 load at 57 GHz and 90 degrees the output CB bases fall
@@ -410,8 +419,8 @@ what each says. Commit 7003d57 placed the compression ladders by the AC gain
 and shortened the model's block runs; avalanche-hot, worst-seed,
 low-range-fit, strip-sweep and band-edges ran again on 00abd16, whose
 circuits and benches are those of b89f29d, and band-sweep did not. In
-short: into 3:1 at eight phases and at 57, 60 and 64 GHz the output CB Vcb
-stays at or under 3.54 V and the CB bases fall at most 85.8 mV
+short: into 3:1 in the long range at eight phases and at 57, 60 and 64 GHz
+the output CB Vcb stays at or under 3.54 V and the CB bases fall at most 85.8 mV
 (saturation-phases, passed); the imbalance over 100 samples of another seed
 stays within every row (imbalance-100, passed); the short-range model
 agrees with its transistors within 0.52 dB at every corner (low-range-fit,

@@ -46,12 +46,17 @@ outside the drawn core.
 | Frequency | 57 | | 64 | GHz |
 | Available input power at 60 GHz, rated maximum | | | -10 | dBm |
 
-At the rated maximum input, into 50 ohm in both ranges at every corner and
-into a 3:1 antenna mismatch at fast_cold at eight phases and at 57, 60 and
-64 GHz (saturation, saturation_low, saturation_vswr and make
-saturation-phases), the output CB collector-base junctions stay under the
-minimum BVcbo of 3.8 V of the process ("SG13G2 Process Specification",
-Rev. 1.2, Section 3.1), and every CB base settles within its hold.
+At the rated maximum input, saturation, saturation_low, saturation_vswr and
+make saturation-phases hold the output CB collector-base peak under the
+3.8 V minimum BVcbo of the process ("SG13G2 Process Specification",
+Rev. 1.2, Section 3.1) into 50 ohm in both ranges at every corner and into
+a 3:1 antenna mismatch in the long range at fast_cold at eight phases and
+at 57, 60 and 64 GHz, and every CB base settles within its hold. These
+figures come from trapezoidal steps of 0.5 ps and do not converge: finer
+steps and tighter tolerances raise the CB base fall and the Vcb peak, so
+the margin under BVcbo at the rated input is not shown. In the short range
+into 3:1 the Vcb exceeds 3.8 V at 57 GHz and 90 degrees at fast_cold, so
+the short range is not rated into a mismatch.
 
 ## Electrical characteristics
 
@@ -69,12 +74,12 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | Output power at 1 dB compression | 60 GHz, short range | 0.62 | 3.67 | 7.72 | dBm | compression_low, extracted |
 | Power-added efficiency at OP1dB | 60 GHz, long range | 6.5 | 9.2 | 11.7 | % | compression_high, extracted |
 | Power-added efficiency at OP1dB | 60 GHz, short range | 3.6 | 6.5 | 13.1 | % | compression_low, extracted |
-| Output power at the rated input | -10 dBm available, 60 GHz, long range | 9.47 | 10.81 | 11.34 | dBm | saturation, extracted |
-| Output power at the rated input | -10 dBm available, 60 GHz, short range | 6.92 | 10.46 | 11.79 | dBm | saturation_low, extracted |
-| DC power at the rated input | -10 dBm available, 60 GHz, long range | 65.5 | 94.6 | 157.5 | mW | saturation, extracted |
-| DC power at the rated input | -10 dBm available, 60 GHz, short range | 39.0 | 64.2 | 119.3 | mW | saturation_low, extracted |
-| Power-added efficiency at the rated input | -10 dBm available, 60 GHz, long range | 8.6 | 12.6 | 14.3 | % | saturation, extracted |
-| Power-added efficiency at the rated input | -10 dBm available, 60 GHz, short range | 12.4 | 17.2 | 17.8 | % | saturation_low, extracted |
+| Output power at the rated input | -10 dBm available, 60 GHz, long range, 0.5 ps steps, not converged | 9.47 | 10.81 | 11.34 | dBm | saturation, extracted |
+| Output power at the rated input | -10 dBm available, 60 GHz, short range, 0.5 ps steps, not converged | 6.92 | 10.46 | 11.79 | dBm | saturation_low, extracted |
+| DC power at the rated input | -10 dBm available, 60 GHz, long range, 0.5 ps steps, not converged | 65.5 | 94.6 | 157.5 | mW | saturation, extracted |
+| DC power at the rated input | -10 dBm available, 60 GHz, short range, 0.5 ps steps, not converged | 39.0 | 64.2 | 119.3 | mW | saturation_low, extracted |
+| Power-added efficiency at the rated input | -10 dBm available, 60 GHz, long range, 0.5 ps steps, not converged | 8.6 | 12.6 | 14.3 | % | saturation, extracted |
+| Power-added efficiency at the rated input | -10 dBm available, 60 GHz, short range, 0.5 ps steps, not converged | 12.4 | 17.2 | 17.8 | % | saturation_low, extracted |
 | Transient small-signal gain | 60 GHz, long range | 28.06 | 34.54 | 37.75 | dB | compression_high, extracted |
 | Driver compression at the chain's OP1dB | 60 GHz, long range | 0.17 | 0.35 | 0.45 | dB | compression_high, extracted |
 | Driver compression at the chain's OP1dB | 60 GHz, short range | 0.11 | 0.16 | 0.25 | dB | compression_low, extracted |
@@ -94,15 +99,15 @@ Rev. 1.2, Section 3.1), and every CB base settles within its hold.
 | Output-stage amplitude imbalance | 60 GHz, long range | 0.02 | 0.05 | 0.08 | dB | imbalance, extracted |
 | Output-stage phase imbalance | 60 GHz, long range | 0.02 | 0.14 | 0.18 | degrees | imbalance, extracted |
 | Peak output CB collector-base voltage | first level past OP1dB, long range | 1.55 | 1.86 | 2.23 | V | compression_high, extracted |
-| Peak output CB collector-base voltage | -10 dBm available, 50 ohm, long range | 2.10 | 2.67 | 3.12 | V | saturation, extracted |
-| Peak output CB collector-base voltage | -10 dBm available, 50 ohm, short range | 1.66 | 2.40 | 3.16 | V | saturation_low, extracted |
-| Output CB base fall | -10 dBm available, 50 ohm, long range | 25.4 | 50.2 | 54.0 | mV | saturation, extracted |
-| Output CB base fall | -10 dBm available, 50 ohm, short range | 10.8 | 102.9 | 150.4 | mV | saturation_low, extracted |
+| Peak output CB collector-base voltage | -10 dBm available, 50 ohm, long range, 0.5 ps steps, not converged | 2.10 | 2.67 | 3.12 | V | saturation, extracted |
+| Peak output CB collector-base voltage | -10 dBm available, 50 ohm, short range, 0.5 ps steps, not converged | 1.66 | 2.40 | 3.16 | V | saturation_low, extracted |
+| Output CB base fall | -10 dBm available, 50 ohm, long range, 0.5 ps steps, not converged | 25.4 | 50.2 | 54.0 | mV | saturation, extracted |
+| Output CB base fall | -10 dBm available, 50 ohm, short range, 0.5 ps steps, not converged | 10.8 | 102.9 | 150.4 | mV | saturation_low, extracted |
 | Centre of the output stage's fitted band-pass | its block run | 58.27 | 60.91 | 63.51 | GHz | output_band, extracted |
 | Model against transistors, OP1dB | 60 GHz, long range | 0.04 | 0.11 | 0.11 | dB | model_agreement, model and extracted |
-| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 2.79 | | 3.54 | V | saturation_vswr, extracted, 12 runs |
-| Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold | 23.1 | | 85.8 | mV | saturation_vswr, extracted, 12 runs |
-| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
+| Peak output CB collector-base voltage | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold, 0.5 ps steps, not converged | 2.79 | | 3.54 | V | saturation_vswr, extracted, 12 runs |
+| Output CB base fall | -10 dBm available into 3:1, four phases at 57, 60 and 64 GHz, long range, fast_cold, 0.5 ps steps, not converged | 23.1 | | 85.8 | mV | saturation_vswr, extracted, 12 runs |
+| Output CB base fall | -10 dBm available into 3:1 at 90 degrees, worst of 57, 60 and 64 GHz, long range, 0.5 ps steps, not converged | 73.6 | 100.6 | 100.6 | mV | saturation_vswr, extracted |
 | Least OP1dB from 57 to 64 GHz | long range, behavioural model | 5.56 | 7.70 | 8.81 | dBm | make band-sweep, model fitted to the extracted stages |
 | Least OP1dB from 57 to 64 GHz | short range, behavioural model | -0.57 | 2.49 | 7.66 | dBm | make band-sweep, model fitted to the extracted stages |
 | OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.62, slow_hot 64 GHz 5.31, fast_cold 57 GHz 10.16, fast_cold 64 GHz 8.50 dBm) | 5.31 | | 10.16 | dBm | make band-edges, extracted |
