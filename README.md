@@ -35,7 +35,7 @@ schematic, and the transformers are models. The model row compares the
 Verilog-A model, fitted at each corner from block runs of the extracted
 stages, with a separate transistor run. The benches and corners are those of
 signoff/aubade_chirp.toml, and the table is written by doc/figures.py from
-the clean-clone CI run of commit b89f29d (see the end of this README), with
+the clean-clone CI run of commit e6c52d1 (see the end of this README), with
 each row's status as signoff gave it. The range-toggle row gives at each
 corner the slowest of the four settling times that range_settle prints (each
 stage in both directions), as the datasheet's row does. signoff marks every
@@ -103,7 +103,7 @@ with their curves.
 | Phase imbalance of the output-stage collectors, over mismatch | project | at most 20 degrees | 0.3 to 2.5 (10 samples) |  |  |  | imbalance | met |
 | Centre of the model's output-stage band-pass, fitted to its block run | project | at least 55 GHz, at most 66 GHz | 60.91 | 58.27 | 58.85 | 63.51 | output_band | met |
 
-(Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
+(Written by doc/figures.py from the clean-clone CI run of commit e6c52d1.)
 <!-- figures.py:end -->
 
 The rated-input figures of this README (the rows at -10 dBm available, the
@@ -233,7 +233,7 @@ the bypass cells, so their Vcb is the figure to hold under BVcbo.
 | mirror beta helper | Vce | 1.21 | 0.75 | 0.97 | 1.45 |
 | mirror cascode | Vce | 0.77 | 0.88 | 1.03 | 0.73 |
 
-(Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
+(Written by doc/figures.py from the clean-clone CI run of commit e6c52d1.)
 <!-- figures.py:end -->
 
 Into a 3:1 load at fast_cold the output CB Vcb peaks at 3.54 V (64 GHz, 90
@@ -468,25 +468,29 @@ every bench at every corner.
 
 CI is budgeted by the wall time of `.ci/run` on two cores, because a later
 machine may have only two and CI has 120 minutes. The last whole
-clean-clone run, of commit b89f29d on this project's 8-core machine pinned
+clean-clone run, of commit e6c52d1 on this project's 8-core machine pinned
 to two cores (`taskset -c 0,1 bash .ci/run`, ../shared beside the clone, an
-empty HOME, the rest of the machine idle), exited 0 in 49.1 minutes of wall
-time and 94.9 CPU minutes (user plus system, `time` around `.ci/run`):
-make typical (narrowed) exited 0, pytest 476 passed, the lock check PASS,
+empty HOME, the rest of the machine idle), exited 0 in 50.0 minutes of wall
+time and 97.2 CPU minutes (user plus system, `time` around `.ci/run`):
+make typical (narrowed) exited 0, pytest 479 passed, the lock check PASS,
 six configurations SIGNOFF PASS, and aubade_chirp SIGNOFF OPEN, because its
 only miss (the 3:1 base fall at tt, 44 of 45 rows) stands in
-signoff/pending; faults 3 of 3. The same run of commit 4637377, before the
-compression ladders and the model's block runs were cut, took 127.9 CPU
+signoff/pending; faults 3 of 3. Commit e6c52d1 changed only documents,
+doc/figures.py and the descriptions of the 3:1 rows, and all 244 row
+values of aubade_chirp in that run equal those of the clean-clone run of
+b89f29d (49.1 minutes, 94.9 CPU minutes) in doc/records/ci_cost.md; the
+other configurations were not compared. The run of commit 4637377, before
+the compression ladders and the model's block runs were cut, took 127.9 CPU
 minutes (28.4 minutes on five cores). Every row of every configuration in
-the two runs agrees within 0.0031 dB, and no row moved outside the
-tolerances of doc/records/ci_cost.md (make ci-cost), which also tables each
-bench's cost at each corner; doc/design_notes.md (CI at the cost of its
-physics) says what was cut and what was tried and not kept. The run misses
-the specification's aim of 30 minutes on two cores (signoff/pending); its
-time on eight cores is that of the CI run that lands this version. Commits
-after b89f29d change only docs, records and signoff/pending, and two review
-commits (2398b07, db3f588) tidy sweeps/ci_cost.py with no change in
-behaviour or in doc/records/ci_cost.md; its tests ran on them, CI did not.
+it and in the run of b89f29d agrees within 0.0031 dB, and no row moved
+outside the tolerances of doc/records/ci_cost.md (make ci-cost), which also
+tables each bench's cost at each corner; doc/design_notes.md (CI at the
+cost of its physics) says what was cut and what was tried and not kept.
+The run misses the specification's aim of 30 minutes on two cores
+(signoff/pending); its time on eight cores is that of the CI run that
+lands this version. The commit after e6c52d1 writes the README's and the
+datasheet's tables from its run, this paragraph and signoff/pending; CI
+did not run on it.
 
 A fresh clone's whole `make typical` (commit b89f29d, an empty HOME, the
 machine's 8 cores and nothing else running) exited 0 in 2.9 minutes of wall

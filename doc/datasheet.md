@@ -113,7 +113,7 @@ the short range is not rated into a mismatch.
 | OP1dB at the band edges | long range, transistors (slow_hot 57 GHz 6.62, slow_hot 64 GHz 5.31, fast_cold 57 GHz 10.16, fast_cold 64 GHz 8.50 dBm) | 5.31 | | 10.16 | dBm | make band-edges, extracted |
 | Model against transistors at the band edges | long range, 57 and 64 GHz, slow_hot and fast_cold | 0.24 | | 0.68 | dB | make band-edges, model and extracted |
 
-(Written by doc/figures.py from the clean-clone CI run of commit b89f29d.)
+(Written by doc/figures.py from the clean-clone CI run of commit e6c52d1.)
 <!-- figures.py:end -->
 
 Min and max are the extremes over the four sign-off corners (tt at 2.5 V and
@@ -131,7 +131,7 @@ corner.
 
 The mirror loop's margins are the least of the two ranges at each corner,
 and its range is over the corners of those least values. The table is
-written by doc/figures.py from the clean-clone CI run of commit b89f29d and,
+written by doc/figures.py from the clean-clone CI run of commit e6c52d1 and,
 for the band, from make band-edges (commit 00abd16, passed) and make
 band-sweep (commit 0754be6, passed, run before the model bench's block runs
 were shortened and not rerun). The
@@ -204,7 +204,7 @@ model_cards.spice. The fitted values at tt are:
 | linear_share | | 0.64 | 0.00 | 0.00 | 0.51 |
 
 (Typed from model_cards.spice of the long-range model_agreement run at tt of
-the clean-clone CI run of commit b89f29d, whose block runs hold their levels
+the clean-clone CI run of commit e6c52d1, whose block runs hold their levels
 for less time than those of e65e68f, which moved the driver's sharpness from
 4.01 to 3.98 and no other value by more than 0.01, and of the short-range run at tt of
 make low-range-fit, commit b9c5fad; both fitted to the extracted stages at
