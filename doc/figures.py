@@ -144,11 +144,11 @@ def statuses_of(runs):
     return statuses
 
 
-# Rows whose bench prints the figure once for each case it runs: the results
-# table gives the worst printed at each corner, as the datasheet does, with
-# signoff's status. range_settle prints the settling time of each stage in both
-# directions.
-PRINTED_WORST = {"range_settling": ("range_settle", "settle_ns", max)}
+# Rows whose bench prints the row's figure once for each case it runs: the
+# results table gives the worst printed at each corner, as the datasheet does,
+# with signoff's status. range_settle prints the settling time of each stage in
+# both directions.
+PRINTED_WORST = {"range_settling"}
 
 
 def results_table(runs):
@@ -162,9 +162,10 @@ def results_table(runs):
         cells = []
         for corner in CORNERS:
             if name in PRINTED_WORST:
-                bench, printed_name, reduce = PRINTED_WORST[name]
+                bench, printed_name = row["figure"].split(".")
                 bound = corner in (row.get("corners") or CORNERS)
-                cells.append(number(figure(runs, bench, corner, printed_name, reduce), digits) if bound else "")
+                worst = figure(runs, bench, corner, printed_name, max if "max" in row else min) if bound else None
+                cells.append("" if worst is None else number(worst, digits))
                 continue
             found = [(where, value) for (row_name, where), value in values.items()
                      if row_name == name and (where == corner or where.startswith(corner + " "))]
