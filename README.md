@@ -489,8 +489,10 @@ cost of its physics) says what was cut and what was tried and not kept.
 The run misses the specification's aim of 30 minutes on two cores
 (signoff/pending); its time on eight cores is that of the CI run that
 lands this version. The commit after e6c52d1 writes the README's and the
-datasheet's tables from its run, this paragraph and signoff/pending; CI
-did not run on it.
+datasheet's tables from its run, this paragraph and signoff/pending, and a
+review commit (9b3d211) makes doc/figures.py read the settling row's bench
+and figure from the row itself, with the same tables written from the run;
+its tests ran on it, CI did not.
 
 A fresh clone's whole `make typical` (commit b89f29d, an empty HOME, the
 machine's 8 cores and nothing else running) exited 0 in 2.9 minutes of wall
